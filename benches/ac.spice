@@ -1,0 +1,96 @@
+rasband ac: gain, s11, spans and gain step
+vsupply vdd 0 {vdd}
+vsrc srcp srcn dc 0 ac 1
+.include fixture.spice
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(mp) v(mn) v(xdut.tankp) v(xdut.tankn)
+
+op
+let gm_pair = @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[gm]*1e3
+let id_pair = @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]*1e3
+echo "gm_pair_ms = $&gm_pair"
+echo "id_side_ma = $&id_pair"
+
+* high gain, each band in its own code
+set gain_min = 1e3
+foreach name 1g8 1g9 2g1
+  strcmp is_1g8 $name 1g8
+  strcmp is_2g1 $name 2g1
+  if $is_1g8 = 0
+    alterparam band0 = 1
+    alterparam band1 = 1
+    set centre = 1.8e9
+  else
+    if $is_2g1 = 0
+      alterparam band0 = 0
+      alterparam band1 = 0
+      set centre = 2.1e9
+    else
+      alterparam band0 = 1
+      alterparam band1 = 0
+      set centre = 1.9e9
+    end
+  end
+  reset
+  ac lin 361 1.2e9 3.0e9
+  let gain = db((v(outp) - v(outn)) / (v(mp) - v(mn)))
+  let s11 = db(2*(v(mp) - v(mn)) - 1)
+  meas ac g_centre find gain at=$centre
+  meas ac s_centre find s11 at=$centre
+  meas ac g_peak max gain
+  let edge = g_peak - 3
+  meas ac f_lo when gain=edge rise=1
+  meas ac f_hi when gain=edge fall=last
+  let f_lo_ghz = f_lo/1e9
+  let f_hi_ghz = f_hi/1e9
+  echo "gain_{$name}_db = $&g_centre"
+  echo "s11_{$name}_db = $&s_centre"
+  echo "span_{$name}_lo_ghz = $&f_lo_ghz"
+  echo "span_{$name}_hi_ghz = $&f_hi_ghz"
+  if g_centre < $gain_min
+    set gain_min = "$&g_centre"
+  end
+  if $is_2g1 = 0
+    set g_high_2g1 = "$&g_centre"
+    set s_high_2g1 = "$&s_centre"
+    let divider = db((v(outp) - v(outn)) / (v(xdut.tankp) - v(xdut.tankn)))
+    meas ac loss_high find divider at=2.1e9
+    echo "divider_high_db = $&loss_high"
+  end
+end
+echo "gain_min_db = $gain_min"
+
+* low gain, 2.1 GHz code
+alterparam band0 = 0
+alterparam band1 = 0
+alterparam lowgain = 1
+reset
+ac lin 361 1.2e9 3.0e9
+let gain = db((v(outp) - v(outn)) / (v(mp) - v(mn)))
+let divider = db((v(outp) - v(outn)) / (v(xdut.tankp) - v(xdut.tankn)))
+meas ac g_low find gain at=2.1e9
+meas ac loss_low find divider at=2.1e9
+let tank = db(v(xdut.tankp) - v(xdut.tankn))
+meas ac f_low_peak max_at tank
+let step = $g_high_2g1 - g_low
+let f_low_peak_ghz = f_low_peak/1e9
+echo "step_2g1_db = $&step"
+echo "divider_low_db = $&loss_low"
+echo "low_peak_ghz = $&f_low_peak_ghz"
+
+* control pins left open must read as band 00 in high gain
+alterparam lowgain = 0
+alterparam pin_open = 1
+reset
+ac lin 361 1.2e9 3.0e9
+let gain = db((v(outp) - v(outn)) / (v(mp) - v(mn)))
+let s11 = db(2*(v(mp) - v(mn)) - 1)
+meas ac g_open find gain at=2.1e9
+meas ac s_open find s11 at=2.1e9
+let open_delta = abs(g_open - $g_high_2g1) + abs(s_open - $s_high_2g1)
+echo "gain_open_2g1_db = $&g_open"
+echo "open_delta_db = $&open_delta"
+.endc
+.end
