@@ -70,12 +70,16 @@ reset
 ac lin 361 1.2e9 3.0e9
 let gain = db((v(outp) - v(outn)) / (v(mp) - v(mn)))
 let divider = db((v(outp) - v(outn)) / (v(xdut.tankp) - v(xdut.tankn)))
+let s11 = db(2*(v(mp) - v(mn)) - 1)
 meas ac g_low find gain at=2.1e9
+meas ac s_low find s11 at=2.1e9
 meas ac loss_low find divider at=2.1e9
 let tank = db(v(xdut.tankp) - v(xdut.tankn))
 meas ac f_low_peak max_at tank
 let step = $g_high_2g1 - g_low
 let f_low_peak_ghz = f_low_peak/1e9
+echo "gain_low_db = $&g_low"
+echo "s11_low_db = $&s_low"
 echo "step_2g1_db = $&step"
 echo "divider_low_db = $&loss_low"
 echo "low_peak_ghz = $&f_low_peak_ghz"

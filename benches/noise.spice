@@ -29,9 +29,16 @@ foreach name 1g8 1g9 2g1
   reset
   noise v(outp,outn) vsrc lin 3 $low $high
   setplot previous
-  echo $curplot
-  print inoise_spectrum
   write noise_{$name}.raw inoise_spectrum
 end
+
+* low gain, 2.1 GHz code
+alterparam band0 = 0
+alterparam band1 = 0
+alterparam lowgain = 1
+reset
+noise v(outp,outn) vsrc lin 3 2.09e9 2.11e9
+setplot previous
+write noise_low.raw inoise_spectrum
 .endc
 .end

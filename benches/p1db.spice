@@ -8,7 +8,7 @@ vsrc srcp srcn dc 0 ac 1 sin(0 {vamp} 2.1e9)
 set num_threads=1
 save v(outp) v(outn)
 let k = 0
-foreach pin -30 -10 -6 -3 0
+foreach pin -30 -12 -9 -6 -3
   let amplitude = sqrt(8*200*1e-3*10^($pin/10))
   alterparam vamp = $&amplitude
   reset
