@@ -40,6 +40,9 @@ foreach name 1g8 1g9 2g1
   meas ac g_centre find gain at=$centre
   meas ac s_centre find s11 at=$centre
   meas ac g_peak max gain
+  meas ac f_peak max_at gain
+  let f_peak_ghz = f_peak/1e9
+  echo "peak_{$name}_ghz = $&f_peak_ghz"
   let edge = g_peak - 3
   meas ac f_lo when gain=edge rise=1
   meas ac f_hi when gain=edge fall=last
