@@ -1,25 +1,7 @@
-rasband_bias block bench: both outputs into stand-ins for the LNA loads, on a fixed supply and after a 1 ms supply ramp
-* Three copies of the bias cell share one transient, and every figure is taken from it,
-* averaged over its last 50 us (from 1.15 to 1.2 ms, at least 150 us after the ramp has ended):
-*   copy 1 (nodes *1) sits on a fixed supply of {vdd} and starts from the operating point;
-*   copy 2 (nodes *2) sees its supply ramp from 0 V to {vdd} over 1 ms, so it has to leave the
-*           zero-current state through its start-up leg;
-*   copy 3 (nodes *3) is copy 1 with iref_b held at vdd - 0.3 V, the least source-drain voltage
-*           that the vcas leg leaves its output pfet, to show that this pfet still holds its current.
-*
-* Loads standing in for the LNA:
-*   iref_a -> nfet_01v8 diode W 4 L 0.15 (the replica's diode node)
-*   iref_b -> res_high_po W 1.41 L 11.8 (about 3 kohm) -> nfet_01v8 diode W 4 L 0.15 (the vcas leg)
-*
-* Figures:
-*   iref_a_ua, iref_b_ua       output currents of copy 1
-*   bias_supply_ua             copy 1's own supply current: all that its vdd pin takes, less the two outputs
-*   iref_b_vsd                 source-drain voltage of the iref_b pfet in copy 1 (vdd - v(iref_b))
-*   iref_b_node                v(iref_b) of copy 1, the stand-in's vcas
-*   startup_node_v             the start-up leg's sense node in copy 1 (near 0 V: the leg is off)
-*   iref_b_0v3_pct             copy 3's iref_b at 0.3 V source-drain, in percent of its iref_a
-*   ramp_iref_a_ua, ramp_iref_b_ua, ramp_bias_supply_ua, ramp_startup_node_v
-*                              the same for copy 2, at the end of the supply ramp
+rasband_bias block bench: outputs into stand-ins for the lna loads, fixed supply and 1 ms ramp
+
+* every figure is an average over the last 50 us of one transient, because an
+* operating point can leave the loop in its zero-current state
 
 * copy 1: fixed supply
 vs1 vdd1 0 dc {vdd}

@@ -1,0 +1,38 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the change that removed it. Figures are from the schematic, in the runs named.
+The first two were found while rasband_bias was still being built, so those
+runs fed iref_a and iref_b from ideal 100 uA sources, and the first also used
+a simplified tank.
+
+Noise figure above the limit at slow_hot
+----------------------------------------
+
+With the planned pair (200 um of 4 um fingers at 2.5 mA, gm 33 mS a side) and
+Rf of 1 kohm, ``signoff sim`` of the noise bench gave 3.8 dB at tt and 4.52 dB
+at slow_hot in the 1.8 GHz band, against the 4.5 dB limit. The noise
+contributions at 2.1 GHz showed the drain noise of the two input devices as
+80 % of the added noise, and Rf as another 10 %.
+
+The pair was widened to 280 um and the mirror ratio raised from 25 to 35, so
+the pair runs at 3.5 mA a side for gm of 47 mS at tt. Rf was raised to about
+1.4 kohm to keep the input resistance. The same bench then gave 2.8 dB at tt
+and 3.4 dB at slow_hot, still with the 4 pF and 20 nH match.
+
+S11 above the limit at slow_hot
+-------------------------------
+
+The first external match (20 nH shunt, 4 pF series) was chosen for tt alone.
+The ac bench at slow_hot gave -6.4 dB in the 1.8 GHz band, against -7 dB. The
+pair's input impedance at each band centre spreads from 85 to 326 ohm
+(differential) over the corners, because the loop gain through the tank moves
+with gm, the coil's Q and the tank's shift at the capacitance corners.
+
+The match was chosen again against the worst case of all twelve band and
+corner cases, which gave 36 nH across the pair and 27 pF in each leg. The ac
+bench then gave -9.6 dB as the worst S11 (1.8 GHz band at slow_hot and 2.1 GHz
+band at fast_cold), and the noise figure fell to 2.3 dB at tt and 2.8 dB at
+slow_hot, because the source seen by the pair moved closer to its noise
+optimum.
