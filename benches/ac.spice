@@ -61,6 +61,9 @@ foreach name 1g8 1g9 2g1
     let divider = db((v(outp) - v(outn)) / (v(xdut.tankp) - v(xdut.tankn)))
     meas ac loss_high find divider at=2.1e9
     echo "divider_high_db = $&loss_high"
+    let tank = db(v(xdut.tankp) - v(xdut.tankn))
+    meas ac f_high_peak max_at tank
+    set tank_high_peak = "$&f_high_peak"
   end
 end
 echo "gain_min_db = $gain_min"
@@ -85,7 +88,9 @@ echo "gain_low_db = $&g_low"
 echo "s11_low_db = $&s_low"
 echo "step_2g1_db = $&step"
 echo "divider_low_db = $&loss_low"
+let low_shift = 100*(f_low_peak/$tank_high_peak - 1)
 echo "low_peak_ghz = $&f_low_peak_ghz"
+echo "low_shift_pct = $&low_shift"
 
 * control pins left open must read as band 00 in high gain
 alterparam lowgain = 0
