@@ -33,7 +33,7 @@ xgatecomp vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiascompp compp lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiascompn compn lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
-* pin pull-down, 200 kohm
+* pin pull-down, about 190 kohm
 xpulllg lowgain vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 .ends rasband_atten

@@ -30,7 +30,7 @@ xbias1p unit1p vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbias1n unit1n vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xgate1 band1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
-* pin pull-downs, 200 kohm
+* pin pull-downs, about 190 kohm
 xpull0 band0 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xpull1 band1 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
