@@ -8,10 +8,10 @@ from pathlib import Path
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 MODES = (
-    ("1.8 GHz band, high gain", "gain_1g8_db", "s11_1g8_db", "nf_1g8_db"),
-    ("1.9 GHz band, high gain", "gain_1g9_db", "s11_1g9_db", "nf_1g9_db"),
-    ("2.1 GHz band, high gain", "gain_2g1_db", "s11_2g1_db", "nf_2g1_db"),
-    ("2.1 GHz band, low gain", "gain_low_db", "s11_low_db", "nf_low_db"),
+    ("1.8 GHz band, high gain", "gain_1g8_db", "s11_1g8_db", "nf_1g8_db", "power_1g8_mw"),
+    ("1.9 GHz band, high gain", "gain_1g9_db", "s11_1g9_db", "nf_1g9_db", "power_1g9_mw"),
+    ("2.1 GHz band, high gain", "gain_2g1_db", "s11_2g1_db", "nf_2g1_db", "power_2g1_mw"),
+    ("2.1 GHz band, low gain", "gain_low_db", "s11_low_db", "nf_low_db", "power_low_mw"),
 )
 
 
@@ -54,14 +54,13 @@ def main(argv=None):
 
     for corner, values in table.items():
         print(f"\n{corner} (schematic)")
-        print(f"{'mode':28s} {'gain dB':>8s} {'S11 dB':>8s} {'NF dB':>8s}")
-        for label, gain, s11, nf in MODES:
-            print(f"{label:28s} {cell(values, gain)} {cell(values, s11)} {cell(values, nf)}")
+        print(f"{'mode':28s} {'gain dB':>8s} {'S11 dB':>8s} {'NF dB':>8s} {'power mW':>8s}")
+        for label, *names in MODES:
+            print(f"{label:28s} " + " ".join(cell(values, name) for name in names))
         extras = [
             ("gain step at 2.1 GHz", "step_2g1_db", "dB"),
             ("lowest Rollett K", "k_min", ""),
             ("input 1 dB compression", "p1db_dbm", "dBm"),
-            ("supply power", "power_mw", "mW"),
             ("pair current after ramp", "core_ma", "mA"),
         ]
         for label, name, unit in extras:

@@ -48,7 +48,7 @@ as named.
 | Low-gain gain at 2.1 GHz | 10.3 dB | ac |
 | Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.23 | stability |
 | Input 1 dB compression at 2.1 GHz | -9.1 dBm | p1db |
-| Supply power | 13.8 mW | power |
+| Supply power, the same in every mode | 13.8 mW | power |
 | Pair current after a 1 ms supply ramp | 7.27 mA | startup |
 | Worst gain imbalance of 30 mismatch samples | 0.32 dB | mismatch |
 
@@ -76,7 +76,7 @@ Two commands do the whole set-up on a fresh machine and then run:
 
 | Command | What it does |
 | --- | --- |
-| `make typ` | the whole LNA at tt, printing gain, S11 and noise figure for each mode and the supply power |
+| `make typ` | the whole LNA at tt, printing gain, S11, noise figure and supply power for each mode |
 | `make check` | the test suite of the measurement code, then `signoff run signoff/rasband.toml` |
 | `make corners` | the ac, noise, stability, startup and mismatch benches at every corner, as a table |
 | `make test` | the test suite alone |
