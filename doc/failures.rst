@@ -36,3 +36,15 @@ bench then gave -9.6 dB as the worst S11 (1.8 GHz band at slow_hot and 2.1 GHz
 band at fast_cold), and the noise figure fell to 2.3 dB at tt and 2.8 dB at
 slow_hot, because the source seen by the pair moved closer to its noise
 optimum.
+
+Off band units heavier than budgeted
+------------------------------------
+
+The tank budget gave the switched bank 0.06 pF a side when off. In the tank
+bench (``signoff sim`` of benches/tank.spice at tt) the band0 and band1
+switches, sized for Q of at least 30 at slow_cold, leave 68 fF and 43 fF a
+side through their MIMs, so with the planned 0.30 pF fixed MIM every band sat
+about 3 % low. The fixed MIM was cut to 0.236 pF a side and the unit MIMs were
+raised to 0.283 and 0.179 pF, so that each unit still adds 0.21 and 0.13 pF
+when on. The tank bench then put the three bands at 2.099, 1.899 and 1.799
+GHz, with the bench's 0.15 pF stand-in for the pair's drain.

@@ -35,22 +35,22 @@ pF in each leg, both of Q 40) and mixer load (150 fF and 2 kohm on each
 output). They were made by `signoff run signoff/rasband.toml`, bench by bench
 as named.
 
-| Figure | 1.8 GHz band | 1.9 GHz band | 2.1 GHz band | Bench |
-| --- | --- | --- | --- | --- |
-| Voltage gain, high gain (dB) | 19.1 | 19.6 | 20.6 | ac |
-| Differential S11 (dB) | -25.7 | -28.6 | -21.5 | ac |
-| Noise figure (dB) | 2.29 | 2.28 | 2.27 | noise |
-| -3 dB span (GHz) | 1.62 to 2.03 | 1.71 to 2.14 | 1.90 to 2.36 | ac |
+| Figure | 1.8 GHz band | 1.9 GHz band | 2.1 GHz band | Bench | View |
+| --- | --- | --- | --- | --- | --- |
+| Voltage gain, high gain (dB) | 19.1 | 19.6 | 20.6 | ac | schematic |
+| Differential S11 (dB) | -25.7 | -28.6 | -21.5 | ac | schematic |
+| Noise figure (dB) | 2.29 | 2.28 | 2.27 | noise | schematic |
+| -3 dB span (GHz) | 1.62 to 2.03 | 1.71 to 2.14 | 1.90 to 2.36 | ac | schematic |
 
-| Figure | Value | Bench |
-| --- | --- | --- |
-| Gain step at 2.1 GHz | 10.3 dB | ac |
-| Low-gain gain at 2.1 GHz | 10.3 dB | ac |
-| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.23 | stability |
-| Input 1 dB compression at 2.1 GHz | -9.1 dBm | p1db |
-| Supply power, the same in every mode | 13.8 mW | power |
-| Pair current after a 1 ms supply ramp | 7.27 mA | startup |
-| Worst gain imbalance of 30 mismatch samples | 0.32 dB | mismatch |
+| Figure | Value | Bench | View |
+| --- | --- | --- | --- |
+| Gain step at 2.1 GHz | 10.3 dB | ac | schematic |
+| Low-gain gain at 2.1 GHz | 10.3 dB | ac | schematic |
+| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.23 | stability | schematic |
+| Input 1 dB compression at 2.1 GHz | -9.1 dBm | p1db | schematic |
+| Supply power, the same in every mode | 13.8 mW | power | schematic |
+| Pair current after a 1 ms supply ramp | 7.27 mA | startup | schematic |
+| Worst gain imbalance of 30 mismatch samples | 0.32 dB | mismatch | schematic |
 
 The figures at the other corners, and those that are not yet met or not yet
 built, are listed by the sign-off run. The least gain is 15.9 dB (1.8 GHz
