@@ -43,8 +43,9 @@ Off band units heavier than budgeted
 The tank budget gave the switched bank 0.06 pF a side when off. In the tank
 bench (``signoff sim`` of benches/tank.spice at tt) the band0 and band1
 switches, sized for Q of at least 30 at slow_cold, leave 68 fF and 43 fF a
-side through their MIMs, so with the planned 0.30 pF fixed MIM every band sat
-about 3 % low. The fixed MIM was cut to 0.236 pF a side and the unit MIMs were
+side through their MIMs. With the planned 0.30 pF fixed MIM the tank would
+carry 0.05 pF a side more than budgeted, which by calculation lowers every
+band by about 2.5 %. The fixed MIM was cut to 0.236 pF a side and the unit MIMs were
 raised to 0.283 and 0.179 pF, so that each unit still adds 0.21 and 0.13 pF
 when on. The tank bench then put the three bands at 2.099, 1.899 and 1.799
 GHz, with the bench's 0.15 pF stand-in for the pair's drain.
