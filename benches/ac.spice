@@ -15,24 +15,12 @@ echo "id_side_ma = $&id_pair"
 
 * high gain, each band in its own code
 set gain_min = 1e3
-foreach name 1g8 1g9 2g1
-  strcmp is_1g8 $name 1g8
-  strcmp is_2g1 $name 2g1
-  if $is_1g8 = 0
-    alterparam band0 = 1
-    alterparam band1 = 1
-    set centre = 1.8e9
-  else
-    if $is_2g1 = 0
-      alterparam band0 = 0
-      alterparam band1 = 0
-      set centre = 2.1e9
-    else
-      alterparam band0 = 1
-      alterparam band1 = 0
-      set centre = 1.9e9
-    end
-  end
+foreach band 18 19 21
+  strslice units $band 0 1
+  strslice tenths $band 1 1
+  set name = "{$units}g{$tenths}"
+  set centre = "{$band}e8"
+  alterparam band = $band
   reset
   ac lin 361 1.2e9 3.0e9
   let gain = db((v(outp) - v(outn)) / (v(mp) - v(mn)))
@@ -55,7 +43,7 @@ foreach name 1g8 1g9 2g1
   if g_centre < $gain_min
     set gain_min = "$&g_centre"
   end
-  if $is_2g1 = 0
+  if $band = 21
     set g_high_2g1 = "$&g_centre"
     set s_high_2g1 = "$&s_centre"
     let divider = db((v(outp) - v(outn)) / (v(xdut.tankp) - v(xdut.tankn)))
@@ -69,8 +57,7 @@ end
 echo "gain_min_db = $gain_min"
 
 * low gain, 2.1 GHz code
-alterparam band0 = 0
-alterparam band1 = 0
+alterparam band = 21
 alterparam lowgain = 1
 reset
 ac lin 361 1.2e9 3.0e9

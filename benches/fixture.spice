@@ -19,7 +19,8 @@ cloadn outn 0 150f
 rloadn outn 0 2k noisy=0
 
 * control pins through 1 kohm with 1 ns edges; pin_open=1 leaves them open
-.param band0=0 band1=0 lowgain=0 pin_open=0
+* band is a band centre in units of 100 MHz (18, 19 or 21) and sets its code
+.param band=21 band0={band < 20 ? 1 : 0} band1={band < 18.5 ? 1 : 0} lowgain=0 pin_open=0
 vband0 band0_drive 0 dc {band0*vdd} pwl(0 0 1n {band0*vdd})
 rband0 band0_drive band0 {1k + pin_open*1e15}
 vband1 band1_drive 0 dc {band1*vdd} pwl(0 0 1n {band1*vdd})

@@ -7,24 +7,12 @@ vsrc srcp srcn dc 0 ac 1
 set num_threads=1
 save v(outp) v(outn) v(mp) v(mn)
 set imbalance = 0
-foreach name 1g8 1g9 2g1
-  strcmp is_1g8 $name 1g8
-  strcmp is_2g1 $name 2g1
-  if $is_1g8 = 0
-    alterparam band0 = 1
-    alterparam band1 = 1
-    set centre = 1.8e9
-  else
-    if $is_2g1 = 0
-      alterparam band0 = 0
-      alterparam band1 = 0
-      set centre = 2.1e9
-    else
-      alterparam band0 = 1
-      alterparam band1 = 0
-      set centre = 1.9e9
-    end
-  end
+foreach band 18 19 21
+  strslice units $band 0 1
+  strslice tenths $band 1 1
+  set name = "{$units}g{$tenths}"
+  set centre = "{$band}e8"
+  alterparam band = $band
   reset
   ac lin 1 $centre $centre
   let difference = abs(db(v(outp)) - db(v(outn)))
