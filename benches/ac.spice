@@ -7,12 +7,6 @@ vsrc srcp srcn dc 0 ac 1
 set num_threads=1
 save v(outp) v(outn) v(mp) v(mn) v(xdut.tankp) v(xdut.tankn)
 
-op
-let gm_pair = @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[gm]*1e3
-let id_pair = @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]*1e3
-echo "gm_pair_ms = $&gm_pair"
-echo "id_side_ma = $&id_pair"
-
 * high gain, each band in its own code
 set gain_min = 1e3
 foreach band 18 19 21

@@ -18,17 +18,19 @@ rloadp outp 0 2k noisy=0
 cloadn outn 0 150f
 rloadn outn 0 2k noisy=0
 
-* control pins through 1 kohm with 1 ns edges; pin_open=1 leaves them open
+* control pins through 1 kohm, held at their level from t = 0
+* pin_open=1 leaves them open
 * band is a band centre in units of 100 MHz (18, 19 or 21) and sets its code
 .param band=21 band0={band < 20 ? 1 : 0} band1={band < 18.5 ? 1 : 0} lowgain=0 pin_open=0
-vband0 band0_drive 0 dc {band0*vdd} pwl(0 0 1n {band0*vdd})
+vband0 band0_drive 0 dc {band0*vdd}
 rband0 band0_drive band0 {1k + pin_open*1e15}
-vband1 band1_drive 0 dc {band1*vdd} pwl(0 0 1n {band1*vdd})
+vband1 band1_drive 0 dc {band1*vdd}
 rband1 band1_drive band1 {1k + pin_open*1e15}
-vlowgain lowgain_drive 0 dc {lowgain*vdd} pwl(0 0 1n {lowgain*vdd})
+vlowgain lowgain_drive 0 dc {lowgain*vdd}
 rlowgain lowgain_drive lowgain {1k + pin_open*1e15}
 
 xdut vdd 0 inp inn outp outn band0 band1 lowgain rasband
 .include ../spice/rasband.spice
 .include ../spice/rasband_core.spice
 .include ../spice/rasband_coil.spice
+.include ../spice/rasband_bias.spice

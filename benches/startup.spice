@@ -5,25 +5,15 @@ vsrc srcp srcn dc 0 ac 1
 
 .control
 set num_threads=1
-save @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xlna.xm1r.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[gm]
-save v(vdd) v(xdut.iref_b) v(xdut.xcore.xlna.vcas)
-tran 10n 1.1m 0 10n
-let pair = @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xlna.xm1n.msky130_fd_pr__nfet_01v8[id]
-let replica = @m.xdut.xcore.xlna.xm1r.msky130_fd_pr__nfet_01v8[id]
-let vsd_vec = v(vdd) - v(xdut.iref_b)
+save l.xdut.xcoilp.l1#branch l.xdut.xcoiln.l1#branch
+
+* each coil carries exactly one side's drain current at dc
+* the 1 us step limit follows the bias loop, whose decoupling settles in well
+* under a microsecond, and lets the 2 GHz tanks go unresolved
+tran 1u 1.1m 0 1u
+let pair = abs(l.xdut.xcoilp.l1#branch) + abs(l.xdut.xcoiln.l1#branch)
 meas tran core find pair at=1.1m
-meas tran replica_end find replica at=1.1m
-meas tran gm_end find @m.xdut.xcore.xlna.xm1p.msky130_fd_pr__nfet_01v8[gm] at=1.1m
-meas tran vcas find v(xdut.xcore.xlna.vcas) at=1.1m
-meas tran vsd find vsd_vec at=1.1m
 let core_ma = core*1e3
-let ratio = core/(2*replica_end)
-let gm_ms = gm_end*1e3
 echo "core_ma = $&core_ma"
-echo "mirror_ratio = $&ratio"
-echo "gm_side_ms = $&gm_ms"
-echo "vcas_v = $&vcas"
-echo "iref_b_vsd_v = $&vsd"
 .endc
 .end

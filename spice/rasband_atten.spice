@@ -12,7 +12,7 @@ xholdn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=98
 * one 40 um switch between the two shunt mims puts 16 ohm in each side and
 * gives a 10.4 dB step (tank bench, tt)
 xshuntp outp shuntp sky130_fd_pr__cap_mim_m3_1 w=28.99 l=28.99
-xshuntn shuntn outn sky130_fd_pr__cap_mim_m3_1 w=28.99 l=28.99
+xshuntn outn shuntn sky130_fd_pr__cap_mim_m3_1 w=28.99 l=28.99
 xswitchlg shuntp gatelg shuntn vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * switch bias at vsw, 50 kohm
@@ -27,7 +27,7 @@ xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 * the slow corners, and 64 um gives q 40 at slow_cold and leaves 28 fF per
 * side when off (tank bench)
 xcompp tankp compp sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
-xcompn compn tankn sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
+xcompn tankn compn sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
 xswitchcomp compp gatecomp compn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xgatecomp vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiascompp compp lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3

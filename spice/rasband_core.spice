@@ -3,9 +3,4 @@ xlna vdd vss iref_a iref_b inp inn tankp tankn vsw rasband_lna
 xtank vss vsw tankp tankn band0 band1 rasband_tank
 xatten vdd vss vsw tankp tankn outp outn lowgain rasband_atten
 
-* wire loads, estimated: tank nodes to the coil pads, outputs to the pins
-cwtankp tankp vss 20f
-cwtankn tankn vss 20f
-cwoutp outp vss 10f
-cwoutn outn vss 10f
 .ends

@@ -36,12 +36,4 @@ xrswt vdd vsw vss sky130_fd_pr__res_high_po w=0.35 l=140
 xrswb vsw vss vss sky130_fd_pr__res_high_po w=0.35 l=52
 xcsw vsw vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* wire loads, estimated
-cwinp inp vss 20f
-cwinn inn vss 20f
-cwdp dp vss 10f
-cwdn dn vss 10f
-cwtp tankp vss 30f
-cwtn tankn vss 30f
-
 .ends

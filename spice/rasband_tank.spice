@@ -10,7 +10,7 @@ xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 * the mims are 0.283 pF because the off switch already leaves 68 fF per side,
 * and 152 um gives q 36.8 at slow_cold and 30.7 at slow_hot (tank bench)
 xcap0p tankp unit0p sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
-xcap0n unit0n tankn sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
+xcap0n tankn unit0n sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
 xswitch0 unit0p gate0 unit0n vss sky130_fd_pr__nfet_01v8 l=0.15 w=152 nf=38 ad=22.04 as=23.2 pd=163 ps=171.6
 
 * switch bias at vsw, 50 kohm
@@ -22,7 +22,7 @@ xgate0 band0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 * 0.179 pF mims over a 43 fF off state, and 96 um gives q 36.5 at slow_cold
 * and 30.5 at slow_hot (tank bench)
 xcap1p tankp unit1p sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xcap1n unit1n tankn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+xcap1n tankn unit1n sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 xswitch1 unit1p gate1 unit1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 
 * switch bias at vsw, 50 kohm
