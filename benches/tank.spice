@@ -38,6 +38,8 @@ rloadn outn 0 2k noisy=0
 icoil 0 coilprobe dc 1m
 xcoilprobe coilprobe 0 rasband_coil
 
+.include ../spice/rasband_coil.spice
+
 .control
 set num_threads=1
 save tankp tankn outp outn coilprobe

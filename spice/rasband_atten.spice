@@ -21,15 +21,15 @@ xbiaslgn shuntn vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * tank compensation, on in high gain
-* the gate is held at vdd and the channel follows lowgain, so a high lowgain
-* turns the switch off without an inverter
-* 0.294 pF mims keep the low-gain peak within 0.25 % of high gain at tt and
-* the slow corners, and 64 um gives q 40 at slow_cold and leaves 28 fF per
-* side when off (tank bench)
-xcompp tankp compp sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
-xcompn tankn compn sky130_fd_pr__cap_mim_m3_1 w=11.96 l=11.96
-xswitchcomp compp gatecomp compn vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xgatecomp vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+* the channel follows lowgain, so a high lowgain turns the switch off without
+* an inverter
+* the gate sits at 0.78 vdd, not vdd, so that an off switch keeps its gate
+* below the channel while the tank swings at -15 dBm in low gain
+xcompp tankp compp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xcompn tankn compn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xswitchcomp compp gatecomp compn vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+xgatecompt vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=64
+xgatecompb gatecomp vss vss sky130_fd_pr__res_high_po w=0.35 l=226
 xbiascompp compp lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiascompn compn lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
