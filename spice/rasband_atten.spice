@@ -23,13 +23,13 @@ xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 * tank compensation, on in high gain
 * the channel follows lowgain, so a high lowgain turns the switch off without
 * an inverter
-* the gate sits at 0.78 vdd, not vdd, so that an off switch keeps its gate
+* the gate sits at 0.72 vdd, not vdd, so that an off switch keeps its gate
 * below the channel while the tank swings at -15 dBm in low gain
 xcompp tankp compp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 xcompn tankn compn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-xswitchcomp compp gatecomp compn vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
-xgatecompt vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=64
-xgatecompb gatecomp vss vss sky130_fd_pr__res_high_po w=0.35 l=226
+xswitchcomp compp gatecomp compn vss sky130_fd_pr__nfet_01v8 l=0.15 w=112 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
+xgatecompt vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=81
+xgatecompb gatecomp vss vss sky130_fd_pr__res_high_po w=0.35 l=209
 xbiascompp compp lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiascompn compn lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
