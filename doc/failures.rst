@@ -49,3 +49,40 @@ band by about 2.5 %. The fixed MIM was cut to 0.236 pF a side and the unit MIMs 
 raised to 0.283 and 0.179 pF, so that each unit still adds 0.21 and 0.13 pF
 when on. The tank bench then put the three bands at 2.099, 1.899 and 1.799
 GHz, with the bench's 0.15 pF stand-in for the pair's drain.
+
+Compensation switch too weak with its gate below vdd
+----------------------------------------------------
+
+The compensation switch first had its gate at vdd, so in low gain its gate
+and channel both sat at the supply and the tank swing of a -15 dBm input
+turned it on. Moving the gate to 0.78 vdd with a res_high_po divider cut its
+drive in high gain, and the tank bench gave a switch Q of 27 at slow_cold with
+the 64 um device, against 40 before. The stress bench then showed the gate
+still 0.15 V above the channel at tt in the 2.1 GHz band in low gain.
+
+The gate now sits at 0.72 vdd and the switch is 112 um wide, which gives Q of
+37 at slow_cold and 29 at slow_hot (tank bench). Its off state leaves more
+capacitance, so the compensation MIMs were raised from 11.96 to 12.3 um, which
+puts the low-gain tank within 0.5 % of the high-gain one at tt and the slow
+corners and 0.6 % at fast_cold (ac bench).
+
+Tank load alone made S11 worse at slow_hot
+------------------------------------------
+
+A 3 kohm res_high_po across the tanks lowers the tank Q, so the input moves
+less as the tank shifts over the capacitance corners, and fast_cold improved
+from -9.4 to -12.1 dB in the 2.1 GHz band. With Rf unchanged at 1.35 kohm the
+input resistance rose, and S11 in the 1.8 GHz band at slow_hot fell from -9.1
+to -8.8 dB (ac bench, ``signoff sim`` over the four corners). Rf was cut to
+about 1.2 kohm and the shunt coil of the external match raised from 36 to 45
+nH, chosen against the twelve band and corner cases, which gave -10.1 dB as
+the worst S11.
+
+Gain imbalance rose with the shorter Rf
+---------------------------------------
+
+The shorter Rf, drawn 1 um wide and 2.5 um long, raised the worst of the 30
+mismatch samples from 0.32 to 0.40 dB at tt and to 0.43 dB at fast_cold
+(mismatch bench), because Rf's mismatch sets most of the imbalance. Rf is now
+2 um wide and 6.1 um long for the same resistance, and the worst sample fell
+to 0.16 dB at tt and 0.17 dB over the four corners.

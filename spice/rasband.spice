@@ -4,12 +4,12 @@ xcore vdd vss iref_a iref_b inp inn tankp tankn outp outn band0 band1 lowgain ra
 xcoilp tankp vdd rasband_coil
 xcoiln tankn vdd rasband_coil
 
-* wire loads, estimated
-* the core's own wiring is counted here too until the drawn core is extracted
-cwtankp tankp vss 50f
-cwtankn tankn vss 50f
-cwinp inp vss 20f
-cwinn inn vss 20f
+* routing from the core's edge, estimated
+* the core's own wiring comes from its extraction
+cwtankp tankp vss 20f
+cwtankn tankn vss 20f
+cwinp inp vss 10f
+cwinn inn vss 10f
 cwoutp outp vss 10f
 cwoutn outn vss 10f
 .ends

@@ -3,8 +3,8 @@
 * fixed capacitance, 0.236 pF per side
 * smaller than the 0.30 pF budget because the two off units leave 0.11 pF per
 * side on the tank instead of 0.06 pF (tank bench, tt)
-xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
-xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * band0 unit, adds 0.21 pF per side
 * the mims are 0.283 pF because the off switch already leaves 68 fF per side,
