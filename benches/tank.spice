@@ -39,6 +39,8 @@ icoil 0 coilprobe dc 1m
 xcoilprobe coilprobe 0 rasband_coil
 
 .include ../spice/rasband_coil.spice
+.include ../spice/rasband_tank.spice
+.include ../spice/rasband_atten.spice
 
 .control
 set num_threads=1

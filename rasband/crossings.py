@@ -83,6 +83,11 @@ def read_config(path: Path) -> tuple[list[Corner], list[Row], list[str]]:
     return corners, rows, benches
 
 
+def drawn_cells(path: Path) -> list[str]:
+    config = tomllib.loads(path.read_text())
+    return [entry["name"] for entry in config.get("cell", []) if entry.get("layout")]
+
+
 def read_values(path: Path) -> dict[tuple[str, str], Value]:
     try:
         text = path.read_text()
@@ -157,7 +162,7 @@ def list_table(header: list[str], lines: list[list[str]]) -> list[str]:
     return text + [""]
 
 
-def page(corners: list[Corner], rows: list[Row], benches: list[str], values: dict) -> str:
+def page(corners: list[Corner], rows: list[Row], benches: list[str], values: dict, drawn: list[str] = ()) -> str:
     lines, misses = table(corners, rows, values)
     names = ", ".join(benches[:-1]) + f" and {benches[-1]}" if len(benches) > 1 else "".join(benches)
     supplies = [corner.vdd for corner in corners]
@@ -187,8 +192,16 @@ def page(corners: list[Corner], rows: list[Row], benches: list[str], values: dic
         "",
         f"The figures are from ``{RUN}``, which runs the testbenches at every",
         "crossing and then writes this page with the script rasband.crossings. Each",
-        "limit is the specification's, and the view column says which netlist was",
-        "simulated.",
+        "limit is the specification's. The view column gives signoff's own label of",
+        "each run, which reads schematic where any cell of the run is simulated from",
+        "its schematic and configured where the testbench holds its cells itself.",
+    ]
+    if drawn:
+        text += [
+            f"Wherever a testbench holds {' or '.join(drawn)}, that cell is simulated from",
+            "the netlist extracted from its layout.",
+        ]
+    text += [
         "",
     ]
     text += list_table(["Row", "Limit", "Unit", *[c.name for c in corners], "View"], lines)
@@ -216,7 +229,7 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         corners, rows, benches = read_config(args.config)
-        text = page(corners, rows, benches, read_values(args.values))
+        text = page(corners, rows, benches, read_values(args.values), drawn_cells(args.config))
     except CrossingsError as error:
         print(f"rasband.crossings: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
 .subckt rasband_tank vss vsw tankp tankn band0 band1
 
-* fixed capacitance, 0.236 pF per side
-* smaller than the 0.30 pF budget because the two off units leave 0.11 pF per
-* side on the tank instead of 0.06 pF (tank bench, tt)
+* fixed capacitance, 0.12 pF per side
+* retuned on the extracted core, whose wiring and mim plate overlaps add about
+* 0.11 pF to each tank node, so the schematic alone peaks 6 to 9 % high
 xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 

@@ -6,7 +6,8 @@ a cascode, loaded by an LC tank whose 6 nH coil sits outside the core. A
 res_high_po resistor in series with a MIM blocking capacitor feeds each tank
 node back to its own gate, so the input resistance is set near 100 ohm per
 side and one external LC match serves all three bands. Two switched MIM units
-retune the tanks, and a switched capacitive divider at the outputs gives a
+retune the tanks, a 3 kohm load across them keeps the input steady as the tank
+moves over corners, and a switched capacitive divider at the outputs gives a
 low-gain mode about 10 dB down. A beta-multiplier with a start-up leg sets the
 bias, and a replica with its own cascode mirrors it into the pair at 35 times
 its current. The IP works from 1.62 to 1.98 V and from -40 to 85 C.
@@ -29,33 +30,72 @@ its current. The IP works from 1.62 to 1.98 V and from -40 to 85 C.
 
 ## Results at typical
 
-All figures are from the schematic (no layout is drawn yet) at tt, 1.8 V and
-27 C, with the benches' 200 ohm source, fixed match (36 nH across the pair, 27
-pF in each leg, both of Q 40) and mixer load (150 fF and 2 kohm on each
-output). They were made by `signoff run signoff/rasband.toml`, bench by bench
-as named.
+Figures at tt, 1.8 V and 27 C, with the benches' 200 ohm source, fixed match
+(45 nH across the pair, 27 pF in each leg, both of Q 40) and mixer load (150
+fF and 2 kohm on each output). The extracted column comes from `signoff run
+signoff/rasband.toml`, which simulates the core as extracted by Magic from
+layout/rasband_core.tcl and the bias block as its schematic. Its table labels
+such rows "schematic" because the bias is not drawn, while the cells it
+simulates name the core as extracted. The schematic column comes from
+`signoff sim signoff/rasband.toml BENCH --schematic --corner tt`. The fixed
+tank MIM was retuned on the extracted core, so the schematic alone peaks 6 to
+9 % high (1.8 GHz band at 1.92 GHz, 2.1 GHz band at 2.29 GHz).
 
-| Figure | 1.8 GHz band | 1.9 GHz band | 2.1 GHz band | Bench | View |
-| --- | --- | --- | --- | --- | --- |
-| Voltage gain, high gain (dB) | 19.1 | 19.6 | 20.6 | ac | schematic |
-| Differential S11 (dB) | -25.7 | -28.6 | -21.5 | ac | schematic |
-| Noise figure (dB) | 2.29 | 2.28 | 2.27 | noise | schematic |
-| -3 dB span (GHz) | 1.62 to 2.03 | 1.71 to 2.14 | 1.90 to 2.36 | ac | schematic |
-
-| Figure | Value | Bench | View |
+| Figure | Extracted | Schematic | Bench |
 | --- | --- | --- | --- |
-| Gain step at 2.1 GHz | 10.3 dB | ac | schematic |
-| Low-gain gain at 2.1 GHz | 10.3 dB | ac | schematic |
-| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.23 | stability | schematic |
-| Input 1 dB compression at 2.1 GHz | -9.1 dBm | p1db | schematic |
-| Supply power, the same in every mode | 13.8 mW | power | schematic |
-| Pair current after a 1 ms supply ramp | 7.27 mA | startup | schematic |
-| Worst gain imbalance of 30 mismatch samples | 0.32 dB | mismatch | schematic |
+| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.9 / 17.3 / 18.1 | 17.0 / 17.3 / 17.8 | ac |
+| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -22.7 / -22.6 / -21.8 | -15.9 / -14.1 / -11.4 | ac |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.31 / 2.31 / 2.34 | 2.32 / 2.32 / 2.32 | noise |
+| -3 dB span, 1.8 GHz band (GHz) | 1.60 to 2.09 | 1.67 to 2.19 | ac |
+| -3 dB span, 1.9 GHz band (GHz) | 1.68 to 2.20 | 1.77 to 2.34 | ac |
+| -3 dB span, 2.1 GHz band (GHz) | 1.83 to 2.40 | 1.98 to 2.63 | ac |
+| Gain step at 2.1 GHz (dB) | 9.72 | 10.44 | ac |
+| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.27 | 1.26 | stability |
+| Input 1 dB compression at 2.1 GHz (dBm) | -6.6 | -6.4 | p1db |
+| Supply power (mW) | 13.8 | 13.8 | power |
+| Pair current after a 1 ms supply ramp (mA) | 7.26 | 7.26 | startup |
+| Worst gain imbalance of 30 mismatch samples (dB) | 0.16 | 0.14 | mismatch |
 
-The figures at the other corners, and those that are not yet met or not yet
-built, are listed by the sign-off run. The least gain is 15.9 dB (1.8 GHz
-band at slow_hot), the worst S11 is -9.1 dB (1.8 GHz band at slow_hot) and the
-worst noise figure is 2.92 dB (1.8 GHz band at slow_hot).
+The drawn core measures 165.0 by 148.5 um (24,507 um², from `signoff run
+signoff/rasband_core.toml`), which passes DRC in the kit's KLayout deck and
+in Magic's rules, matches its schematic in LVS, and meets core_gain at every
+corner (least 14.55 dB at slow_hot).
+
+![rasband_core layout](doc/rasband_core_layout.png)
+
+## Margins
+
+Every row of the specification at its worst corner, on the extracted core,
+from `signoff run signoff/rasband.toml`. The design also keeps two margins of
+its own: at least 13 dB of gain at every centre and corner, and at most 3.0
+dB of noise figure at slow_hot.
+
+| Row | Limit | Worst | Corner |
+| --- | --- | --- | --- |
+| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 14.55 / 15.06 / 15.95 dB | slow_hot |
+| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.75 / -10.51 / -10.23 dB | fast_cold |
+| Span of the 1.8 GHz band | contains 1.8 GHz | 1.698 GHz low edge, 1.947 GHz high edge | fast_cold, slow_cold |
+| Span of the 1.9 GHz band | contains 1.9 GHz | 1.774 GHz low edge, 2.049 GHz high edge | fast_cold, slow_cold |
+| Span of the 2.1 GHz band | contains 2.1 GHz | 1.922 GHz low edge, 2.251 GHz high edge | fast_cold, slow_cold |
+| Gain step at 2.1 GHz | 8 to 12 dB | 9.40 to 9.85 dB | slow_hot, slow_cold |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.95 / 2.95 / 2.99 dB | slow_hot |
+| Gain imbalance, 30 samples | at most 0.5 dB | 0.16 dB at tt, 0.20 dB over the corners | fast_cold |
+| Input 1 dB compression | at least -20 dBm | -6.6 dBm | tt only |
+| Supply power | at most 16 mW | 13.8 mW | tt only |
+| Rollett K | at least 1 | 1.23 | fast_cold |
+| Pair current after start-up | at least 2 mA | 4.71 mA | slow_cold |
+| Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
+| core_gain, core alone | at least 10 dB | 14.55 dB | slow_hot |
+| Model agreement, IIP3 | | not built | |
+
+At -20 dBm, the least input compression point allowed, the largest
+drain-source, gate-source or gate-drain voltage of any device is 1.72 V at tt
+and 1.94 V at fast_cold (cascodes, 2.1 GHz band), against 1.98 V. At -15 dBm
+every off switch keeps its gate at most 0.04 V above its channel at tt and
+0.03 V below it at fast_cold. Both come from the stress bench on the
+schematic, run with the fixed MIM of the first cut, which put the schematic's
+tanks at the band centres as the extracted core has them now
+(the design review gives both runs).
 
 ## Pins
 
@@ -72,33 +112,37 @@ unconnected IP runs in the 2.1 GHz band in high gain.
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine and then run:
-
 | Command | What it does |
 | --- | --- |
 | `make typ` | the whole LNA at tt, printing gain, S11, noise figure and supply power for each mode |
-| `make check` | the test suite of the measurement code, then `signoff run signoff/rasband.toml` |
+| `make check` | the test suite, the layout, then `signoff run` of signoff/rasband_core.toml and signoff/rasband.toml |
 | `make corners` | the ac, noise, stability, startup and mismatch benches at every corner, as a table |
+| `make layout extract` | draws the core into build/layout/, extracts it, and runs the ac and noise benches at tt on the extracted netlist |
+| `make layout-png` | redraws doc/rasband_core_layout.png from the built GDS |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.rst |
 | `make test` | the test suite alone |
 
 The set-up installs the Python packages in requirements.txt with pip. The
-machine must provide ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A) and
-`signoff`.
+machine must provide ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT` (sky130A) and `signoff`.
 
 `signoff` is the project's sign-off command and a tool that the project needs.
 It runs the benches at every corner, judges each figure against the
-specification's limits in signoff/rasband.limits.toml, and tries the planted
-faults. Only a last line of SIGNOFF PASS is signed off. The run ends in
-SIGNOFF OPEN while anything stands in signoff/pending, which holds every row
-not yet met and every part not yet built, with its reason.
+specification's limits in signoff/rasband.limits.toml and
+signoff/rasband_core.limits.toml, checks the drawn core's DRC and LVS, and
+tries the planted faults. Only a last line of SIGNOFF PASS is signed off. The
+run ends in SIGNOFF OPEN while anything stands in signoff/pending, which holds
+every row not yet met and every part not yet built, with its reason.
 
 ## Contents
 
 | Path | Contents |
 | --- | --- |
-| spice/ | one hand-written subcircuit a cell: rasband_bias, rasband_lna, rasband_tank, rasband_atten (leaf cells), rasband_core, rasband_coil, rasband |
-| benches/ | ngspice testbenches, all built on benches/fixture.spice |
-| rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables |
+| spice/ | one hand-written subcircuit a cell: rasband_bias, rasband_lna, rasband_tank, rasband_atten, rasband_core, rasband_coil, rasband |
+| layout/ | rasband_core.tcl, the Magic script that draws the core from the kit's device generators, and plot.py for its picture |
+| benches/ | ngspice testbenches, all built on benches/fixture.spice; stress and operating are design benches run with `--schematic` |
+| rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page |
 | tests/ | pytest suite, with its own inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, kept outside signoff/ because CI runs every configuration there |
+| doc/ | design review, design failures, crossings and the layout picture |
