@@ -2,10 +2,16 @@ Design review
 =============
 
 The plan was reviewed before circuit work by reading and hand calculation,
-and a second reading added one case. Each finding below gives the failing
-case, its severity, the change made in the first cut, and the run that covers
-it. Figures are from the schematic, in ``signoff run signoff/rasband.toml``,
-at tt unless another corner is named.
+and a second reading added one case. The first cut was then reviewed again
+with the layout, model and CI plan (cases L1 to L6), and its schematic was
+tried at large inputs, supply events, many mismatch samples and crossings
+(cases M1 to M4). Each finding below gives the failing case, its severity,
+the change made, and the run that covers it. Cases R1 to S1 give the figures
+of the first cut, from the schematic in ``signoff run signoff/rasband.toml``
+at tt unless another corner is named. Cases L1 to M4 give the figures of the
+drawn core, extracted, from ``signoff run`` of signoff/rasband.toml and
+signoff/rasband_core.toml, except where a design bench on the schematic is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +99,105 @@ at tt unless another corner is named.
      - mismatch: worst sample 0.317 dB at tt, 0.311 dB at slow_cold, 0.304 dB
        at slow_hot and 0.347 dB at fast_cold. The rise at slow_cold did not
        appear.
+   * - L1
+     - Once the core is drawn, every bench simulates the flat extraction,
+       whose devices are renamed and whose inner nets are flattened, so the
+       probes of the ac, startup and p1db benches inside the core raise
+       ngspice errors and void their rows.
+     - blocks most rows
+     - Rows take their figures from pins and from devices outside the core.
+       The startup row reads the pair current from the coils' branch
+       currents. The pair's gm, vcas and the switch voltages moved to the
+       design benches operating and stress, run with ``--schematic``.
+     - ``signoff run signoff/rasband.toml`` on the extracted core: every row
+       has a figure at every corner. startup 7.26 mA at tt, 4.71 mA at
+       slow_cold.
+   * - L2
+     - core_gain can never pass in a configuration of kind analog while its
+       bench holds the undrawn bias as a listed cell.
+     - blocks core_gain
+     - signoff/rasband_core.toml lists rasband_core alone, and the fixture
+       includes the bias schematic itself.
+     - ``signoff run signoff/rasband_core.toml``: SIGNOFF PASS, core_gain
+       16.86 dB at tt and 14.55 dB at slow_hot.
+   * - L3
+     - Four MIM pairs had their plates reversed on the n side, so a mirrored
+       layout fails LVS and one side's tank carries more bottom-plate
+       capacitance.
+     - blocks LVS, costs imbalance
+     - Every MIM pair is symmetric, with the bottom plate on the switch side
+       of the band units, the compensation and C_LG. The layout script's MIM
+       table gives each plate's net, and the schematic lists the top plate
+       first in the same order.
+     - LVS matches. Imbalance 0.16 dB at tt and 0.20 dB over the corners,
+       30 samples each.
+   * - L4
+     - One parallel RLC tank can neither follow the bands' peak gains nor be
+       fitted to a single minimum.
+     - blocks model_gain
+     - The model's coil is its series L and R, with a capacitance and a
+       conductance for each band.
+     - Not built yet. model_gain and the model stand in the pending list.
+   * - L5
+     - Faults B and C are not caught as planned, because a schematic patch
+       changes nothing once the core is drawn and LVS is no check of kind
+       models.
+     - fault check
+     - Fault C swaps the drains alone of one crossed pair of input-pair
+       units in the layout script, as a fault of signoff/rasband_core.toml
+       with fails = "lvs" and a build that redraws the layout. Fault B waits
+       on the model.
+     - ``signoff run signoff/rasband_core.toml``: fault C caught by LVS.
+       Fault A is still caught by the startup row on the extracted core.
+   * - L6
+     - The start-up bench's 10 ns step over a 1 ms ramp would take minutes a
+       corner on the extracted core.
+     - CI time
+     - The step limit is 1 us, set by the bias loop. The 2 GHz tanks are not
+       resolved and need not be.
+     - startup runs in about 2 s a corner. The whole ``signoff run`` of
+       signoff/rasband.toml took 2 min 50 s on 8 cores, and that of
+       signoff/rasband_core.toml 41 s.
+   * - M1
+     - The compensation switch in low gain had its gate and channel both at
+       vdd, so a -15 dBm input put its gate 0.53 V above its channel.
+     - blocks low gain at strong signals
+     - The gate sits at 0.72 vdd from a res_high_po divider in
+       rasband_atten, and the switch is widened to 112 um for Q 37 at
+       slow_cold. Its MIMs grew to 12.3 um to keep the low-gain tank on the
+       high-gain one.
+     - stress, on the schematic with the tanks at the band centres (the
+       fixed MIM before its retune): worst off-switch gate over channel at
+       -15 dBm +0.04 V at tt and -0.03 V at fast_cold. With the retuned
+       fixed MIM the schematic peaks high, and the same bench gives +0.004 V
+       and -0.06 V. Low-gain peak within 1.0 % of the high-gain tank at
+       every corner (ac, extracted).
+   * - M2
+     - The cascodes reached 2.18 V at tt and 2.41 V at fast_cold at -15 dBm,
+       above the 1.98 V highest supply.
+     - reliability
+     - Gain was traded for swing. A 3 kohm res_high_po across the tanks
+       lowers the tank resistance, and vcas rose by 0.1 V so the pair keeps
+       0.36 V at tt and the cascodes less.
+     - stress at -20 dBm, schematic with the tanks at the band centres:
+       largest device voltage 1.72 V at tt and 1.94 V at fast_cold, both on
+       the cascodes. With the retuned fixed MIM, 1.71 V and 1.93 V. The gain
+       is 14.55 dB at worst (1.8 GHz band, slow_hot).
+   * - M3
+     - S11 followed the tank over the capacitance corners and reached -9.1
+       dB (1.8 GHz band, slow_hot) and -9.4 dB (2.1 GHz band, fast_cold).
+     - S11 margin
+     - The tank load lowers the tank Q, Rf fell to about 1.2 kohm, and the
+       external match's shunt coil rose from 36 to 45 nH, chosen against all
+       twelve band and corner cases on the schematic. The match was not
+       changed after extraction.
+     - ac, extracted: worst S11 -10.23 dB (2.1 GHz band, fast_cold), with
+       the noise figure at most 2.99 dB (slow_hot) and the gain at least
+       14.55 dB.
+   * - M4
+     - The fixture's pin sources rose from 0 V at t = 0, so a transient in a
+       mode with a high pin read a state still settling.
+     - measurement
+     - Pin sources hold their level from t = 0. No bench tests a change of
+       mode.
+     - stress, whose low-gain runs start settled from the operating point.

@@ -86,3 +86,22 @@ mismatch samples from 0.32 to 0.40 dB at tt and to 0.43 dB at fast_cold
 (mismatch bench), because Rf's mismatch sets most of the imbalance. Rf is now
 2 um wide and 6.1 um long for the same resistance, and the worst sample fell
 to 0.16 dB at tt and 0.17 dB over the four corners.
+
+Extracted tanks about 7 % low
+-----------------------------
+
+The first extraction of the drawn core put the 2.1 GHz band's peak at 1.955
+GHz at tt (ac bench, ``signoff sim`` on the extracted core), and core_gain
+fell to 12.9 dB at slow_hot. Each tank node carried about 118 fF of extracted
+capacitance against the schematic's 50 fF estimate. About 67 fF of it is the
+metal4 to metal3 overlap that Magic's extraction places beside every MIM, in
+parallel with the kit's MIM model, which already holds the full plate
+capacitance. The rest is real wiring: the coupling to the outputs through
+C1's plates, the cascode drains and the band units' switch sides.
+
+The top-level estimate of the core's wiring was cut to the routing outside
+the core (20 fF on each tank node), and the fixed tank MIM was retuned from
+10.7 to 7.6 um a side, which put the three bands' peaks at 1.83, 1.92 and 2.10
+GHz at tt on the extracted core. The extraction's MIM overlap was kept as it
+is, so the design carries it as margin rather than relying on it being
+absent. The external match was not changed.
