@@ -103,5 +103,7 @@ The top-level estimate of the core's wiring was cut to the routing outside
 the core (20 fF on each tank node), and the fixed tank MIM was retuned from
 10.7 to 7.6 um a side, which put the three bands' peaks at 1.83, 1.92 and 2.10
 GHz at tt on the extracted core. The extraction's MIM overlap was kept as it
-is, so the design carries it as margin rather than relying on it being
-absent. The external match was not changed.
+is, because the sign-off simulates Magic's netlist. Note that where the
+overlap is not present on silicon, each tank carries about 7 % less
+capacitance than extracted and sits about 3 % higher. The external match was
+not changed.
