@@ -31,15 +31,15 @@ set mim_table {
 
 # res_high_po: instance, near end, far end, width and length in um
 set resistor_table {
-    xrfp        tankp     fbp       2     6.1
-    xrfn        tankn     fbn       2     6.1
+    xrfp        tankp     fbp       1.41  3.96
+    xrfn        tankn     fbn       1.41  3.96
     xrbp        inp       iref_a    0.35  9
     xrbn        inn       iref_a    0.35  9
-    xrcas       vcasd     iref_b    1     11
+    xrcas       vcasd     iref_b    0.35  3
     xrcasf      vcas      iref_b    0.35  9
     xrswt       vsw       vdd       0.35  140
     xrswb       vsw       vss       0.35  52
-    xload       tankp     tankn     1     8.1
+    xload       tankp     tankn     1.41  11.86
     xbias0p     unit0p    vsw       0.35  49.3
     xbias0n     unit0n    vsw       0.35  49.3
     xgate0      gate0     band0     0.35  49.3
@@ -274,6 +274,13 @@ proc mim {name x y {facing east}} {
     return [dict create plate [list $x1 $y1 $x2 $y2] capm $capm strip $strip top $top]
 }
 
+# the kit's res_high_po generator for each of its widths, which Magic extracts
+# as the generic res_high_po of the schematic
+proc poly_resistor {width} {
+    return [dict get {0.35 sky130_fd_pr__res_high_po_0p35 1.41 sky130_fd_pr__res_high_po_1p41
+        2.85 sky130_fd_pr__res_high_po_2p85} $width]
+}
+
 # res_high_po segments side by side, every resistor folded into an even count so that
 # both of its ends are at the bottom, over one metal2 track for each net
 set resistor_pitch_gap 0.48
@@ -290,10 +297,8 @@ proc bank {names edge y0 direction segment_max} {
         set span [expr {($count - 1) * $pitch + $width}]
         set height [expr {$segment + 4.16}]
         set cx [expr {$cursor + $direction * $span / 2.0}]
-        # the kit's generator is the 0.35 um one with wmax lifted, and Magic extracts
-        # the wider ones as the generic res_high_po of the schematic
-        device sky130_fd_pr__res_high_po_0p35 $name \
-            [list w $width wmax $width l $segment nx $count guard 0] $cx [expr {$y0 + $height / 2.0}]
+        device [poly_resistor $width] $name \
+            [list w $width l $segment nx $count guard 0] $cx [expr {$y0 + $height / 2.0}]
         set half [expr {$width / 2.0 - 0.05}]
         for {set i 0} {$i < $count - 1} {incr i} {
             set xa [expr {$cx + ($i - ($count - 1) / 2.0) * $pitch}]
@@ -672,7 +677,7 @@ foreach {side name} {-1 xseriesp 1 xseriesn} {
     spine_drop [expr {$side * $spine_x}] $series($side)
 }
 lassign [resistor xload] name near far load_width load_length
-device sky130_fd_pr__res_high_po_0p35 xload [list w $load_width wmax $load_width l $load_length nx 1 guard 0] 0 $series_y 0 90
+device [poly_resistor $load_width] xload [list w $load_width l $load_length nx 1 guard 0] 0 $series_y 0 90
 foreach side {-1 1} {
     set x [expr {$side * ($load_length / 2.0 + 1.0)}]
     stack m1 m5 $x $series_y 0 0
@@ -733,13 +738,13 @@ foreach {side net} {-1 inp 1 inn} {
 
 # feedback resistors, tank at the top end and Cb at the bottom end, both on metal5
 lassign [resistor xrfp] name near far feedback_width feedback_length
-set feedback_x 41.9
+set feedback_x 42.3
 set feedback_y [expr {$cascode_drain_y + 1.08 - $feedback_length - 4.16}]
 foreach {side net} {-1 tankp 1 tankn} {
     set x [expr {$side * $feedback_x}]
     set height [expr {$feedback_length + 4.16}]
-    device sky130_fd_pr__res_high_po_0p35 xrf[string index $net 4] \
-        [list w $feedback_width wmax $feedback_width l $feedback_length nx 1 guard 0] $x [expr {$feedback_y + $height / 2.0}]
+    device [poly_resistor $feedback_width] xrf[string index $net 4] \
+        [list w $feedback_width l $feedback_length nx 1 guard 0] $x [expr {$feedback_y + $height / 2.0}]
     set top_y [expr {$feedback_y + $height - 1.08}]
     set bottom_y [expr {$feedback_y + 1.08}]
     foreach y [list $top_y $bottom_y] {

@@ -11,10 +11,10 @@ xm2n tankn vcas dn vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=35 ad=20.88 as=20
 
 * feedback, tank to own gate
 * about 1.2 kohm with the tank load sets the input near 100 ohm a side, and
-* the 2 um width keeps Rf's mismatch, the main source of imbalance, small
-xrfp tankp fbp vss sky130_fd_pr__res_high_po w=2 l=6.1
+* the 1.41 um width keeps Rf's mismatch, the main source of imbalance, small
+xrfp tankp fbp vss sky130_fd_pr__res_high_po w=1.41 l=3.96
 xcbp fbp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrfn tankn fbn vss sky130_fd_pr__res_high_po w=2 l=6.1
+xrfn tankn fbn vss sky130_fd_pr__res_high_po w=1.41 l=3.96
 xcbn fbn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica, 1/35 of each device, at the pair's drain voltage
@@ -30,7 +30,7 @@ xrbn iref_a inn vss sky130_fd_pr__res_high_po w=0.35 l=9
 * the pair keeps 0.36 V across it at tt, and the cascodes stay within 1.98 V
 * at -20 dBm at fast_cold
 xmcas vcasd vcasd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrcas iref_b vcasd vss sky130_fd_pr__res_high_po w=1 l=11
+xrcas iref_b vcasd vss sky130_fd_pr__res_high_po w=0.35 l=3
 xrcasf iref_b vcas vss sky130_fd_pr__res_high_po w=0.35 l=9
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -33,7 +33,7 @@ xgate1 band1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 * tank load, 3 kohm across the tanks
 * lowers the tank q so that the input, which follows the tank through Rf,
 * moves less as the tank shifts over the capacitance corners
-xload tankp tankn vss sky130_fd_pr__res_high_po w=1 l=8.1
+xload tankp tankn vss sky130_fd_pr__res_high_po w=1.41 l=11.86
 
 * pin pull-downs, about 190 kohm
 xpull0 band0 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
