@@ -119,7 +119,7 @@ named.
      - signoff/rasband_core.toml lists rasband_core alone, and the fixture
        includes the bias schematic itself.
      - ``signoff run signoff/rasband_core.toml``: SIGNOFF PASS, core_gain
-       16.86 dB at tt and 14.55 dB at slow_hot.
+       16.90 dB at tt and 14.59 dB at slow_hot.
    * - L3
      - Four MIM pairs had their plates reversed on the n side, so a mirrored
        layout fails LVS and one side's tank carries more bottom-plate
@@ -129,7 +129,7 @@ named.
        of the band units, the compensation and C_LG. The layout script's MIM
        table gives each plate's net, and the schematic lists the top plate
        first in the same order.
-     - LVS matches. Imbalance 0.16 dB at tt and 0.20 dB over the corners,
+     - LVS matches. Imbalance 0.21 dB at tt and 0.24 dB over the corners,
        30 samples each.
    * - L4
      - One parallel RLC tank can neither follow the bands' peak gains nor be
@@ -155,9 +155,9 @@ named.
      - CI time
      - The step limit is 1 us, set by the bias loop. The 2 GHz tanks are not
        resolved and need not be.
-     - startup runs in about 2 s a corner. The whole ``signoff run`` of
-       signoff/rasband.toml took 2 min 50 s on 8 cores, and that of
-       signoff/rasband_core.toml 41 s.
+     - startup runs in 11 s at tt on the extracted core, extraction
+       included. The whole ``signoff run`` of signoff/rasband.toml took 3 min
+       11 s on 8 cores, and that of signoff/rasband_core.toml 25 s.
    * - M1
      - The compensation switch in low gain had its gate and channel both at
        vdd, so a -15 dBm input put its gate 0.53 V above its channel.
@@ -168,8 +168,8 @@ named.
        high-gain one.
      - stress, on the schematic with the tanks at the band centres (the
        fixed MIM before its retune): worst off-switch gate over channel at
-       -15 dBm +0.04 V at tt and -0.03 V at fast_cold. With the retuned
-       fixed MIM the schematic peaks high, and the same bench gives +0.004 V
+       -15 dBm +0.03 V at tt and -0.04 V at fast_cold. With the retuned
+       fixed MIM the schematic peaks high, and the same bench gives +0.003 V
        and -0.06 V. Low-gain peak within 1.0 % of the high-gain tank at
        every corner (ac, extracted).
    * - M2
@@ -180,9 +180,9 @@ named.
        lowers the tank resistance, and vcas rose by 0.1 V so the pair keeps
        0.36 V at tt and the cascodes less.
      - stress at -20 dBm, schematic with the tanks at the band centres:
-       largest device voltage 1.72 V at tt and 1.94 V at fast_cold, both on
-       the cascodes. With the retuned fixed MIM, 1.71 V and 1.93 V. The gain
-       is 14.55 dB at worst (1.8 GHz band, slow_hot).
+       largest device voltage 1.72 V at tt and 1.93 V at fast_cold, both on
+       the cascodes. With the retuned fixed MIM, 1.71 V and 1.92 V. The gain
+       is 14.59 dB at worst (1.8 GHz band, slow_hot, extracted).
    * - M3
      - S11 followed the tank over the capacitance corners and reached -9.1
        dB (1.8 GHz band, slow_hot) and -9.4 dB (2.1 GHz band, fast_cold).
@@ -191,9 +191,9 @@ named.
        external match's shunt coil rose from 36 to 45 nH, chosen against all
        twelve band and corner cases on the schematic. The match was not
        changed after extraction.
-     - ac, extracted: worst S11 -10.23 dB (2.1 GHz band, fast_cold), with
-       the noise figure at most 2.99 dB (slow_hot) and the gain at least
-       14.55 dB.
+     - ac, extracted: worst S11 -10.14 dB (2.1 GHz band, fast_cold), with
+       the noise figure at most 2.97 dB (slow_hot) and the gain at least
+       14.59 dB.
    * - M4
      - The fixture's pin sources rose from 0 V at t = 0, so a transient in a
        mode with a high pin read a state still settling.

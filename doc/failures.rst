@@ -107,3 +107,16 @@ is, because the sign-off simulates Magic's netlist. Note that where the
 overlap is not present on silicon, each tank carries about 7 % less
 capacitance than extracted and sits about 3 % higher. The external match was
 not changed.
+
+Resistor widths outside the kit's set
+-------------------------------------
+
+Rf (2 um), the tank load and the vcas resistor (1 um) were first drawn with
+the kit's 0.35 um res_high_po generator and its width limit lifted. DRC and
+LVS passed, but the kit characterises res_high_po only at its own widths.
+Rf and the tank load moved to 1.41 um and the vcas resistor to 0.35 um, each
+at the same resistance. A 2.85 um Rf of the same value was 9.2 um long and
+its lower end landed on the input's metal4, which LVS reported as an open
+feedback node. The narrower Rf raised the worst mismatch sample from 0.16 to
+0.21 dB at tt and to 0.24 dB over the four corners (``signoff run
+signoff/rasband.toml``, extracted), against 0.5 dB.

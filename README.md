@@ -43,23 +43,23 @@ tank MIM was retuned on the extracted core, so the schematic alone peaks 6 to
 
 | Figure | Extracted | Schematic | Bench |
 | --- | --- | --- | --- |
-| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.9 / 17.3 / 18.1 | 17.0 / 17.3 / 17.8 | ac |
-| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -22.7 / -22.6 / -21.8 | -15.9 / -14.1 / -11.4 | ac |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.31 / 2.31 / 2.34 | 2.32 / 2.32 / 2.32 | noise |
+| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.9 / 17.4 / 18.1 | 17.0 / 17.3 / 17.8 | ac |
+| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -22.8 / -22.6 / -21.7 | -15.9 / -14.1 / -11.4 | ac |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.28 / 2.29 / 2.31 | 2.32 / 2.32 / 2.32 | noise |
 | -3 dB span, 1.8 GHz band (GHz) | 1.60 to 2.09 | 1.67 to 2.19 | ac |
 | -3 dB span, 1.9 GHz band (GHz) | 1.68 to 2.20 | 1.77 to 2.34 | ac |
 | -3 dB span, 2.1 GHz band (GHz) | 1.83 to 2.40 | 1.98 to 2.63 | ac |
 | Gain step at 2.1 GHz (dB) | 9.72 | 10.44 | ac |
 | Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.27 | 1.26 | stability |
-| Input 1 dB compression at 2.1 GHz (dBm) | -6.6 | -6.4 | p1db |
+| Input 1 dB compression at 2.1 GHz (dBm) | -6.5 | -6.4 | p1db |
 | Supply power (mW) | 13.8 | 13.8 | power |
 | Pair current after a 1 ms supply ramp (mA) | 7.26 | 7.26 | startup |
-| Worst gain imbalance of 30 mismatch samples (dB) | 0.16 | 0.14 | mismatch |
+| Worst gain imbalance of 30 mismatch samples (dB) | 0.21 | 0.22 | mismatch |
 
 The drawn core measures 165.0 by 148.5 um (24,507 um², from `signoff run
 signoff/rasband_core.toml`), which passes DRC in the kit's KLayout deck and
 in Magic's rules, matches its schematic in LVS, and meets core_gain at every
-corner (least 14.55 dB at slow_hot).
+corner (least 14.59 dB at slow_hot).
 
 ![rasband_core layout](doc/rasband_core_layout.png)
 
@@ -72,27 +72,27 @@ dB of noise figure at slow_hot.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 14.55 / 15.06 / 15.95 dB | slow_hot |
-| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.75 / -10.51 / -10.23 dB | fast_cold |
-| Span of the 1.8 GHz band | contains 1.8 GHz | 1.698 GHz low edge, 1.947 GHz high edge | fast_cold, slow_cold |
+| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 14.59 / 15.10 / 15.99 dB | slow_hot |
+| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.67 / -10.43 / -10.14 dB | fast_cold |
+| Span of the 1.8 GHz band | contains 1.8 GHz | 1.697 GHz low edge, 1.946 GHz high edge | fast_cold, slow_cold |
 | Span of the 1.9 GHz band | contains 1.9 GHz | 1.774 GHz low edge, 2.049 GHz high edge | fast_cold, slow_cold |
 | Span of the 2.1 GHz band | contains 2.1 GHz | 1.922 GHz low edge, 2.251 GHz high edge | fast_cold, slow_cold |
 | Gain step at 2.1 GHz | 8 to 12 dB | 9.40 to 9.85 dB | slow_hot, slow_cold |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.95 / 2.95 / 2.99 dB | slow_hot |
-| Gain imbalance, 30 samples | at most 0.5 dB | 0.16 dB at tt, 0.20 dB over the corners | fast_cold |
-| Input 1 dB compression | at least -20 dBm | -6.6 dBm | tt only |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.93 / 2.94 / 2.97 dB | slow_hot |
+| Gain imbalance, 30 samples | at most 0.5 dB | 0.21 dB at tt, 0.24 dB over the corners | fast_cold |
+| Input 1 dB compression | at least -20 dBm | -6.5 dBm | tt only |
 | Supply power | at most 16 mW | 13.8 mW | tt only |
 | Rollett K | at least 1 | 1.23 | fast_cold |
 | Pair current after start-up | at least 2 mA | 4.71 mA | slow_cold |
 | Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
-| core_gain, core alone | at least 10 dB | 14.55 dB | slow_hot |
+| core_gain, core alone | at least 10 dB | 14.59 dB | slow_hot |
 | Model agreement, IIP3 | | not built | |
 
 At -20 dBm, the least input compression point allowed, the largest
 drain-source, gate-source or gate-drain voltage of any device is 1.72 V at tt
-and 1.94 V at fast_cold (cascodes, 2.1 GHz band), against 1.98 V. At -15 dBm
-every off switch keeps its gate at most 0.04 V above its channel at tt and
-0.03 V below it at fast_cold. Both come from the stress bench on the
+and 1.93 V at fast_cold (cascodes, 2.1 GHz band), against 1.98 V. At -15 dBm
+every off switch keeps its gate at most 0.03 V above its channel at tt and
+0.04 V below it at fast_cold. Both come from the stress bench on the
 schematic, run with the fixed MIM of the first cut, which put the schematic's
 tanks at the band centres as the extracted core has them now
 (the design review gives both runs).
