@@ -83,7 +83,7 @@ Gain imbalance rose with the shorter Rf
 
 The shorter Rf, drawn 1 um wide and 2.5 um long, raised the worst of the 30
 mismatch samples from 0.32 to 0.40 dB at tt and to 0.43 dB at fast_cold
-(mismatch bench), because Rf's mismatch sets most of the imbalance. Rf is now
+(mismatch bench), because Rf's mismatch sets most of the imbalance. Rf was then
 2 um wide and 6.1 um long for the same resistance, and the worst sample fell
 to 0.16 dB at tt and 0.17 dB over the four corners.
 

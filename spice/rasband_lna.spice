@@ -10,8 +10,8 @@ xm2p tankp vcas dp vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=35 ad=20.88 as=20
 xm2n tankn vcas dn vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44
 
 * feedback, tank to own gate
-* about 1.2 kohm with the tank load sets the input near 100 ohm a side, and
-* the 1.41 um width keeps Rf's mismatch, the main source of imbalance, small
+* about 1.2 kohm with the tank load sets the input near 100 ohm a side
+* Rf's mismatch sets most of the gain imbalance
 xrfp tankp fbp vss sky130_fd_pr__res_high_po w=1.41 l=3.96
 xcbp fbp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrfn tankn fbn vss sky130_fd_pr__res_high_po w=1.41 l=3.96
