@@ -381,19 +381,12 @@ proc ledge_tap {y mim_geometry side} {
     return $x
 }
 
-proc edge_tap {side net y} {
-    global edge_left edge_right edge_taps
-    set x [dict get [expr {$side < 0 ? $edge_left : $edge_right}] $net]
+# a via onto one of the vertical metal2 tracks of a net, edge or trunk, on either side
+proc tap {group side net y} {
+    upvar #0 ${group}_left left ${group}_right right ${group}_taps taps
+    set x [dict get [expr {$side < 0 ? $left : $right}] $net]
     via via2 $x $y
-    dict lappend edge_taps $net,$side $y
-    return $x
-}
-
-proc trunk_tap {side net y} {
-    global trunk_left trunk_right trunk_taps
-    set x [dict get [expr {$side < 0 ? $trunk_left : $trunk_right}] $net]
-    via via2 $x $y
-    dict lappend trunk_taps $net,$side $y
+    dict lappend taps $net,$side $y
     return $x
 }
 
@@ -638,7 +631,7 @@ foreach row $tank_rows {
                 wire m2 0.4 $x_bank $track_y $x $track_y $x [expr {$y - 1.1}]
                 via via1 $x [expr {$y - 1.1}]
             } else {
-                set x [trunk_tap $side $net $track_y]
+                set x [tap trunk $side $net $track_y]
                 wire m2 0.4 [dict get $result [expr {$side < 0 ? "x1" : "x2"}]] $track_y $x $track_y
             }
         }
@@ -647,7 +640,7 @@ foreach row $tank_rows {
     }
     if {![dict exists $row_tracks(-1) $row_gate]} {
         set x [dict get $geometry left]
-        set trunk [trunk_tap -1 $row_gate [expr {$y - 1.1}]]
+        set trunk [tap trunk -1 $row_gate [expr {$y - 1.1}]]
         via via1 $x [expr {$y - 1.1}]
         wire m2 0.4 $x [expr {$y - 1.1}] $trunk [expr {$y - 1.1}]
     }
@@ -799,8 +792,8 @@ wire m3 0.5 $vcas_riser_x $vcas_y $vcas_riser_x $ccas_y
 via via3 $vcas_riser_x $ccas_y 0.32 0.32
 rect m4 $vcas_riser_x [expr {$ccas_y - 0.5}] [expr {$tx1 + 1.0}] [expr {$ccas_y + 0.5}]
 set iref_b_track [dict get $leg tracks iref_b]
-wire m2 0.4 [dict get $leg x2] $iref_b_track [edge_tap 1 iref_b $iref_b_track] $iref_b_track
-wire m2 0.4 [expr {$mcas_x + 1.35}] [expr {$mcas_y - 1.0}] [edge_tap 1 vss [expr {$mcas_y - 1.0}]] [expr {$mcas_y - 1.0}]
+wire m2 0.4 [dict get $leg x2] $iref_b_track [tap edge 1 iref_b $iref_b_track] $iref_b_track
+wire m2 0.4 [expr {$mcas_x + 1.35}] [expr {$mcas_y - 1.0}] [tap edge 1 vss [expr {$mcas_y - 1.0}]] [expr {$mcas_y - 1.0}]
 
 # switch bias, pull-downs, holds and the compensation gate divider, over the side columns
 set dc_y0 [expr {[lindex [dict get $csw plate] 3] + 7.6}]
@@ -814,10 +807,10 @@ foreach {side trunks edges} [list -1 $trunk_left $edge_left 1 $trunk_right $edge
     set outer_end [dict get $result [expr {$side < 0 ? "x1" : "x2"}]]
     dict for {net y} [dict get $result tracks] {
         if {[dict exists $trunks $net]} {
-            wire m2 0.4 $inner_end $y [trunk_tap $side $net $y] $y
+            wire m2 0.4 $inner_end $y [tap trunk $side $net $y] $y
         }
         if {[dict exists $edges $net]} {
-            wire m2 0.4 $outer_end $y [edge_tap $side $net $y] $y
+            wire m2 0.4 $outer_end $y [tap edge $side $net $y] $y
         }
     }
 
