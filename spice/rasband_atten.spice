@@ -25,6 +25,7 @@ xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 * an inverter
 * the gate sits at 0.72 vdd, not vdd, so that an off switch keeps its gate
 * below the channel while the tank swings at -15 dBm in low gain
+* 112 um gives q 37 at slow_cold with that drive (tank bench)
 xcompp tankp compp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 xcompn tankn compn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 xswitchcomp compp gatecomp compn vss sky130_fd_pr__nfet_01v8 l=0.15 w=112 nf=28 ad=16.24 as=17.4 pd=120.1 ps=128.7
