@@ -52,7 +52,7 @@ class Value:
     netlist: str
 
 
-def read_config(path: Path) -> tuple[list[Corner], list[Row], list[str]]:
+def read_config(path: Path) -> tuple[list[Corner], list[Row], list[str], list[str]]:
     try:
         config = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -76,16 +76,12 @@ def read_config(path: Path) -> tuple[list[Corner], list[Row], list[str]]:
             )
 
         benches = [entry["name"] for entry in config.get("bench", [])]
+        drawn = [entry["name"] for entry in config.get("cell", []) if entry.get("layout")]
     except KeyError as error:
-        raise CrossingsError(f"{path}: a corner, row or bench has no {error.args[0]}") from None
+        raise CrossingsError(f"{path}: a corner, row, bench or cell has no {error.args[0]}") from None
     if not corners or not rows:
         raise CrossingsError(f"{path}: a crossings configuration needs corners and rows")
-    return corners, rows, benches
-
-
-def drawn_cells(path: Path) -> list[str]:
-    config = tomllib.loads(path.read_text())
-    return [entry["name"] for entry in config.get("cell", []) if entry.get("layout")]
+    return corners, rows, benches, drawn
 
 
 def read_values(path: Path) -> dict[tuple[str, str], Value]:
@@ -228,8 +224,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        corners, rows, benches = read_config(args.config)
-        text = page(corners, rows, benches, read_values(args.values), drawn_cells(args.config))
+        corners, rows, benches, drawn = read_config(args.config)
+        text = page(corners, rows, benches, read_values(args.values), drawn)
     except CrossingsError as error:
         print(f"rasband.crossings: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ VALUES = CASES / "crossings_values.csv"
 
 
 def test_known_table():
-    corners, rows, benches = read_config(CONFIG)
+    corners, rows, benches, drawn = read_config(CONFIG)
     lines, misses = table(corners, rows, read_values(VALUES))
 
     assert [corner.name for corner in corners] == ["slow_cold", "fast_hot"]
