@@ -30,12 +30,16 @@ def figures(run_folder):
 
 def corners(spec_folder):
     table = {}
+    views = {}
     for log in sorted(spec_folder.glob("*/*/run.log")):
         corner = log.parent.name
         if "_sample_" in corner:
             continue
         table.setdefault(corner, {}).update(figures(log.parent))
-    return table
+        cells = log.parent / "cells.spice"
+        if cells.exists() and "extracted by Magic" in cells.read_text(errors="replace"):
+            views[corner] = "core extracted"
+    return table, views
 
 
 def cell(values, name):
@@ -47,13 +51,13 @@ def main(argv=None):
     parser.add_argument("spec", type=Path, help="the spec folder that signoff sim left")
     args = parser.parse_args(argv)
 
-    table = corners(args.spec)
+    table, views = corners(args.spec)
     if not table:
         print(f"no run.log under {args.spec}", file=sys.stderr)
         return 1
 
     for corner, values in table.items():
-        print(f"\n{corner} (schematic)")
+        print(f"\n{corner} ({views.get(corner, 'schematic')})")
         print(f"{'mode':28s} {'gain dB':>8s} {'S11 dB':>8s} {'NF dB':>8s} {'power mW':>8s}")
         for label, *names in MODES:
             print(f"{label:28s} " + " ".join(cell(values, name) for name in names))
