@@ -1,0 +1,317 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rasband import fit
+from rasband.measure import MeasureError, compression_point, emf_amplitude, fundamental_amplitude
+from rasband.raw import RawError, read_plot
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.spice"
+DECKS = ROOT / "benches" / "model"
+COMPRESSION_DECK = ROOT / "benches" / "p1db.spice"
+WRAPPER = ROOT / "model" / "rasband_fit.spice"
+SOURCE = ROOT / "model" / "rasband.va"
+COMMITTED = ROOT / "model"
+BUILT = ROOT / "build" / "model"
+
+# modes of the sweep deck as band1, band0 and lowgain
+MODES = {"000": ("2g1", False), "010": ("1g9", False), "110": ("1g8", False), "100": ("spare", False), "001": ("2g1", True)}
+CENTRES = {"1g8": 1.8e9, "1g9": 1.9e9, "2g1": 2.1e9}
+NOISE_LEGS = (100, 400)
+COMPRESSION_FREQUENCY = 2.1e9
+COMPRESSION_WINDOW = 10e-9
+TONES = (2.10e9, 2.11e9)
+PRODUCTS = (2.09e9, 2.12e9)
+TWOTONE_WINDOW = 100e-9
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+TIMEOUT = 1800
+
+
+class ModelError(Exception):
+    pass
+
+
+def _listed_cells(netlist: Path) -> set[str]:
+    text = netlist.read_text()
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def _fixture_body(skip_cells: set[str] | None) -> list[str]:
+    """The fixture's lines with relative includes made absolute.
+
+    skip_cells None drops the device under test and every include, as the
+    model replaces the whole IP; otherwise the includes of the listed cells
+    are dropped, because signoff's netlist carries them.
+    """
+    lines = []
+    for line in FIXTURE.read_text().splitlines():
+        include = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            path = (FIXTURE.parent / include[1]).resolve()
+            if skip_cells is None:
+                continue
+            defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)}
+            if defined & skip_cells:
+                continue
+            lines.append(f".include {path}")
+        elif skip_cells is None and re.match(r"^\s*xdut\s", line, re.IGNORECASE):
+            continue
+        else:
+            lines.append(line)
+    return lines
+
+
+def _prepare(folder: Path, fixture: list[str], osdi: Path | None = None) -> None:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fixture.spice").write_text("\n".join(fixture) + "\n")
+    init = list(SPICEINIT)
+    if osdi is not None:
+        init.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def transistor_folder(folder: Path, header: Path, netlist: Path) -> Path:
+    fixture = [f".include {header}", f".include {netlist}"] + _fixture_body(_listed_cells(netlist))
+    _prepare(folder, fixture)
+    return folder
+
+
+def compile_model(target: Path) -> Path:
+    if shutil.which("openvaf") is None:
+        raise ModelError("openvaf is not on PATH")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise ModelError(f"openvaf failed on {SOURCE}: {(result.stdout + result.stderr).strip()}")
+    return target
+
+
+def model_folder(folder: Path, params: Path, vdd: float, temperature: float) -> Path:
+    osdi = compile_model(folder / "rasband.osdi")
+    fixture = [f".param vdd={vdd}", f".temp {temperature}", f".include {WRAPPER}", f".include {params}"]
+    fixture += _fixture_body(None)
+    fixture.append("xdut vdd 0 inp inn outp outn band0 band1 lowgain rasband_fit")
+    _prepare(folder, fixture, osdi)
+    return folder
+
+
+def run_deck(folder: Path, deck: Path) -> str:
+    shutil.copy(deck, folder / deck.name)
+    log = folder / f"{deck.stem}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT
+        )
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{folder / deck.name}: ngspice ran past {TIMEOUT} s") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit status {result.returncode}"
+        raise ModelError(f"{folder / deck.name} failed: {shown} (log in {log})")
+    return text
+
+
+def _echoed(text: str, key: str, where: Path) -> list[float]:
+    found = re.findall(rf"^{key}:\s*(.+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"{where}: expected one '{key}:' line, found {len(found)}")
+    try:
+        return [float(item) for item in found[0].split()]
+    except ValueError:
+        raise ModelError(f"{where}: unreadable '{key}:' line {found[0]!r}") from None
+
+
+def read_sweeps(folder: Path) -> list[fit.Sweep]:
+    sweeps = []
+    for code, (band, lowgain) in MODES.items():
+        plot = read_plot(folder / f"sweep_{code}.raw", "frequency", "v(mp)", "v(mn)", "v(inp)", "v(inn)",
+                         "v(xdut.tankp)", "v(xdut.tankn)", "v(outp)", "v(outn)")
+        sweeps.append(fit.Sweep(
+            band=band,
+            lowgain=lowgain,
+            frequency=plot.real("frequency"),
+            match=plot["v(mp)"] - plot["v(mn)"],
+            gate=plot["v(inp)"] - plot["v(inn)"],
+            tank=plot["v(xdut.tankp)"] - plot["v(xdut.tankn)"],
+            out=plot["v(outp)"] - plot["v(outn)"],
+        ))
+    return sweeps
+
+
+def read_fixture(text: str, where: Path, temperature: float) -> fit.Fixture:
+    values = _echoed(text, "match", where)
+    if len(values) != 5:
+        raise ModelError(f"{where}: the match line holds {len(values)} values, not 5")
+    source, shunt_l, shunt_r, series_c, series_r = values
+    return fit.Fixture(source, shunt_l, shunt_r, series_c, series_r, temperature + 273.15)
+
+
+def read_noise(folder: Path, fixture: fit.Fixture) -> list[fit.NoisePoint]:
+    points = []
+    for leg in NOISE_LEGS:
+        source = fit.Fixture(2.0 * leg, fixture.shunt_l, fixture.shunt_r, fixture.series_c, fixture.series_r, fixture.temperature)
+        for band, centre in CENTRES.items():
+            plot = read_plot(folder / f"noise_{leg}_{round(centre / 1e8)}.raw", "frequency", "inoise_spectrum")
+            frequency = plot.real("frequency")
+            density = plot.real("inoise_spectrum")
+            for each, value in zip(frequency, density):
+                points.append(fit.NoisePoint(source, float(each), float(value)))
+    return points
+
+
+def compression_powers() -> list[float]:
+    found = re.findall(r"^\s*foreach\s+pin\s+(.+)$", COMPRESSION_DECK.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"{COMPRESSION_DECK}: expected one 'foreach pin' line, found {len(found)}")
+    return [float(item) for item in found[0].split()]
+
+
+def read_compression(folder: Path, fixture: fit.Fixture) -> fit.Compression:
+    steps = []
+    for step, power in enumerate(compression_powers()):
+        plot = read_plot(folder / f"p1db_{step}.raw", "time", "vout")
+        amplitude = fundamental_amplitude(plot.real("time"), plot.real("vout"), COMPRESSION_FREQUENCY, COMPRESSION_WINDOW)
+        steps.append((power, amplitude))
+    return fit.Compression(fixture, COMPRESSION_FREQUENCY, steps)
+
+
+def peak_gains(sweeps: list[fit.Sweep]) -> dict[str, float]:
+    peaks = {}
+    for sweep in sweeps:
+        name = "low" if sweep.lowgain else sweep.band
+        peaks[name] = float(20.0 * np.log10(np.abs(sweep.gain).max()))
+    return peaks
+
+
+def noise_figures(points: list[fit.NoisePoint], source: float) -> dict[str, float]:
+    figures = {}
+    for band, centre in CENTRES.items():
+        for point in points:
+            if point.fixture.source == source and abs(point.frequency - centre) < 1.0:
+                factor = 1.0 + point.density**2 / (4.0 * fit.BOLTZMANN * 290.0 * source)
+                figures[band] = float(10.0 * np.log10(factor))
+    if len(figures) != len(CENTRES):
+        raise ModelError(f"noise at the band centres is missing for a {source:g} ohm source")
+    return figures
+
+
+def twotone_iip3(folder: Path, text: str) -> float:
+    (power,) = _echoed(text, "tone", folder / "twotone.spice")
+    plot = read_plot(folder / "twotone.raw", "time", "vout")
+    time, signal = plot.real("time"), plot.real("vout")
+    tones = [fundamental_amplitude(time, signal, frequency, TWOTONE_WINDOW) for frequency in TONES]
+    products = [fundamental_amplitude(time, signal, frequency, TWOTONE_WINDOW) for frequency in PRODUCTS]
+    if min(products) <= 0:
+        raise ModelError("the model's two-tone run shows no third-order product")
+    return float(power + 10.0 * np.log10(np.mean(tones) / np.mean(products)))
+
+
+def fit_corner(sweeps, noise, compression, fixture):
+    params = fit.fit(sweeps, noise, compression, fixture)
+    again = fit.fit(sweeps, noise, compression, fixture, start=fit.moved(params))
+    differ = [name for name in fit.PARAMETERS if fit.rounded(params[name]) != fit.rounded(again[name])]
+    if differ:
+        raise ModelError(f"a start moved by 10 % fits other values of {', '.join(differ)}")
+    return params
+
+
+def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temperature: float) -> list[tuple[str, float]]:
+    transistors = transistor_folder(folder / "transistors", header, netlist)
+    text = run_deck(transistors, DECKS / "sweep.spice")
+    fixture = read_fixture(text, transistors / "sweep.spice", temperature)
+    run_deck(transistors, DECKS / "noise.spice")
+    run_deck(transistors, COMPRESSION_DECK)
+    sweeps = read_sweeps(transistors)
+    noise = read_noise(transistors, fixture)
+    compression = read_compression(transistors, fixture)
+
+    params = fit_corner(sweeps, noise, compression, fixture)
+    text = fit.format_params(params, corner)
+    params_file = folder / "rasband.params"
+    params_file.write_text(text)
+    if corner == "tt":
+        BUILT.mkdir(parents=True, exist_ok=True)
+        (BUILT / "rasband_tt.params").write_text(text)
+
+    # the fitted model, simulated from the rounded file
+    model = model_folder(folder / "model", params_file, vdd, temperature)
+    run_deck(model, DECKS / "sweep.spice")
+    run_deck(model, DECKS / "noise.spice")
+    run_deck(model, COMPRESSION_DECK)
+    twotone = run_deck(model, DECKS / "twotone.spice")
+    model_sweeps = read_sweeps(model)
+    model_noise = read_noise(model, fixture)
+    model_compression = read_compression(model, fixture)
+
+    figures = []
+    measured = peak_gains(sweeps)
+    fitted = peak_gains(model_sweeps)
+    for name in measured:
+        figures.append((f"peak_{name}_db", measured[name]))
+        figures.append((f"model_peak_{name}_db", fitted[name]))
+    figures.append(("gain_error_db", max(abs(fitted[band] - measured[band]) for band in CENTRES)))
+    figures.append(("low_error_db", abs(fitted["low"] - measured["low"])))
+
+    measured_nf = noise_figures(noise, fixture.source)
+    fitted_nf = noise_figures(model_noise, fixture.source)
+    for band in CENTRES:
+        figures.append((f"nf_{band}_db", measured_nf[band]))
+        figures.append((f"model_nf_{band}_db", fitted_nf[band]))
+
+    try:
+        figures.append(("p1db_dbm", compression_point(compression.steps)))
+        figures.append(("model_p1db_dbm", compression_point(model_compression.steps)))
+    except MeasureError as error:
+        raise ModelError(f"compression: {error}") from None
+    figures.append(("iip3_fit_dbm", fit.iip3_dbm(params, fixture, 2 * np.pi * np.mean(TONES))))
+    figures.append(("iip3_dbm", twotone_iip3(model, twotone)))
+    return figures
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rasband.model",
+        description=(
+            "Fits the Verilog-A model to the transistors at one corner and prints "
+            "'name = number' figures. Run by signoff as a command bench, which sets "
+            "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD "
+            "and SIGNOFF_TEMP. Exits non-zero when a simulation or the fit fails."
+        ),
+    )
+    parser.parse_args(argv)
+    try:
+        environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP")}
+    except KeyError as missing:
+        print(f"rasband.model: {missing.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return 1
+    try:
+        figures = run(
+            Path(environment["DIR"]),
+            Path(environment["HEADER"]),
+            Path(environment["NETLIST"]),
+            environment["CORNER"],
+            float(environment["VDD"]),
+            float(environment["TEMP"]),
+        )
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise ModelError(f"{name} is not a finite number ({value})")
+    except (ModelError, fit.FitError, RawError, MeasureError, OSError) as error:
+        print(f"rasband.model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
