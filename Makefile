@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 SETUP := build/setup.stamp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ corners test check layout layout-png extract crossings
+.PHONY: typ corners test check layout layout-png extract crossings model model-tt datasheet twotone
 
 typ: $(SETUP) layout
 	signoff sim $(CONFIG) ac noise power --corner tt --out build/typ
@@ -41,6 +41,36 @@ crossings: $(SETUP) layout
 	signoff sim crossings/rasband.toml bias tank ac startup --out build/crossings; \
 	status=$$?; \
 	$(PYTHON) -m rasband.crossings crossings/rasband.toml build/crossings/spec/values.csv doc/crossings.rst && exit $$status
+
+# the model fitted at every corner; the run at tt writes build/model/rasband_tt.params
+MODEL_CORNERS :=
+model: $(SETUP) layout
+	mkdir -p build/model
+	openvaf model/rasband.va -o build/model/rasband.osdi
+	signoff sim $(CONFIG) model $(MODEL_CORNERS) --out build/model/run
+
+# the refit that planted faults need, at tt alone
+model-tt:
+	$(MAKE) model MODEL_CORNERS="--corner tt"
+
+# sign-off runs are made only where none is left, because the datasheet quotes
+# the last ones
+DATASHEET := build/datasheet
+datasheet: $(SETUP) layout
+	test -f build/signoff/rasband_core/spec/values.csv || signoff run $(CORE_CONFIG) || true
+	test -f build/signoff/rasband/spec/values.csv || signoff run $(CONFIG) || true
+	test -f build/model/run/spec/values.csv || $(MAKE) model
+	signoff sim $(CONFIG) curves sparams levels --out $(DATASHEET)/views
+	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold --out $(DATASHEET)/stress
+	$(PYTHON) -m rasband.views touchstone $(DATASHEET)/views/spec/sparams/tt build/touchstone
+	$(PYTHON) -m rasband.views plots doc/plots \
+		--curves tt=$(DATASHEET)/views/spec/curves/tt \
+		--curves slow_hot=$(DATASHEET)/views/spec/curves/slow_hot \
+		--curves fast_cold=$(DATASHEET)/views/spec/curves/fast_cold \
+		--p1db build/signoff/rasband/spec/p1db/tt \
+		--stability tt=build/signoff/rasband/spec/stability/tt \
+		--stability fast_cold=build/signoff/rasband/spec/stability/fast_cold
+	$(PYTHON) -m rasband.datasheet --out doc/datasheet.md
 
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt

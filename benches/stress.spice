@@ -1,4 +1,4 @@
-rasband stress: device voltages at -20 dBm and off-switch margins at -15 dBm, a design bench run with --schematic
+rasband stress: device voltages at each mode's gain peak, the largest input within the rating, and off-switch margins at -15 dBm, a design bench run with --schematic
 .param vamp=0.1 frequency=2.1e9
 vsupply vdd 0 {vdd}
 vsrc srcp srcn dc 0 ac 1 sin(0 {vamp} {frequency})
@@ -23,23 +23,17 @@ set devices = (
 + switch_compensation xdut.xcore.xatten.xswitchcomp
 + )
 
-* modes as name, band1, band0, lowgain and input frequency
-* stress_max_mode and stress_other_mode count entries of stress_modes from 1
+* modes as name, band1, band0, lowgain and whether the -15 dBm margin runs
+* stress_max_mode, stress_other_mode and stress_limit_mode count modes from 1
 set stress_modes = (
-+ high_2g1 0 0 0 2.1e9
-+ high_1g9 0 1 0 1.9e9
-+ high_1g8 1 1 0 1.8e9
-+ high_spare 1 0 0 1.97e9
-+ low_2g1 0 0 1 2.1e9
-+ low_1g9 0 1 1 1.9e9
-+ low_1g8 1 1 1 1.8e9
-+ low_spare 1 0 1 1.97e9
-+ )
-set margin_modes = (
-+ high_2g1 0 0 0 2.1e9
-+ low_2g1 0 0 1 2.1e9
-+ high_1g8 1 1 0 1.8e9
-+ low_1g8 1 1 1 1.8e9
++ high_2g1 0 0 0 1
++ high_1g9 0 1 0 0
++ high_1g8 1 1 0 1
++ high_spare 1 0 0 0
++ low_2g1 0 0 1 1
++ low_1g9 0 1 1 0
++ low_1g8 1 1 1 1
++ low_spare 1 0 1 0
 + )
 
 * every run starts from the operating point with the pins already at their
@@ -48,49 +42,181 @@ set margin_modes = (
 set settled = 20n
 set finish = 40n
 
-* transients
+* power search
+* bisection between -30 and -10 dBm, so its first step is the -20 dBm run
+set rating = 1.98
+set power_low = -30
+set power_high = -10
+set bisections = 6
+
 set stress_runs = ( )
 set margin_runs = ( )
-foreach power -20 -15
-  if $power = -20
-    set modes = ( $stress_modes )
+set margin_names = ( )
+let limit_least = 1e3
+let entry = 1
+while entry <= $#stress_modes
+  set mode_name = $stress_modes[$&entry]
+  let field = entry + 1
+  alterparam band1 = $stress_modes[$&field]
+  let field = entry + 2
+  alterparam band0 = $stress_modes[$&field]
+  let field = entry + 3
+  alterparam lowgain = $stress_modes[$&field]
+  let field = entry + 4
+  let margin_done = 1 - $stress_modes[$&field]
+
+  * gain peak of the mode
+  * the fixed tank mim is tuned for the extracted core, so the schematic peaks
+  * 6 to 9 % above the band centre. every transient of the mode runs at this
+  * peak, where the schematic's tank swings as the extracted one does at the
+  * centre
+  reset
+  save v(outp) v(outn) v(mp) v(mn)
+  ac lin 361 1.2e9 3.0e9
+  let gain = db((v(outp) - v(outn))/(v(mp) - v(mn)))
+  meas ac peak_frequency max_at gain > /dev/null
+  let peak_ghz = peak_frequency/1e9
+  echo "frequency_{$mode_name}_ghz = $&peak_ghz"
+  set frequency = "$&peak_frequency"
+  set ac_plot = $curplot
+  setplot const
+  destroy $ac_plot
+  alterparam frequency = $frequency
+
+  * bracket of the rating
+  * low_done and high_done mark a bound that a run has tried
+  let low = $power_low
+  let high = $power_high
+  let low_done = 0
+  let high_done = 0
+  let low_v = 0
+  let high_v = 0
+  let low_device = 0
+  let high_device = 0
+
+  * the steps after the bisection try a bound that no step has reached, then
+  * the margin power where the bisection has not run it
+  let step = 1
+  while step <= $bisections + 3
+    let power = (low + high)/2
+    let wanted = 1
+    if step = $bisections + 1
+      let power = $power_low
+      let wanted = 1 - low_done
+    end
+    if step = $bisections + 2
+      let power = $power_high
+      let wanted = 1 - high_done
+    end
+    if step = $bisections + 3
+      let power = -15
+      let wanted = 1 - margin_done
+    end
+
+    if wanted = 1
+      let amplitude = sqrt(8*200*1e-3*10^(power/10))
+      alterparam vamp = $&amplitude
+      reset
+
+      * reset drops the save list, so it is given again for every run
+      save v(vdd)
+      let device = 2
+      while device <= $#devices
+        set path = $devices[$&device]
+        save @m.{$path}.msky130_fd_pr__nfet_01v8[vds] @m.{$path}.msky130_fd_pr__nfet_01v8[vgs] @m.{$path}.msky130_fd_pr__nfet_01v8[vbs]
+        let device = device + 2
+      end
+
+      tran 10p $finish 0 10p
+      set run_plot = $curplot
+      set run_largest = 0
+      set run_device = 0
+
+      * the loop vector is not called device, because one left in a kept plot
+      * would hide the const vector that the figures below count with
+      let index = 2
+      while index <= $#devices
+        set path = $devices[$&index]
+        let vds = @m.{$path}.msky130_fd_pr__nfet_01v8[vds]
+        let vgs = @m.{$path}.msky130_fd_pr__nfet_01v8[vgs]
+        let vgd = vgs - vds
+        let pair = (abs(vds) + abs(vgs) + abs(abs(vds) - abs(vgs)))/2
+        let largest = (pair + abs(vgd) + abs(pair - abs(vgd)))/2
+        meas tran peak max largest from=$settled to=$finish > /dev/null
+        if peak > $run_largest
+          set run_largest = "$&peak"
+          set run_device = "$&index"
+        end
+        let index = index + 2
+      end
+      setplot const
+
+      set keep = 0
+      if power = -20
+        set stress_runs = ( $stress_runs $run_plot )
+        set keep = 1
+      end
+      if power = -15
+        if margin_done = 0
+          set margin_runs = ( $margin_runs $run_plot )
+          set margin_names = ( $margin_names $mode_name )
+          let margin_done = 1
+          set keep = 1
+        end
+      end
+      if $keep = 0
+        destroy $run_plot
+      end
+
+      if step <= $bisections + 2
+        if $run_largest <= $rating
+          let low = power
+          let low_v = $run_largest
+          let low_device = $run_device
+          let low_done = 1
+        else
+          let high = power
+          let high_v = $run_largest
+          let high_device = $run_device
+          let high_done = 1
+        end
+      end
+    end
+    let step = step + 1
+  end
+
+  * limit of the mode, interpolated in dB between the bracketing runs
+  * bound is -1 where even the lowest power exceeds the rating and 1 where the
+  * highest stays within it, and the limit is then that power
+  if low_done = 0
+    let limit = $power_low
+    let bound = -1
+    let limit_device = high_device
   else
-    set modes = ( $margin_modes )
-  end
-  let amplitude = sqrt(8*200*1e-3*10^($power/10))
-  set amplitude = "$&amplitude"
-  let entry = 1
-  while entry <= $#modes
-    let field = entry + 1
-    alterparam band1 = $modes[$&field]
-    let field = entry + 2
-    alterparam band0 = $modes[$&field]
-    let field = entry + 3
-    alterparam lowgain = $modes[$&field]
-    let field = entry + 4
-    alterparam frequency = $modes[$&field]
-    alterparam vamp = $amplitude
-    reset
-
-    * reset drops the save list, so it is given again for every run
-    save v(vdd)
-    let device = 2
-    while device <= $#devices
-      set path = $devices[$&device]
-      save @m.{$path}.msky130_fd_pr__nfet_01v8[vds] @m.{$path}.msky130_fd_pr__nfet_01v8[vgs] @m.{$path}.msky130_fd_pr__nfet_01v8[vbs]
-      let device = device + 2
-    end
-
-    tran 10p $finish 0 10p
-    if $power = -20
-      set stress_runs = ( $stress_runs $curplot )
+    if high_done = 0
+      let limit = $power_high
+      let bound = 1
+      let limit_device = low_device
     else
-      set margin_runs = ( $margin_runs $curplot )
+      let limit = low + (high - low)*($rating - low_v)/(high_v - low_v)
+      let bound = 0
+      let limit_device = high_device
     end
-    setplot const
-    let entry = entry + 5
   end
+  echo "stress_limit_{$mode_name}_dbm = $&limit"
+  echo "stress_limit_{$mode_name}_bound = $&bound"
+  if limit < limit_least
+    let limit_least = limit
+    let limit_mode = (entry + 4)/5
+    let limit_least_device = limit_device/2
+    let limit_bound = bound
+  end
+  let entry = entry + 5
 end
+echo "stress_limit_dbm = $&limit_least"
+echo "stress_limit_mode = $&limit_mode"
+echo "stress_limit_device = $&limit_least_device"
+echo "stress_limit_bound = $&limit_bound"
 
 * largest device voltage at -20 dBm
 * an on switch whose gate sits within 0.1 V of the supply is also reported on
@@ -173,8 +299,7 @@ while device <= $#devices
   set path = $devices[$&field]
   let run = 1
   while run <= $#margin_runs
-    let mode = 5*(run - 1) + 1
-    set mode_name = $margin_modes[$&mode]
+    set mode_name = $margin_names[$&run]
     setplot $margin_runs[$&run]
     let vds = @m.{$path}.msky130_fd_pr__nfet_01v8[vds]
     let vgs = @m.{$path}.msky130_fd_pr__nfet_01v8[vgs]

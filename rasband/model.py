@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from rasband import fit
-from rasband.measure import MeasureError, compression_point, emf_amplitude, fundamental_amplitude
+from rasband.measure import MeasureError, fundamental_amplitude
 from rasband.raw import RawError, read_plot
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -184,6 +184,12 @@ def read_compression(folder: Path, fixture: fit.Fixture) -> fit.Compression:
     return fit.Compression(fixture, COMPRESSION_FREQUENCY, steps)
 
 
+def compression_drop(compression: fit.Compression) -> float:
+    """Gain lost at the strongest step against the weakest, in dB."""
+    (low, small), (high, large) = min(compression.steps), max(compression.steps)
+    return float(20.0 * np.log10(small / large) + (high - low))
+
+
 def peak_gains(sweeps: list[fit.Sweep]) -> dict[str, float]:
     peaks = {}
     for sweep in sweeps:
@@ -267,11 +273,8 @@ def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temp
         figures.append((f"nf_{band}_db", measured_nf[band]))
         figures.append((f"model_nf_{band}_db", fitted_nf[band]))
 
-    try:
-        figures.append(("p1db_dbm", compression_point(compression.steps)))
-        figures.append(("model_p1db_dbm", compression_point(model_compression.steps)))
-    except MeasureError as error:
-        raise ModelError(f"compression: {error}") from None
+    figures.append(("compression_db", compression_drop(compression)))
+    figures.append(("model_compression_db", compression_drop(model_compression)))
     figures.append(("iip3_fit_dbm", fit.iip3_dbm(params, fixture, 2 * np.pi * np.mean(TONES))))
     figures.append(("iip3_dbm", twotone_iip3(model, twotone)))
     return figures

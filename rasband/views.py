@@ -1,0 +1,481 @@
+import argparse
+import re
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+
+from rasband.measure import (
+    MeasureError,
+    compression_point,
+    fundamental_amplitude,
+    noise_figure_db,
+    rollett_k,
+)
+from rasband.raw import RawError, read_plot
+
+SCRIPT = "rasband/views.py"
+STATES = ("000", "001", "010", "011", "100", "101", "110", "111")
+P1DB_POWERS = (-30.0, -15.0, -10.0, -7.0, -4.0)
+
+# band1 band0 code: short name, legend label, colour
+BANDS = {
+    "11": ("1g8", "1.8 GHz band", "tab:green"),
+    "01": ("1g9", "1.9 GHz band", "tab:orange"),
+    "00": ("2g1", "2.1 GHz band", "tab:blue"),
+    "10": ("spare", "spare band (1.97 GHz)", "tab:gray"),
+}
+LINE_STYLES = ("-", "--", ":", "-.")
+FIGURE_SIZE = (8.0, 5.0)
+DPI = 100
+
+
+class ViewError(Exception):
+    pass
+
+
+@dataclass
+class RunInfo:
+    folder: Path
+    corner: str
+    conditions: str
+    netlist: str
+    source: str
+
+
+# modes
+
+def check_state(state: str) -> str:
+    if not re.fullmatch(r"[01]{3}", state):
+        raise ViewError(f"pin state {state!r} is not three bits of band1, band0 and lowgain")
+    return state
+
+
+def mode_name(state: str) -> str:
+    check_state(state)
+    gain = "low" if state[2] == "1" else "high"
+    return f"{BANDS[state[:2]][0]}_{gain}"
+
+
+def mode_label(state: str) -> str:
+    check_state(state)
+    gain = "low gain" if state[2] == "1" else "high gain"
+    return f"{BANDS[state[:2]][1]}, {gain}"
+
+
+# run folders
+
+def bench_folder(folder, bench: str) -> Path:
+    """The folder that holds a bench's raw files.
+
+    Either that folder itself or the --out folder of `signoff sim` for one
+    corner, whose raw files sit in spec/BENCH/CORNER.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ViewError(f"run folder {folder} does not exist")
+    if (folder / "spec").is_dir() and not (folder / "spec" / bench).is_dir():
+        raise ViewError(f"{folder}: holds no run of bench {bench}")
+    nested = sorted(path.parent for path in (folder / "spec" / bench).glob("*/run.sp"))
+    if len(nested) > 1:
+        corners = ", ".join(path.name for path in nested)
+        raise ViewError(f"{folder}: holds runs of {bench} at several corners ({corners}), so name one")
+    return nested[0] if nested else folder
+
+
+def describe_run(folder) -> RunInfo:
+    """Corner and netlist of one signoff run, from its run.sp and cells.spice."""
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    cells = folder / "cells.spice"
+    for path in (deck, cells):
+        if not path.is_file():
+            raise ViewError(f"{path}: file is missing, so the run's corner and netlist are unknown")
+
+    # signoff names the process on the first line and the corner in the folder's name
+    first = deck.read_text(errors="replace").splitlines()[:1]
+    pattern = r"\* run at (\w+), (-?[\d.]+) V, (-?[\d.]+) C((?:, \w+ \w+)*)"
+    match = re.fullmatch(pattern, first[0].strip()) if first else None
+    if not match:
+        raise ViewError(f"{deck}: first line is not '* run at PROCESS, VDD V, TEMP C'")
+
+    text = cells.read_text(errors="replace")
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+    parts = []
+    extracted = False
+    for line in text.splitlines():
+        heading = re.fullmatch(r"\* (\w+)(?:, (extracted by .+))?", line.strip())
+        if not heading or heading[1] not in defined:
+            continue
+        if heading[2]:
+            extracted = True
+            parts.append(f"{heading[1]} {heading[2]}")
+        else:
+            parts.append(f"{heading[1]} schematic")
+    if not parts:
+        raise ViewError(f"{cells}: names no cell")
+
+    return RunInfo(
+        folder=folder,
+        corner=folder.resolve().name,
+        conditions=f"{match[1]}, {match[2]} V, {match[3]} C{match[4]}",
+        netlist=", ".join(parts),
+        source="extracted" if extracted else "schematic",
+    )
+
+
+# touchstone
+
+def write_touchstone(raw, path, z0: float = 200.0, comments=()) -> Path:
+    """Writes the two-port of one ngspice sp raw file as a Touchstone 1.1 .s2p file."""
+    plot = read_plot(raw, "frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2")
+    frequency = plot.real("frequency")
+    s11, s12, s21, s22 = (plot[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
+
+    if frequency.size == 0:
+        raise ViewError(f"{raw}: the S-parameter plot has no points")
+    if not np.all(np.isfinite(frequency)) or frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
+        raise ViewError(f"{raw}: frequency does not rise monotonically from zero or above")
+    for name, values in (("S11", s11), ("S12", s12), ("S21", s21), ("S22", s22)):
+        if not np.all(np.isfinite(values)):
+            raise ViewError(f"{raw}: {name} holds NaN or infinite values")
+    if not z0 > 0:
+        raise ViewError(f"reference impedance must be positive (got {z0})")
+
+    lines = []
+    for comment in comments:
+        if "\n" in comment or "\r" in comment:
+            raise ViewError(f"comment {comment[:40]!r} spans several lines")
+        lines.append(f"! {comment}".rstrip())
+    lines.append(f"# HZ S RI R {z0:g}")
+
+    # a two-port's data line holds S11 S21 S12 S22, in that order
+    for index, hertz in enumerate(frequency):
+        values = (s11[index], s21[index], s12[index], s22[index])
+        pairs = " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in values)
+        lines.append(f"{hertz:.9e} {pairs}")
+
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def touchstone_comments(state: str, info: RunInfo, raw, command: str, z0: float = 200.0) -> list[str]:
+    return [
+        f"generated by {SCRIPT} with: {command}",
+        f"Rasband with its external match, {mode_label(state)} (band1 band0 lowgain {state})",
+        f"corner {info.corner} ({info.conditions}), {info.netlist}",
+        f"port 1 between mp and mn, port 2 between outp and outn, both differential and {z0:g} ohm",
+        "the mixer load of the testbench is removed from the outputs",
+        f"simulated by benches/sparams.spice into {raw}",
+    ]
+
+
+def write_touchstones(run, out, states=STATES, command: str = "", z0: float = 200.0) -> list[Path]:
+    folder = bench_folder(run, "sparams")
+    info = describe_run(folder)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    written = []
+    for state in states:
+        raw = folder / f"sp_{check_state(state)}.raw"
+        path = out / f"rasband_{mode_name(state)}_{info.corner}.s2p"
+        comments = touchstone_comments(state, info, raw, command, z0)
+        written.append(write_touchstone(raw, path, z0, comments))
+    return written
+
+
+# curves
+
+def _ac_plot(folder: Path, state: str):
+    return read_plot(folder / f"ac_{state}.raw", "frequency", "v(outp)", "v(outn)", "v(mp)", "v(mn)")
+
+
+def gain_db(folder, state: str):
+    plot = _ac_plot(Path(folder), state)
+    ratio = (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(mp)"] - plot["v(mn)"])
+    return plot.real("frequency"), 20.0 * np.log10(np.abs(ratio))
+
+
+def s11_db(folder, state: str):
+    # the source is ac 1 through 200 ohm, so the incident wave at mp-mn is 0.5
+    plot = _ac_plot(Path(folder), state)
+    reflection = 2.0 * (plot["v(mp)"] - plot["v(mn)"]) - 1.0
+    return plot.real("frequency"), 20.0 * np.log10(np.abs(reflection))
+
+
+def noise_figure(folder, state: str):
+    plot = read_plot(Path(folder) / f"noise_{state}.raw", "frequency", "inoise_spectrum")
+    try:
+        return plot.real("frequency"), np.atleast_1d(noise_figure_db(plot.real("inoise_spectrum")))
+    except MeasureError as error:
+        raise ViewError(f"{plot.path}: {error}") from None
+
+
+def rollett_k_curve(folder, state: str):
+    plot = read_plot(Path(folder) / f"sp_{state}.raw", "frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2")
+    try:
+        k = rollett_k(plot["s_1_1"], plot["s_1_2"], plot["s_2_1"], plot["s_2_2"])
+    except MeasureError as error:
+        raise ViewError(f"{plot.path}: {error}") from None
+    return plot.real("frequency"), np.atleast_1d(k)
+
+
+# plots
+
+def _resolve(runs: dict, bench: str) -> dict:
+    if not runs:
+        raise ViewError(f"no {bench} run was given")
+    if len(runs) > len(LINE_STYLES):
+        raise ViewError(f"at most {len(LINE_STYLES)} corners fit one plot (got {len(runs)})")
+    return {corner: bench_folder(folder, bench) for corner, folder in runs.items()}
+
+
+def _figure() -> Figure:
+    figure = Figure(figsize=FIGURE_SIZE, dpi=DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    return figure
+
+
+def _provenance(folder) -> str:
+    try:
+        info = describe_run(folder)
+    except ViewError:
+        return str(folder)
+    return f"{folder} ({info.corner}, {info.netlist})"
+
+
+def _save(figure, out, runs) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    described = "; ".join(f"{label}: {_provenance(folder)}" for label, folder in runs.items())
+    figure.savefig(out, dpi=DPI, metadata={"Software": SCRIPT, "Description": described})
+    if not out.is_file() or out.stat().st_size == 0:
+        raise ViewError(f"{out}: nothing was written")
+    return out
+
+
+def _mode_panels(runs: dict, out, curve, ylabel: str, states, log_frequency=False,
+                 limit=None, bottom=None, top=None) -> Path:
+    """Two panels, high gain and low gain, with one colour a band and one line style a corner."""
+    states = [check_state(state) for state in states]
+    figure = _figure()
+    axes = figure.subplots(1, 2, sharey=True)
+    panels = {"0": axes[0], "1": axes[1]}
+    axes[0].set_title("high gain", fontsize=11)
+    axes[1].set_title("low gain", fontsize=11)
+
+    for style, (corner, folder) in zip(LINE_STYLES, runs.items()):
+        for state in states:
+            frequency, values = curve(folder, state)
+            panels[state[2]].plot(frequency / 1e9, values, linestyle=style,
+                                  color=BANDS[state[:2]][2], linewidth=1.4)
+
+    for axis in axes:
+        axis.grid(True, alpha=0.35)
+        axis.set_xlabel("frequency (GHz)")
+        if log_frequency:
+            axis.set_xscale("log")
+        if limit is not None:
+            axis.axhline(limit, color="black", linewidth=0.8)
+    axes[0].set_ylim(bottom=bottom, top=top)
+    for lowgain in ("0", "1"):
+        if not any(state[2] == lowgain for state in states):
+            panels[lowgain].set_visible(False)
+    visible = [axis for axis in axes if axis.get_visible()]
+    visible[0].set_ylabel(ylabel)
+
+    bands = [code for code in BANDS if any(state[:2] == code for state in states)]
+    handles = [Line2D([], [], color=BANDS[code][2], linewidth=2) for code in bands]
+    labels = [BANDS[code][1] for code in bands]
+    handles += [Line2D([], [], color="black", linestyle=style, linewidth=1.4)
+                for style, _ in zip(LINE_STYLES, runs)]
+    labels += list(runs)
+    figure.legend(handles, labels, loc="outside lower center", ncol=min(len(labels), 4),
+                  frameon=False, fontsize=9)
+    return _save(figure, out, runs)
+
+
+def plot_gain(runs: dict, out, states=STATES) -> Path:
+    """Voltage gain against frequency from curves runs, a dict of corner name to run folder."""
+    return _mode_panels(_resolve(runs, "curves"), out, gain_db, "gain (dB)", states)
+
+
+def plot_s11(runs: dict, out, states=STATES) -> Path:
+    # the deep nulls at tt would squeeze the corners, so the axis stops at -30 dB
+    return _mode_panels(_resolve(runs, "curves"), out, s11_db, "differential S11 (dB)", states,
+                        bottom=-30.0)
+
+
+def plot_noise_figure(runs: dict, out, states=STATES) -> Path:
+    return _mode_panels(_resolve(runs, "curves"), out, noise_figure, "noise figure (dB)", states)
+
+
+def plot_stability(runs: dict, out, states=STATES) -> Path:
+    """Rollett K against frequency from stability runs, a dict of corner name to run folder."""
+    # K reaches 1e5 at 0.1 GHz, so the axis is cut where the margin to 1 is still visible
+    return _mode_panels(_resolve(runs, "stability"), out, rollett_k_curve, "Rollett K", states,
+                        log_frequency=True, limit=1.0, bottom=0.0, top=5.0)
+
+
+def compression_steps(folder, powers=P1DB_POWERS, frequency=2.1e9, window=10e-9, node="vout"):
+    """(input power in dBm, differential output amplitude in V) for each p1db_<k>.raw."""
+    steps = []
+    for step, power in enumerate(powers):
+        plot = read_plot(Path(folder) / f"p1db_{step}.raw", "time", node)
+        try:
+            amplitude = fundamental_amplitude(plot.real("time"), plot.real(node), frequency, window)
+        except MeasureError as error:
+            raise ViewError(f"{plot.path}: {error}") from None
+        steps.append((float(power), amplitude))
+    return steps
+
+
+def plot_compression(run, out, powers=P1DB_POWERS, frequency=2.1e9, window=10e-9,
+                     node="vout", load=4000.0) -> Path:
+    """Output power and gain change against available input power from one p1db run.
+
+    load is the differential resistance across outp and outn (the testbench's
+    2 kohm on each side in series).
+    """
+    folder = bench_folder(run, "p1db")
+    steps = compression_steps(folder, powers, frequency, window, node)
+    power_in = np.array([power for power, _ in steps])
+    amplitude = np.array([value for _, value in steps])
+    if np.any(amplitude <= 0):
+        raise ViewError(f"{folder}: an output amplitude is zero")
+    order = np.argsort(power_in)
+    power_in, amplitude = power_in[order], amplitude[order]
+
+    power_out = 10.0 * np.log10(amplitude**2 / (2.0 * load) / 1e-3)
+    change = power_out - power_in - (power_out[0] - power_in[0])
+    try:
+        p1db = compression_point(steps)
+    except MeasureError as error:
+        raise ViewError(f"{folder}: {error}") from None
+
+    figure = _figure()
+    axes = figure.subplots(1, 2)
+    axes[0].plot(power_in, power_out, marker="o", color="tab:blue", label="simulated")
+    axes[0].plot(power_in, power_out[0] + power_in - power_in[0], color="gray",
+                 linestyle="--", linewidth=1, label="small-signal line")
+    axes[0].set_ylabel(f"output power into {load / 1e3:g} kΩ differential (dBm)")
+    axes[0].legend(frameon=False, fontsize=9)
+
+    axes[1].plot(power_in, change, marker="o", color="tab:blue")
+    axes[1].axhline(-1.0, color="gray", linestyle="--", linewidth=1)
+    axes[1].axvline(p1db, color="tab:red", linewidth=1)
+    axes[1].annotate(f"{p1db:.1f} dBm", (p1db, -1.0), xytext=(-8, -16), textcoords="offset points",
+                     ha="right", color="tab:red")
+    axes[1].set_ylabel("gain change (dB)")
+
+    for axis in axes:
+        axis.set_xlabel(f"available input power at {frequency / 1e9:g} GHz (dBm)")
+        axis.grid(True, alpha=0.35)
+    return _save(figure, out, {"p1db": folder})
+
+
+# command line
+
+def _pair(text: str) -> tuple[str, str]:
+    corner, equals, folder = text.partition("=")
+    if not equals or not re.fullmatch(r"\w+", corner) or not folder:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=FOLDER")
+    return corner, folder
+
+
+def _states(text: str) -> list[str]:
+    states = [item.strip() for item in text.split(",")]
+    for state in states:
+        if not re.fullmatch(r"[01]{3}", state):
+            raise argparse.ArgumentTypeError(f"state {state!r} is not three bits")
+    return states
+
+
+def _runs(pairs) -> dict:
+    runs = {}
+    for corner, folder in pairs or []:
+        if corner in runs:
+            raise ViewError(f"corner {corner} is given twice")
+        runs[corner] = folder
+    return runs
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rasband.views",
+        description="Touchstone files and datasheet plots from Rasband's run folders.",
+    )
+    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
+
+    sub = kinds.add_parser(
+        "touchstone",
+        help="one .s2p file a pin state from a sparams run",
+        description=(
+            "Writes rasband_<mode>_<corner>.s2p into OUT for every sp_<state>.raw of a "
+            "sparams run. RUN is the folder of the raw files or the --out folder of "
+            "signoff sim."
+        ),
+    )
+    sub.add_argument("run", metavar="RUN")
+    sub.add_argument("out", metavar="OUT")
+    sub.add_argument("--states", type=_states, default=list(STATES), help="pin states (default: all eight)")
+    sub.add_argument("--z0", type=float, default=200.0, help="port reference in ohm (default 200)")
+
+    sub = kinds.add_parser(
+        "plots",
+        help="gain, S11, noise figure, compression and K plots",
+        description=(
+            "Writes gain.png, s11.png and noise_figure.png from the curves runs, "
+            "compression.png from a p1db run and stability.png from the stability runs "
+            "into OUT. Each run is the folder of the raw files or the --out folder of "
+            "signoff sim, and the first corner named is drawn solid."
+        ),
+    )
+    sub.add_argument("out", metavar="OUT")
+    sub.add_argument("--curves", type=_pair, action="append", metavar="CORNER=FOLDER")
+    sub.add_argument("--p1db", metavar="FOLDER")
+    sub.add_argument("--stability", type=_pair, action="append", metavar="CORNER=FOLDER")
+    sub.add_argument("--states", type=_states, default=list(STATES), help="pin states (default: all eight)")
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = _parser().parse_args(argv)
+    command = shlex.join(["python3", "-m", "rasband.views", *argv])
+    try:
+        if args.kind == "touchstone":
+            written = write_touchstones(args.run, args.out, args.states, command, args.z0)
+        else:
+            curves = _runs(args.curves)
+            stability = _runs(args.stability)
+            if not (curves or stability or args.p1db):
+                raise ViewError("name at least one of --curves, --p1db and --stability")
+            out = Path(args.out)
+            written = []
+            if curves:
+                written.append(plot_gain(curves, out / "gain.png", args.states))
+                written.append(plot_s11(curves, out / "s11.png", args.states))
+                written.append(plot_noise_figure(curves, out / "noise_figure.png", args.states))
+            if args.p1db:
+                written.append(plot_compression(args.p1db, out / "compression.png"))
+            if stability:
+                written.append(plot_stability(stability, out / "stability.png", args.states))
+    except (ViewError, RawError, MeasureError, OSError) as error:
+        print(f"rasband.views {args.kind}: {error}", file=sys.stderr)
+        return 1
+
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
