@@ -70,10 +70,12 @@ named.
      - The replica drawn twice as wide halves the pair current, yet every
        tt row still passes, so the planted fault is caught by nothing.
      - fault check
-     - The committed tt fit of the model is to be compared by a rebuilt
-       entry.
-     - Not built, because the model does not exist yet. It is listed as
-       pending.
+     - A rebuilt entry compares the committed tt fit of the model,
+       model/rasband_tt.params, with a fresh one, and fault B refits at tt
+       after redrawing the layout.
+     - In a patched copy, ``signoff sim signoff/rasband.toml model ac
+       --corner tt`` fitted gm 25.5 mS against the committed 40.1 mS, while
+       every ac row at tt was still met (least gain 12.94 dB, 1.8 GHz band).
    * - R7
      - The gain and input budgets held only at 2.1 GHz, while the 1.8 GHz
        band at slow_hot has the least coil resistance in parallel.
@@ -135,9 +137,15 @@ named.
      - One parallel RLC tank can neither follow the bands' peak gains nor be
        fitted to a single minimum.
      - blocks model_gain
-     - The model's coil is its series L and R, with a capacitance and a
-       conductance for each band.
-     - Not built yet. model_gain and the model stand in the pending list.
+     - The model's coil is its series L (6 nH, held) and R, with a
+       capacitance and a conductance for each band. A parameter that the
+       fit holds at its bound is set to the bound itself, and every fit is
+       repeated from a start moved by 10 %, which must give the same file.
+     - ``make model`` (``signoff sim signoff/rasband.toml model``, extracted
+       core): gain_error_db 0.099 dB at tt, 0.087 dB at slow_cold, 0.164 dB
+       at slow_hot and 0.077 dB at fast_cold. The moved start gave the same
+       rounded parameters at every corner, and the tt run rewrote
+       model/rasband_tt.params unchanged.
    * - L5
      - Faults B and C are not caught as planned, because a schematic patch
        changes nothing once the core is drawn and LVS is no check of kind
@@ -145,10 +153,15 @@ named.
      - fault check
      - Fault C swaps the drains alone of one crossed pair of input-pair
        units in the layout script, as a fault of signoff/rasband_core.toml
-       with fails = "lvs" and a build that redraws the layout. Fault B waits
-       on the model.
+       with fails = "lvs" and a build that redraws the layout. Fault B adds
+       a second replica unit to the pair's row in the layout script and
+       doubles the schematic's replica, with fails = "rebuilt" and the build
+       ``make model-tt``, which redraws the layout and refits at tt.
      - ``signoff run signoff/rasband_core.toml``: fault C caught by LVS.
        Fault A is still caught by the startup row on the extracted core.
+       The patched layout of fault B passes LVS against its patched
+       schematic (``signoff run signoff/rasband_core.toml --only lvs`` in a
+       patched copy).
    * - L6
      - The start-up bench's 10 ns step over a 1 ms ramp would take minutes a
        corner on the extracted core.
@@ -166,12 +179,12 @@ named.
        rasband_atten, and the switch is widened to 112 um for Q 37 at
        slow_cold. Its MIMs grew to 12.3 um to keep the low-gain tank on the
        high-gain one.
-     - stress, on the schematic with the tanks at the band centres (the
-       fixed MIM before its retune): worst off-switch gate over channel at
-       -15 dBm +0.03 V at tt and -0.04 V at fast_cold. With the retuned
-       fixed MIM the schematic peaks high, and the same bench gives +0.003 V
-       and -0.06 V. Low-gain peak within 1.0 % of the high-gain tank at
-       every corner (ac, extracted).
+     - stress, on the schematic, each mode driven at its own gain peak
+       because the schematic's tanks peak 6 to 9 % above the extracted
+       ones: worst off-switch gate over channel at -15 dBm +0.049 V at tt
+       and +0.005 V at fast_cold, both on the compensation switch in low
+       gain in the 2.1 GHz band, far below its threshold. Low-gain peak
+       within 1.0 % of the high-gain tank at every corner (ac, extracted).
    * - M2
      - The cascodes reached 2.18 V at tt and 2.41 V at fast_cold at -15 dBm,
        above the 1.98 V highest supply.
@@ -179,10 +192,11 @@ named.
      - Gain was traded for swing. A 3 kohm res_high_po across the tanks
        lowers the tank resistance, and vcas rose by 0.1 V so the pair keeps
        0.36 V at tt and the cascodes less.
-     - stress at -20 dBm, schematic with the tanks at the band centres:
-       largest device voltage 1.72 V at tt and 1.93 V at fast_cold, both on
-       the cascodes. With the retuned fixed MIM, 1.71 V and 1.92 V. The gain
-       is 14.59 dB at worst (1.8 GHz band, slow_hot, extracted).
+     - stress at -20 dBm, schematic, each mode at its gain peak: largest
+       device voltage 1.73 V at tt and 1.95 V at fast_cold, both on the
+       cascodes. The largest input that keeps every device within 1.98 V is
+       -15.0 dBm at tt and -19.2 dBm at fast_cold (low gain, 2.1 GHz band).
+       The gain is 14.59 dB at worst (1.8 GHz band, slow_hot, extracted).
    * - M3
      - S11 followed the tank over the capacitance corners and reached -9.1
        dB (1.8 GHz band, slow_hot) and -9.4 dB (2.1 GHz band, fast_cold).

@@ -120,3 +120,55 @@ its lower end landed on the input's metal4, which LVS reported as an open
 feedback node. The narrower Rf raised the worst mismatch sample from 0.16 to
 0.21 dB at tt and to 0.24 dB over the four corners (``signoff run
 signoff/rasband.toml``, extracted), against 0.5 dB.
+
+Model fit that moved with its start
+-----------------------------------
+
+The first fit of the model at tt, in ``signoff sim signoff/rasband.toml
+model --corner tt``, failed its own check that a start moved by 10 % gives
+the same rounded file. The conductance of the 1.8 GHz band wanted to be
+negative, so the solver left it a hair above its lower bound of zero, at
+1.5e-28 S from one start and 1.5e-25 S from the other, and the two values
+round differently.
+
+A parameter that the solver reports as held by its bound is now set to the
+bound itself. The same run then gave identical files from both starts at
+every corner, with g_1g8 at 0 at tt.
+
+The first layout of fault B floated part of the pair
+----------------------------------------------------
+
+The first patch for fault B put the second replica unit one pair unit away
+from the first. Its gap in the vss band then cut a short piece of the band
+between the two gaps, with no metal3 drop to the guard ring, so the sources
+of three fingers floated. ``signoff run signoff/rasband_core.toml --only
+lvs`` on a patched copy reported two unmatched nets of three source and
+drain terminals each.
+
+The second unit now sits six units from the first, so each piece of the vss
+band keeps one of the drops at 3 um pitch, and the two rd islands join on
+metal3 at the height of the pair. The patched copy then passed LVS.
+
+The model's compression point fell outside the steps
+----------------------------------------------------
+
+Under fault B the refitted model compressed by only 0.95 dB at -4 dBm, the
+strongest of the five steps, so its 1 dB point could not be found and the
+model bench exited non-zero after it had written the fit. The bench now
+prints the gain lost at the strongest step for the transistors and the
+model (compression_db and model_compression_db), which every fit has, and
+the p1db bench keeps the compression row.
+
+The stress bench drove the schematic off its tank peak
+------------------------------------------------------
+
+The fixed tank MIM was retuned on the extracted core, so the schematic alone
+peaks 6 to 9 % above the band centres, and the stress bench, which must run
+on the schematic to name the devices inside the core, saw a smaller swing
+at the band centre than the extracted core does. Its figures had been taken
+from a variant with the first cut's fixed MIM.
+
+The bench now finds each mode's gain peak with an ac sweep and drives every
+transient of that mode there. ``signoff sim signoff/rasband.toml stress
+--schematic`` then gave 1.73 V at tt and 1.95 V at fast_cold at -20 dBm,
+against 1.71 V and 1.92 V at the band centres.

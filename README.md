@@ -86,16 +86,24 @@ dB of noise figure at slow_hot.
 | Pair current after start-up | at least 2 mA | 4.71 mA | slow_cold |
 | Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
 | core_gain, core alone | at least 10 dB | 14.59 dB | slow_hot |
-| Model agreement, IIP3 | | not built | |
+| Model against transistors, peak high-gain gain | at most 1 dB | 0.164 dB | slow_hot |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.48 dBm | slow_cold |
 
 At -20 dBm, the least input compression point allowed, the largest
-drain-source, gate-source or gate-drain voltage of any device is 1.72 V at tt
-and 1.93 V at fast_cold (cascodes, 2.1 GHz band), against 1.98 V. At -15 dBm
-every off switch keeps its gate at most 0.03 V above its channel at tt and
-0.04 V below it at fast_cold. Both come from the stress bench on the
-schematic, run with the fixed MIM of the first cut, which put the schematic's
-tanks at the band centres as the extracted core has them now
-(the design review gives both runs).
+drain-source, gate-source or gate-drain voltage of any device is 1.73 V at tt
+and 1.95 V at fast_cold (cascodes, 2.1 GHz band), against 1.98 V, and every
+device stays within 1.98 V up to -15.0 dBm at tt and -19.2 dBm at fast_cold.
+At -15 dBm every off switch keeps its gate at most 0.05 V above its channel,
+far below its threshold. These come from the stress bench on the schematic,
+which drives each mode at its own gain peak because the schematic's tanks sit
+6 to 9 % above the extracted ones (`signoff sim signoff/rasband.toml stress
+--schematic --corner tt,fast_cold`).
+
+The model rows come from `make model`, which fits the Verilog-A model to the
+extracted core at each corner and simulates the fitted model over the same
+sweeps. The datasheet, doc/datasheet.md, gives every row with its margin, the
+pins and their levels, the model's parameters at each corner, the two-tone
+record and the main curves.
 
 ## Pins
 
@@ -120,11 +128,14 @@ unconnected IP runs in the 2.1 GHz band in high gain.
 | `make layout extract` | draws the core into build/layout/, extracts it, and runs the ac and noise benches at tt on the extracted netlist |
 | `make layout-png` | redraws doc/rasband_core_layout.png from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.rst |
+| `make model` | compiles model/rasband.va with OpenVAF and fits it at every corner; the tt fit goes to build/model/rasband_tt.params |
+| `make model datasheet` | the model, then doc/datasheet.md with its plots in doc/plots/ and Touchstone files of every mode in build/touchstone/ |
+| `make twotone` | a two-tone run of the transistors at tt, recorded in doc/twotone.md, outside CI |
 | `make test` | the test suite alone |
 
 The set-up installs the Python packages in requirements.txt with pip. The
-machine must provide ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT` (sky130A) and `signoff`.
+machine must provide ngspice 45, OpenVAF, Magic, Netgen, KLayout, the SKY130
+PDK under `$PDK_ROOT` (sky130A) and `signoff`.
 
 `signoff` is the project's sign-off command and a tool that the project needs.
 It runs the benches at every corner, judges each figure against the
@@ -141,8 +152,9 @@ every row not yet met and every part not yet built, with its reason.
 | spice/ | one hand-written subcircuit a cell: rasband_bias, rasband_lna, rasband_tank, rasband_atten, rasband_core, rasband_coil, rasband |
 | layout/ | rasband_core.tcl, the Magic script that draws the core from the kit's device generators, and plot.py for its picture |
 | benches/ | ngspice testbenches, all built on benches/fixture.spice; stress and operating are design benches run with `--schematic` |
-| rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page |
+| rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page, the model fit and its command bench, the datasheet and its plots and Touchstone files, the two-tone record |
 | tests/ | pytest suite, with its own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, kept outside signoff/ because CI runs every configuration there |
-| doc/ | design review, design failures, crossings and the layout picture |
+| model/ | the Verilog-A model, its SPICE wrapper with the IP's pins, and the committed tt fit |
+| doc/ | datasheet and its plots, design review, design failures, crossings, the two-tone record and the layout picture |
