@@ -149,3 +149,13 @@ def emf_amplitude(power_dbm, r_source=200.0):
     """Peak EMF of a source of resistance r_source whose available power is power_dbm."""
     watts = 10.0 ** ((power_dbm - 30.0) / 10.0)
     return math.sqrt(8.0 * r_source * watts)
+
+
+def figure_lines(figures):
+    """The 'name = number' lines of (name, value) pairs; a value that is not finite is an error."""
+    lines = []
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number ({value})")
+        lines.append(f"{name} = {value:.6g}")
+    return lines

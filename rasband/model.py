@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from rasband import fit
-from rasband.measure import MeasureError, fundamental_amplitude
+from rasband.measure import MeasureError, figure_lines, fundamental_amplitude
 from rasband.raw import RawError, read_plot
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -297,22 +297,18 @@ def main(argv=None) -> int:
         print(f"rasband.model: {missing.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 1
     try:
-        figures = run(
+        lines = figure_lines(run(
             Path(environment["DIR"]),
             Path(environment["HEADER"]),
             Path(environment["NETLIST"]),
             environment["CORNER"],
             float(environment["VDD"]),
             float(environment["TEMP"]),
-        )
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise ModelError(f"{name} is not a finite number ({value})")
+        ))
     except (ModelError, fit.FitError, RawError, MeasureError, OSError) as error:
         print(f"rasband.model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -10,6 +10,7 @@ from rasband.measure import (
     MeasureError,
     compression_point,
     emf_amplitude,
+    figure_lines,
     fundamental_amplitude,
     noise_figure_db,
     rollett_k,
@@ -249,16 +250,12 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(_join_values(list(sys.argv[1:] if argv is None else argv), parser))
     kinds = {"noise": noise, "stability": stability, "p1db": p1db}
     try:
-        figures = kinds[args.kind](args, _run_folder(args))
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise PostError(f"{name} is not a finite number ({value})")
+        lines = figure_lines(kinds[args.kind](args, _run_folder(args)))
     except (PostError, RawError, MeasureError) as error:
         print(f"rasband.post {args.kind}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 
