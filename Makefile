@@ -18,7 +18,8 @@ corners: $(SETUP) layout
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+# the tt fit is made first, because the rebuilt check compares it
+check: test model-tt
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 

@@ -123,7 +123,7 @@ unconnected IP runs in the 2.1 GHz band in high gain.
 | Command | What it does |
 | --- | --- |
 | `make typ` | the whole LNA at tt, printing gain, S11, noise figure and supply power for each mode |
-| `make check` | the test suite, the layout, then `signoff run` of signoff/rasband_core.toml and signoff/rasband.toml |
+| `make check` | the test suite, the layout and the model's tt fit, then `signoff run` of signoff/rasband_core.toml and signoff/rasband.toml |
 | `make corners` | the ac, noise, stability, startup and mismatch benches at every corner, as a table |
 | `make layout extract` | draws the core into build/layout/, extracts it, and runs the ac and noise benches at tt on the extracted netlist |
 | `make layout-png` | redraws doc/rasband_core_layout.png from the built GDS |
