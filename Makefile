@@ -73,6 +73,13 @@ datasheet: $(SETUP) layout
 		--stability fast_cold=build/signoff/rasband/spec/stability/fast_cold
 	$(PYTHON) -m rasband.datasheet --out doc/datasheet.md
 
+# the record is written whether or not the run passed, and the run's status is kept
+twotone: $(SETUP) layout
+	signoff sim $(CONFIG) twotone --corner tt --out build/twotone; \
+	status=$$?; \
+	$(PYTHON) -m rasband.twotone record --run build/twotone --status $$status \
+		--model build/signoff/rasband/spec/values.csv --out doc/twotone.md && exit $$status
+
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build
