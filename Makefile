@@ -55,7 +55,8 @@ model-tt:
 	$(MAKE) model MODEL_CORNERS="--corner tt"
 
 # sign-off runs are made only where none is left, because the datasheet quotes
-# the last ones
+# the last ones; a run that ends open still leaves its figures, and the
+# datasheet gives its verdict
 DATASHEET := build/datasheet
 datasheet: $(SETUP) layout
 	test -f build/signoff/rasband_core/spec/values.csv || signoff run $(CORE_CONFIG) || true
