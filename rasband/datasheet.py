@@ -433,7 +433,9 @@ def twotone_section(args, lines):
         lines += [f"No two-tone record is present ({args.twotone.relative_to(ROOT)} is missing).", ""]
         return
     text = args.twotone.read_text().splitlines()
-    body = [line for line in text if not line.startswith("# ")]
+    body = [line for line in text if not line.startswith(("# ", "<!--"))]
+    while body and not body[0].strip():
+        body.pop(0)
     lines += [f"From {args.twotone.relative_to(ROOT)}, written by `make twotone`:", ""]
     lines += [re.sub(r"^##", "###", line) for line in body]
     lines.append("")
