@@ -8,9 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rasband import fit
+from rasband.crossings import number
+from rasband.table import figures as log_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 MAIN_RUN = "signoff run signoff/rasband.toml"
 CORE_RUN = "signoff run signoff/rasband_core.toml"
@@ -102,36 +103,20 @@ def read_values(path: Path) -> dict[str, dict[str, list[float]]]:
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: not a values.csv of signoff")
     values = {}
-    for number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != 5:
-            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields")
+            raise DatasheetError(f"{path}: line {line_number} has {len(fields)} fields")
         row, where, value = fields[:3]
         corner = where.split(" sample ")[0]
         try:
             values.setdefault(row, {}).setdefault(corner, []).append(float(value))
         except ValueError:
-            raise DatasheetError(f"{path}: line {number}: {value!r} is not a number") from None
+            raise DatasheetError(f"{path}: line {line_number}: {value!r} is not a number") from None
     return values
 
 
-def log_figures(path: Path) -> dict[str, float]:
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: file is missing") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
-
-
 def run_figures(folder: Path) -> dict[str, float]:
-    found = {}
-    for log in ("run.log", "post.log", "command.log"):
-        if (folder / log).exists():
-            found.update(log_figures(folder / log))
+    found = log_figures(folder)
     if not found:
         raise DatasheetError(f"{folder}: no figures in its logs")
     return found
@@ -154,10 +139,6 @@ def pending_rows(path: Path) -> dict[str, str]:
 def worst(row: Row, by_corner: dict[str, list[float]]) -> tuple[float, str]:
     candidates = [(value, corner) for corner, values in by_corner.items() for value in values]
     return min(candidates, key=lambda item: row.margin(item[0]))
-
-
-def number(value: float) -> str:
-    return f"{value:.3f}" if abs(value) < 10 else f"{value:.2f}"
 
 
 def table(header: list[str], lines: list[list[str]]) -> list[str]:

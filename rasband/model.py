@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -158,7 +159,7 @@ def read_fixture(text: str, where: Path, temperature: float) -> fit.Fixture:
 def read_noise(folder: Path, fixture: fit.Fixture) -> list[fit.NoisePoint]:
     points = []
     for leg in NOISE_LEGS:
-        source = fit.Fixture(2.0 * leg, fixture.shunt_l, fixture.shunt_r, fixture.series_c, fixture.series_r, fixture.temperature)
+        source = replace(fixture, source=2.0 * leg)
         for band, centre in CENTRES.items():
             plot = read_plot(folder / f"noise_{leg}_{round(centre / 1e8)}.raw", "frequency", "inoise_spectrum")
             frequency = plot.real("frequency")

@@ -17,7 +17,7 @@ MODES = (
 
 def figures(run_folder):
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = run_folder / log
         if not path.exists():
             continue

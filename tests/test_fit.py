@@ -1,4 +1,5 @@
 import shutil
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -37,7 +38,7 @@ def sweeps_of(params, distortion=0.0):
 def noise_of(params, distortion=0.0):
     points = []
     for source in (200.0, 800.0):
-        fixture = fit.Fixture(source, *[getattr(FIXTURE, name) for name in ("shunt_l", "shunt_r", "series_c", "series_r", "temperature")])
+        fixture = replace(FIXTURE, source=source)
         for index, frequency in enumerate((1.79e9, 1.8e9, 1.81e9, 1.9e9, 2.1e9)):
             density = fit.input_noise(params, fixture, 2 * np.pi * frequency) * (1.0 + distortion * (-1) ** index)
             points.append(fit.NoisePoint(fixture, frequency, float(density)))
