@@ -3,17 +3,30 @@ CORE_CONFIG := signoff/rasband_core.toml
 PYTHON := python3
 PYTHON_EXE ?= python3
 SETUP := build/setup.stamp
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT_MAGIC := $(PDK_ROOT)/sky130A/libs.tech/magic
+MAGICRC := $(KIT_MAGIC)/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CORE_GDS := build/layout/rasband_core.gds
+CORE_NETLIST := build/layout/rasband_core.spice
+MIM_TECH := build/layout/sky130A_mim.tech
 
-.PHONY: typ corners test check layout layout-png extract crossings model model-tt datasheet twotone
+.PHONY: typ corners test check layout layout-png extract crossings model model-tt datasheet twotone FORCE
 
 typ: $(SETUP) layout
 	signoff sim $(CONFIG) ac noise power --corner tt --out build/typ
 	$(PYTHON) -m rasband.table build/typ/spec
 
+# the power rows name their own corners, so power runs by a second call at every
+# corner of the configuration. That call misses the tt-only power row elsewhere, so
+# its status is dropped, and the table fails where a corner lacks a figure. Old
+# runs are removed first, because a call refused before it starts leaves them
 corners: $(SETUP) layout
-	signoff sim $(CONFIG) ac noise stability startup mismatch --out build/corners
-	$(PYTHON) -m rasband.table build/corners/spec
+	rm -rf build/corners build/corners_power
+	corners=$$($(PYTHON) -m rasband.table --corners-of $(CONFIG)) || exit 1; \
+	signoff sim $(CONFIG) ac noise stability startup mismatch --out build/corners; \
+	status=$$?; \
+	signoff sim $(CONFIG) power --corner $$corners --out build/corners_power; \
+	$(PYTHON) -m rasband.table build/corners/spec build/corners_power/spec && exit $$status
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -23,10 +36,32 @@ check: test model-tt
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-layout:
-	rm -f build/layout/rasband_core.gds
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rasband_core.tcl
+# the core is redrawn on every call, and its netlist extracted again with the
+# derived deck, so a patched layout never meets an old netlist
+layout: $(CORE_NETLIST)
+
+# Magic exits 0 when the kit's generators are missing, so the draft GDS is the
+# only sign that the script ran to its end
+$(CORE_GDS): FORCE
+	@test -f $(MAGICRC) || { echo "make layout: no sky130A kit at $(PDK_ROOT)/sky130A (looked for $(MAGICRC)); set PDK_ROOT" >&2; exit 1; }
+	mkdir -p $(@D)
+	rm -f $(@D)/rasband_core.draft.gds
+	$(MAGIC) layout/rasband_core.tcl < /dev/null
+	@test -s $(@D)/rasband_core.draft.gds || { rm -f $@ $(CORE_NETLIST); echo "make layout: Magic wrote no GDS of rasband_core with the kit at $(PDK_ROOT)/sky130A (rc file $(MAGICRC))" >&2; exit 1; }
+	mv -f $(@D)/rasband_core.draft.gds $@
+
+# the kit's deck with only the MIM plane moved between metal3 and metal4
+$(MIM_TECH): $(KIT_MAGIC)/sky130A.tech layout/derive_deck.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/derive_deck.py $< $@
+
+$(CORE_NETLIST): $(CORE_GDS) $(MIM_TECH) layout/extract_core.tcl spice/rasband_core.spice
+	rm -f $(@D)/rasband_core.draft.spice
+	$(MAGIC) layout/extract_core.tcl < /dev/null
+	@test -s $(@D)/rasband_core.draft.spice || { rm -f $@; echo "make layout: Magic extracted no netlist of rasband_core with the kit at $(PDK_ROOT)/sky130A" >&2; exit 1; }
+	mv -f $(@D)/rasband_core.draft.spice $@
+
+FORCE:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
@@ -45,18 +80,22 @@ crossings: $(SETUP) layout
 
 # the model fitted at every corner; the run at tt writes build/model/rasband_tt.params
 MODEL_CORNERS :=
+MODEL_RUN := build/model/run
 model: $(SETUP) layout
 	mkdir -p build/model
 	openvaf model/rasband.va -o build/model/rasband.osdi
-	signoff sim $(CONFIG) model $(MODEL_CORNERS) --out build/model/run
+	signoff sim $(CONFIG) model $(MODEL_CORNERS) --out $(MODEL_RUN)
 
-# the refit that planted faults need, at tt alone
+# the refit that planted faults need, at tt alone, in a folder of its own so
+# that the datasheet never takes it for the fit at every corner
 model-tt:
-	$(MAKE) model MODEL_CORNERS="--corner tt"
+	$(MAKE) model MODEL_CORNERS="--corner tt" MODEL_RUN=build/model/tt
 
 # sign-off runs are made only where none is left, because the datasheet quotes
 # the last ones; a run that ends open still leaves its figures, and the
-# datasheet gives its verdict
+# datasheet gives its verdict. The run over temperature judges rows such as
+# power away from their own corners, so its status is dropped, and the datasheet
+# fails where a corner or temperature lacks its figures
 DATASHEET := build/datasheet
 datasheet: $(SETUP) layout
 	test -f build/signoff/rasband_core/spec/values.csv || signoff run $(CORE_CONFIG) || true
@@ -64,22 +103,29 @@ datasheet: $(SETUP) layout
 	test -f build/model/run/spec/values.csv || $(MAKE) model
 	signoff sim $(CONFIG) curves sparams levels --out $(DATASHEET)/views
 	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold --out $(DATASHEET)/stress
+	rm -rf $(DATASHEET)/temperature
+	-signoff sim $(CONFIG) ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out $(DATASHEET)/temperature
 	$(PYTHON) -m rasband.views touchstone $(DATASHEET)/views/spec/sparams/tt build/touchstone
 	$(PYTHON) -m rasband.views plots doc/plots \
 		--curves tt=$(DATASHEET)/views/spec/curves/tt \
 		--curves slow_hot=$(DATASHEET)/views/spec/curves/slow_hot \
 		--curves fast_cold=$(DATASHEET)/views/spec/curves/fast_cold \
+		--curves fast_hot=$(DATASHEET)/views/spec/curves/fast_hot \
 		--p1db build/signoff/rasband/spec/p1db/tt \
 		--stability tt=build/signoff/rasband/spec/stability/tt \
-		--stability fast_cold=build/signoff/rasband/spec/stability/fast_cold
+		--stability fast_cold=build/signoff/rasband/spec/stability/fast_cold \
+		--stability fast_hot=build/signoff/rasband/spec/stability/fast_hot \
+		--temperature $(DATASHEET)/temperature --noise-temperature build/signoff/rasband
 	$(PYTHON) -m rasband.datasheet --out doc/datasheet.md
 
-# the record is written whether or not the run passed, and the run's status is kept
+# the record is written whether or not the run passed, and the run's status is kept.
+# The model's IIP3 comes from the model's own run, made first where none is left
 twotone: $(SETUP) layout
+	test -f build/model/run/spec/values.csv || $(MAKE) model
 	signoff sim $(CONFIG) twotone --corner tt --out build/twotone; \
 	status=$$?; \
 	$(PYTHON) -m rasband.twotone record --run build/twotone --status $$status \
-		--model build/signoff/rasband/spec/values.csv --out doc/twotone.md && exit $$status
+		--model build/model/run/spec/values.csv --out doc/twotone.md && exit $$status
 
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt

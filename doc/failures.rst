@@ -93,20 +93,36 @@ Extracted tanks about 7 % low
 The first extraction of the drawn core put the 2.1 GHz band's peak at 1.955
 GHz at tt (ac bench, ``signoff sim`` on the extracted core), and core_gain
 fell to 12.9 dB at slow_hot. Each tank node carried about 118 fF of extracted
-capacitance against the schematic's 50 fF estimate. About 67 fF of it is the
-metal4 to metal3 overlap that Magic's extraction places beside every MIM, in
-parallel with the kit's MIM model, which already holds the full plate
-capacitance. The rest is real wiring: the coupling to the outputs through
-C1's plates, the cascode drains and the band units' switch sides.
+capacitance against the schematic's 50 fF estimate.
 
 The top-level estimate of the core's wiring was cut to the routing outside
 the core (20 fF on each tank node), and the fixed tank MIM was retuned from
 10.7 to 7.6 um a side, which put the three bands' peaks at 1.83, 1.92 and 2.10
-GHz at tt on the extracted core. The extraction's MIM overlap was kept as it
-is, because the sign-off simulates Magic's netlist. Note that where the
-overlap is not present on silicon, each tank carries about 7 % less
-capacitance than extracted and sits about 3 % higher. The external match was
-not changed.
+GHz at tt on Magic's netlist. The external match was not changed then.
+
+MIM plates counted twice by the extraction
+------------------------------------------
+
+Magic's stock deck places the MIM plane after metal5 in its plane order, so
+the extraction adds the metal4 to metal3 overlap across every MIM in
+parallel with the kit's MIM model, which already holds the whole plate. On
+the landed core Magic's netlist carried 112.9 fF on tankp and 112.7 fF on
+tankn, against 55.3 and 55.1 fF from a deck with the MIM plane moved between
+metal3 and metal4, so 57.6 fF a node was counted twice (about 2.4 to 3.1 %
+of the tank at tt). An earlier version of this note put it at 67 fF, 7 % and
+3 %, which overstated it. Without the double count the ac bench put the peaks
+1.1 to 1.8 % higher over the corners (1.86, 1.95 and 2.125 GHz at tt), and
+S11 at fast_cold fell from -10.14 to -9.43 dB in the 2.1 GHz band, because
+the match had been chosen against the double-counted tank.
+
+``make layout`` now derives that deck into build/ and extracts the core with
+it, and both configurations sign off on that netlist, which holds 1059 of
+Magic's 1650 fF. The fixed tank MIM (9.01 um a side, 0.17 pF), the band0
+unit (11.45 um) and the band1 unit (8.73 um) were retuned on it, with the
+bands drawn slightly together, and the shunt match inductor was cut from 45
+to 32 nH. Restoring the landed peaks alone left S11 at -10.07 dB at
+fast_cold, while the closer bands balance fast_cold against slow_hot at
+about -11.5 dB (ac bench at every corner, derived netlist).
 
 Resistor widths outside the kit's set
 -------------------------------------
@@ -163,7 +179,8 @@ The stress bench drove the schematic off its tank peak
 ------------------------------------------------------
 
 The fixed tank MIM was retuned on the extracted core, so the schematic alone
-peaks 6 to 9 % above the band centres, and the stress bench, which must run
+peaked 6 to 9 % above the band centres (3 to 7 % after the retune on the
+derived extraction), and the stress bench, which must run
 on the schematic to name the devices inside the core, saw a smaller swing
 at the band centre than the extracted core does. Its figures had been taken
 from a variant with the first cut's fixed MIM.

@@ -15,12 +15,12 @@ set mim_table {
     xcbias    iref_a  vss     30
     xccas     vcas    vss     30
     xcsw      vsw     vss     20
-    xfixedp   tankp   vss     7.6
-    xfixedn   tankn   vss     7.6
-    xcap0p    tankp   unit0p  11.73
-    xcap0n    tankn   unit0n  11.73
-    xcap1p    tankp   unit1p  9.3
-    xcap1n    tankn   unit1n  9.3
+    xfixedp   tankp   vss     9.01
+    xfixedn   tankn   vss     9.01
+    xcap0p    tankp   unit0p  11.45
+    xcap0n    tankn   unit0n  11.45
+    xcap1p    tankp   unit1p  8.73
+    xcap1n    tankn   unit1n  8.73
     xcompp    tankp   compp   12.3
     xcompn    tankn   compn   12.3
     xseriesp  tankp   outp    15.65
@@ -919,6 +919,7 @@ foreach {side net} {-1 tankp 1 tankn} {
     pin $net m5 [expr {$x - $spine_width / 2.0}] [expr {$core_top - 1.6}] [expr {$x + $spine_width / 2.0}] $core_top
 }
 
+# written under a draft name, which make renames once it is complete
 select top cell
-gds write $out_dir/rasband_core.gds
+gds write $out_dir/rasband_core.draft.gds
 quit -noprompt

@@ -1,16 +1,19 @@
 .subckt rasband_tank vss vsw tankp tankn band0 band1
 
-* fixed capacitance, 0.12 pF per side
-* retuned on the extracted core, whose wiring and mim plate overlaps add about
-* 0.11 pF to each tank node, so the schematic alone peaks 6 to 9 % high
-xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* fixed capacitance, 0.17 pF per side
+* retuned on the core extracted with the mim plane below metal4, whose wiring
+* adds about 55 fF to each tank node, so the schematic alone peaks 3 to 7 % high
+* the bands are drawn together (peaks at 1.85, 1.92 and 2.08 GHz at tt),
+* because s11 is worst in the 1.8 GHz band at slow_hot and in the 2.1 GHz band
+* at fast_cold
+xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=9.01 l=9.01
+xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=9.01 l=9.01
 
-* band0 unit, adds 0.21 pF per side
-* the mims are 0.283 pF because the off switch already leaves 68 fF per side,
-* and 152 um gives q 36.8 at slow_cold and 30.7 at slow_hot (tank bench)
-xcap0p tankp unit0p sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
-xcap0n tankn unit0n sky130_fd_pr__cap_mim_m3_1 w=11.73 l=11.73
+* band0 unit
+* 0.271 pF mims, and 152 um gives q 38.5 at slow_cold and 32.2 at slow_hot
+* (tank bench)
+xcap0p tankp unit0p sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+xcap0n tankn unit0n sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
 xswitch0 unit0p gate0 unit0n vss sky130_fd_pr__nfet_01v8 l=0.15 w=152 nf=38 ad=22.04 as=23.2 pd=163 ps=171.6
 
 * switch bias at vsw, 50 kohm
@@ -18,11 +21,11 @@ xbias0p unit0p vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbias0n unit0n vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xgate0 band0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
-* band1 unit, adds 0.13 pF per side
-* 0.179 pF mims over a 43 fF off state, and 96 um gives q 36.5 at slow_cold
-* and 30.5 at slow_hot (tank bench)
-xcap1p tankp unit1p sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xcap1n tankn unit1n sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* band1 unit
+* 0.159 pF mims, and 96 um gives q 41.3 at slow_cold and 34.5 at slow_hot
+* (tank bench)
+xcap1p tankp unit1p sky130_fd_pr__cap_mim_m3_1 w=8.73 l=8.73
+xcap1n tankn unit1n sky130_fd_pr__cap_mim_m3_1 w=8.73 l=8.73
 xswitch1 unit1p gate1 unit1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 
 * switch bias at vsw, 50 kohm
