@@ -10,6 +10,7 @@ from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 RUN = "make crossings"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class CrossingsError(Exception):
@@ -52,13 +53,35 @@ class Value:
     netlist: str
 
 
-def read_config(path: Path) -> tuple[list[Corner], list[Row], list[str], list[str]]:
+def load_config(path: Path) -> dict:
+    """A signoff configuration with its included file added, whose paths are the project root's."""
     try:
-        config = tomllib.loads(path.read_text())
+        config = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise CrossingsError(f"{path}: file is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise CrossingsError(f"{path}: not TOML ({error})") from None
+    included = config.pop("include", None)
+    if not included:
+        return config
+    base = load_config(ROOT / included)
+    for key, value in config.items():
+        if isinstance(value, list) and isinstance(base.get(key), list):
+            base[key] = base[key] + value
+        else:
+            base[key] = value
+    return base
+
+
+def corner_names(path: Path) -> list[str]:
+    names = [entry.get("name") for entry in load_config(path).get("corner", [])]
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise CrossingsError(f"{path}: names no corners, or a corner has no name")
+    return names
+
+
+def read_config(path: Path) -> tuple[list[Corner], list[Row], list[str], list[str]]:
+    config = load_config(path)
 
     try:
         corners = []

@@ -3,28 +3,36 @@ import csv
 import json
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from rasband import fit
-from rasband.crossings import number
+import numpy as np
+from PIL import Image
+
+from rasband import fit, twotone, views
+from rasband.crossings import CrossingsError, load_config, number
+from rasband.measure import MeasureError
+from rasband.raw import RawError
 from rasband.table import figures as log_figures
+from rasband.table import netlist_sources
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+CONFIG = ROOT / "signoff" / "rasband.toml"
 MAIN_RUN = "signoff run signoff/rasband.toml"
 CORE_RUN = "signoff run signoff/rasband_core.toml"
 MODEL_RUN = "signoff sim signoff/rasband.toml model --out build/model/run"
 VIEWS_RUN = "signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views"
 STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold --out build/datasheet/stress"
+TEMPERATURE_RUN = f"{views.TEMPERATURE_RUN} --out build/datasheet/temperature"
+TOUCHSTONE_CORNER = "tt"
 PLOTS = (
     ("gain.png", "High-gain and low-gain voltage gain of every band"),
     ("s11.png", "Differential S11 at the match input"),
     ("noise_figure.png", "Noise figure referred to the 200 ohm source"),
     ("compression.png", "Compression at 2.1 GHz, 2.1 GHz band, high gain"),
-    ("stability.png", "Rollett K of every pin state"),
+    ("stability.png", "Rollett K of every pin state, with the mixer load"),
 )
+CENTRES = {"11": 1.8e9, "01": 1.9e9, "00": 2.1e9, "10": 1.97e9}
 
 
 class DatasheetError(Exception):
@@ -62,21 +70,44 @@ class Row:
 
 def read_toml(path: Path) -> dict:
     try:
-        config = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: file is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: not TOML ({error})") from None
-    included = config.pop("include", None)
-    if included:
-        base = read_toml(ROOT / included)
-        for key, value in config.items():
-            if isinstance(value, list) and isinstance(base.get(key), list):
-                base[key] = base[key] + value
-            else:
-                base[key] = value
-        return base
-    return config
+        return load_config(path)
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def config_corners(path: Path = CONFIG) -> list[dict]:
+    """The corners of the configuration, in its order."""
+    corners = read_toml(path).get("corner", [])
+    if not corners:
+        raise DatasheetError(f"{path}: names no corners")
+    return corners
+
+
+def corner_names(path: Path = CONFIG) -> list[str]:
+    return [corner["name"] for corner in config_corners(path)]
+
+
+def corner_conditions(corner: dict) -> str:
+    res, cap = corner.get("res", "nominal"), corner.get("cap", "nominal")
+    passives = f"{res} resistors and capacitors" if res == cap else f"{res} resistors, {cap} capacitors"
+    return f"{corner['process']}, {corner['vdd']:g} V, {passives}"
+
+
+def plot_corners(path: Path) -> list[str]:
+    """The corners that a plot of rasband.views carries, from its own metadata."""
+    with Image.open(path) as image:
+        text = image.text.get("Corners")
+    if not text:
+        raise DatasheetError(f"{path}: names no corners; draw it again with python3 -m rasband.views plots")
+    return [name.strip() for name in text.split(",")]
+
+
+def shown(path: Path) -> Path:
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def sentence_list(items: list[str]) -> str:
+    return ", ".join(items[:-1]) + f" and {items[-1]}" if len(items) > 1 else "".join(items)
 
 
 def read_rows(path: Path) -> list[Row]:
@@ -122,9 +153,12 @@ def run_figures(folder: Path) -> dict[str, float]:
     return found
 
 
-def extracted(folder: Path) -> bool:
+def extracted(folder: Path) -> str | None:
+    """Who extracted the core of a run, or None where it ran as its schematic."""
     cells = folder / "cells.spice"
-    return cells.exists() and "extracted by Magic" in cells.read_text(errors="replace")
+    if not cells.exists():
+        return None
+    return netlist_sources(cells.read_text(errors="replace")).get("rasband_core")
 
 
 def pending_rows(path: Path) -> dict[str, str]:
@@ -155,15 +189,6 @@ def entries(deck: Path, variable: str) -> list[str]:
     return [line[1:].split()[0] for line in block[1].splitlines() if line.startswith("+ ")]
 
 
-def fixture_load() -> tuple[str, str]:
-    text = (ROOT / "benches" / "fixture.spice").read_text()
-    capacitor = re.search(r"^cloadp outp 0 (\d+)f\b", text, re.MULTILINE)
-    resistor = re.search(r"^rloadp outp 0 (\d+)k\b", text, re.MULTILINE)
-    if not capacitor or not resistor:
-        raise DatasheetError("benches/fixture.spice: the output load is not found")
-    return f"{capacitor[1]} fF", f"{resistor[1]} kohm"
-
-
 def spec_section(args, lines):
     rows = read_rows(ROOT / "signoff" / "rasband.toml") + read_rows(ROOT / "signoff" / "rasband_core.toml")
     values = read_values(args.signoff / "rasband" / "spec" / "values.csv")
@@ -186,9 +211,9 @@ def spec_section(args, lines):
     ]
     if core_extracted:
         lines += [
-            "The netlist column gives what was simulated. \"Extracted\" is the core as Magic extracted it "
-            "from its layout, with the bias block as its schematic, because the bias block is not drawn. "
-            "signoff's own table labels such rows \"schematic\" for that reason.",
+            "The netlist column gives what was simulated. \"Extracted\" is the core's netlist extracted from "
+            f"its layout by {core_extracted}, with the bias block as its schematic, because the bias block is not "
+            "drawn. signoff's own table labels such rows \"schematic\" for that reason.",
             "",
         ]
     body = []
@@ -227,12 +252,11 @@ def pins_section(args, lines):
         ["vdd, vss", "supply", "1.62 to 1.98 V"],
     ]
     found = {}
-    for corner in CORNERS:
+    for corner in corner_names():
         folder = levels_folder / corner
-        if folder.exists():
-            found[corner] = run_figures(folder)
-    if not found:
-        raise DatasheetError(f"{levels_folder}: no run of the levels bench; run {VIEWS_RUN}")
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: no run of the levels bench at {corner}; run {VIEWS_RUN}")
+        found[corner] = run_figures(folder)
     unresolved = []
     for pin, function in (("band0", "tank code, low bit"), ("band1", "tank code, high bit"),
                           ("lowgain", "low-gain mode when high")):
@@ -289,7 +313,7 @@ def match_section(args, lines):
     if len(found) != 1:
         raise DatasheetError(f"{sweep_log}: the match line of the model run is missing")
     source, shunt_l, shunt_r, series_c, series_r = (float(item) for item in found[0].split())
-    capacitor, resistor = fixture_load()
+    fixture, _ = views.output_loads(ROOT / "benches" / "fixture.spice")
     lines += [
         "## Match and load",
         "",
@@ -301,28 +325,33 @@ def match_section(args, lines):
         ["Source", f"{source:g} ohm differential"],
         ["Shunt inductor across the match input", f"{shunt_l * 1e9:g} nH with {shunt_r:.2f} ohm in series (Q 40 at 2 GHz)"],
         ["Series capacitor in each leg", f"{series_c * 1e12:g} pF with {series_r:.3f} ohm in series (Q 40 at 2 GHz)"],
-        ["Load on each output", f"{capacitor} and {resistor} to ground"],
+        ["Load on each output", f"{fixture.capacitance * 1e15:g} fF and {fixture.resistance / 1e3:g} kohm to ground"],
         ["Tank coils (part of the IP, outside the core)", "6 nH, Q 8 at 2 GHz and 27 C"],
     ])
     lines.append("")
 
 
 def power_area_section(args, values, lines):
-    power = run_figures(args.signoff / "rasband" / "spec" / "power" / "tt")
+    folder = args.signoff / "rasband" / "spec" / "power"
+    corners = {corner["name"]: corner for corner in config_corners()}
+    power = {name: run_figures(folder / name) for name in corners if (folder / name).is_dir()}
+    if "tt" not in power:
+        raise DatasheetError(f"{folder / 'tt'}: no run of the power bench at tt; run {MAIN_RUN}")
     lines += ["## Supply power and area", ""]
-    body = [[mode, number(power[f"power_{key}_mw"])] for mode, key in (
+    body = [[mode] + [number(figures[f"power_{key}_mw"]) for figures in power.values()] for mode, key in (
         ("1.8 GHz band, high gain", "1g8"), ("1.9 GHz band, high gain", "1g9"),
         ("2.1 GHz band, high gain", "2g1"), ("2.1 GHz band, low gain", "low"))]
-    lines += table(["Mode", "Power at tt (mW)"], body)
+    lines += table(["Mode"] + [f"Power at {name} (mW)" for name in power], body)
     report = args.signoff / "rasband_core" / "report.json"
     area = json.loads(report.read_text()).get("figures", {}).get("rasband_core.area_um2") if report.exists() else None
     if area is None:
         raise DatasheetError(f"{report}: no core area; run {CORE_RUN}")
+    conditions = [f"{name} ({corners[name]['vdd']:g} V, {corners[name]['temp']:g} C)" for name in power]
     lines += [
         "",
-        f"Power is taken from a transient at 1.8 V and 27 C (power bench, extracted core, `{MAIN_RUN}`). "
-        f"The drawn core measures {area:,.0f} um² (`{CORE_RUN}`). The bias block and the two coils are "
-        "outside it.",
+        f"Power is taken from a transient at {sentence_list(conditions)} (power bench, extracted core, "
+        f"`{MAIN_RUN}`). The drawn core measures {area:,.0f} um² (`{CORE_RUN}`). The bias block and the "
+        "two coils are outside it.",
         "",
     ]
 
@@ -333,7 +362,10 @@ def stress_section(args, lines):
     modes = entries(deck, "stress_modes")
     body = []
     least = None
-    for corner in ("tt", "fast_cold"):
+    corners = [name for name in corner_names() if (args.stress / "spec" / "stress" / name).is_dir()]
+    if not corners:
+        raise DatasheetError(f"{args.stress / 'spec' / 'stress'}: no run of the stress bench; run {STRESS_RUN}")
+    for corner in corners:
         folder = args.stress / "spec" / "stress" / corner
         figures = run_figures(folder)
         limit = figures["stress_limit_dbm"]
@@ -359,7 +391,8 @@ def stress_section(args, lines):
 def model_section(args, lines):
     params = {}
     figures = {}
-    for corner in CORNERS:
+    corners = corner_names()
+    for corner in corners:
         folder = args.model / "spec" / "model" / corner
         path = folder / "rasband.params"
         if not path.exists():
@@ -385,8 +418,8 @@ def model_section(args, lines):
     ]
     body = []
     for name in fit.PARAMETERS:
-        body.append([name, fit.UNITS[name]] + [f"{params[corner][name]:.3g}" for corner in CORNERS])
-    lines += table(["Parameter", "Unit"] + list(CORNERS), body)
+        body.append([name, fit.UNITS[name]] + [f"{params[corner][name]:.3g}" for corner in corners])
+    lines += table(["Parameter", "Unit"] + corners, body)
     lines += ["", "Model against transistors, each fitted at its own corner:", ""]
     rows = [
         ("Largest peak-gain error over the three bands (dB)", "gain_error_db", None),
@@ -397,8 +430,8 @@ def model_section(args, lines):
         ("Gain lost at -4 dBm against -30 dBm, transistors (dB)", "compression_db", None),
         ("Gain lost at -4 dBm against -30 dBm, model (dB)", "model_compression_db", None),
     ]
-    lines += table(["Figure"] + list(CORNERS), [
-        [label] + [number(figures[corner][key]) for corner in CORNERS] for label, key, _ in rows])
+    lines += table(["Figure"] + corners, [
+        [label] + [number(figures[corner][key]) for corner in corners] for label, key, _ in rows])
     lines += [
         "",
         "The cubic term is fitted to the compression steps, where the transistors clip harder than a cubic, "
@@ -411,44 +444,150 @@ def model_section(args, lines):
 def twotone_section(args, lines):
     lines += ["## Two-tone record", ""]
     if not args.twotone.exists():
-        lines += [f"No two-tone record is present ({args.twotone.relative_to(ROOT)} is missing).", ""]
+        lines += [f"No two-tone record is present ({shown(args.twotone)} is missing).", ""]
         return
-    text = args.twotone.read_text().splitlines()
-    body = [line for line in text if not line.startswith(("# ", "<!--"))]
+    text = args.twotone.read_text()
+
+    # the record's own sentence on the model may predate the last fit, so the
+    # model's figure is taken again from the model run that this page quotes
+    body = [line for line in text.splitlines() if not line.startswith(("# ", "<!--", twotone.MODEL_SENTENCE))]
     while body and not body[0].strip():
         body.pop(0)
-    lines += [f"From {args.twotone.relative_to(ROOT)}, written by `make twotone`:", ""]
+    while body and not body[-1].strip():
+        body.pop()
+    lines += [f"From {shown(args.twotone)}, written by `make twotone`:", ""]
     lines += [re.sub(r"^##", "###", line) for line in body]
     lines.append("")
 
+    values = args.model / "spec" / "values.csv"
+    model, source = twotone.model_iip3(values, TOUCHSTONE_CORNER)
+    if model is None:
+        raise DatasheetError(f"the model's IIP3 is missing, because {source}; run make model")
+    try:
+        transistors = twotone.record_iip3(text)
+    except twotone.TwoToneError as error:
+        raise DatasheetError(f"{args.twotone}: {error}") from None
+    sentence = f"The fitted model gives an IIP3 of {model:.2f} dBm at tt (`{MODEL_RUN}`)"
+    if transistors is None:
+        sentence += "."
+    else:
+        difference = model - transistors
+        side = "above" if difference >= 0 else "below"
+        sentence += f", {abs(difference):.2f} dB {side} the transistors."
+    lines += [sentence, ""]
+
+
+def sparams_section(args, lines):
+    corner = TOUCHSTONE_CORNER
+    sparams = args.views / "spec" / "sparams" / corner
+    fixture, _ = views.output_loads(sparams / "run.sp")
+    stability = run_figures(args.signoff / "rasband" / "spec" / "stability" / corner)
+
+    body = []
+    for state in views.STATES:
+        path = args.touchstone / f"rasband_{views.mode_name(state)}_{corner}.s2p"
+        network = views.read_touchstone(path)
+        centre = CENTRES[state[:2]]
+        if not network.frequency[0] <= centre <= network.frequency[-1]:
+            raise DatasheetError(f"{path}: the sweep misses the band centre")
+        loaded = views.add_output_load(network.frequency, network.s, fixture, network.z0)
+        reflection = [np.interp(centre, network.frequency, s[:, 0, 0].real)
+                      + 1j * np.interp(centre, network.frequency, s[:, 0, 0].imag)
+                      for s in (network.s, loaded)]
+        name = f"k_min_{state}"
+        if name not in stability:
+            raise DatasheetError(f"{args.signoff / 'rasband' / 'spec' / 'stability' / corner}: no {name}")
+        body.append([
+            f"{views.mode_label(state)} ({state})", path.name, network.load,
+            number(float(network.rollett_k().min())), number(stability[name]), f"{centre / 1e9:g}",
+            number(20 * np.log10(abs(reflection[0]))), number(20 * np.log10(abs(reflection[1]))),
+        ])
+
+    lines += [
+        "## S-parameters",
+        "",
+        f"`make datasheet` writes Touchstone files of every pin state at {corner} into {shown(args.touchstone)}/, one "
+        f"rasband_<band>_<gain>_{corner}.s2p a state (sparams bench on the extracted core, `{VIEWS_RUN}`). "
+        "Port 1 is the differential match input and port 2 the differential output pins, both referred to "
+        "200 ohm. Each file names the load on its outputs in a comment line that starts with 'output load', "
+        "and the table below repeats it. The files are not kept in the repository.",
+        "",
+        f"Every other figure of this datasheet holds with the mixer load of the benches ({fixture.describe()}). "
+        "A file whose load is none holds the bare two-port. The outputs feed back to the inputs through Rf, so "
+        f"the load moves S11 as well as K. Placing {fixture.across_port()} of a bare file gives the loaded "
+        "two-port, because the circuit is symmetric, and the last column is computed so. The lowest K with "
+        f"the mixer load comes from the stability bench of the last sign-off run (`{MAIN_RUN}`). Both K "
+        "columns give the lowest value from 0.1 to 10 GHz.",
+        "",
+    ]
+    lines += table(["Pin state (band1 band0 lowgain)", "File", "Load in the file", "Lowest K, file",
+                    "Lowest K, mixer load", "Centre (GHz)", "S11 at the centre, file (dB)",
+                    "S11 at the centre, mixer load added (dB)"], body)
+    lines.append("")
+
+
+def temperature_section(args, lines):
+    signoff = args.signoff / "rasband"
+    try:
+        found = views.temperature_figures(args.temperature, signoff)
+    except views.ViewError as error:
+        raise DatasheetError(str(error)) from None
+    corners = {corner["name"]: corner for corner in config_corners()}
+    unknown = [name for name in found if name not in corners]
+    if unknown:
+        raise DatasheetError(f"{args.temperature}: corner {', '.join(unknown)} is not in {shown(CONFIG)}")
+
+    body = []
+    for corner, points in found.items():
+        for point in points:
+            body.append([
+                corner, f"{point.temperature:g}",
+                " / ".join(number(point.noise_figure[band]) for band in ("1g8", "1g9", "2g1")),
+                " / ".join(number(point.gain[band]) for band in ("1g8", "1g9", "2g1")),
+                number(point.power),
+            ])
+    described = [f"{name} ({corner_conditions(corners[name])})" for name in found]
+    plot = args.plots / "temperature.png"
+    if not plot.exists():
+        raise DatasheetError(f"{plot}: plot is missing; run python3 -m rasband.views plots with --temperature")
+    lines += [
+        "## Temperature",
+        "",
+        "The bias sets the pair's current so that the noise figure holds its 27 C value from -40 to 85 C. "
+        f"The table gives the high-gain figures at each band centre at {sentence_list(described)}, each at "
+        "-40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run "
+        f"(`{MAIN_RUN}`), which checks in the run's log that every analysis ran at its temperature. Gain and "
+        f"supply power come from the ac and power benches run at each temperature (`{TEMPERATURE_RUN}`). "
+        "Both are on the extracted core, and the supply power is that of the mode that draws most.",
+        "",
+    ]
+    lines += table(["Corner", "Temperature (C)", "Noise figure 1.8 / 1.9 / 2.1 GHz (dB)",
+                    "Gain 1.8 / 1.9 / 2.1 GHz (dB)", "Supply power (mW)"], body)
+    caption = "Noise figure, gain and supply power against temperature"
+    lines += ["", f"![{caption}]({plot.relative_to(args.out.parent)})", "", f"{caption}.", ""]
+
 
 def plots_section(args, lines):
+    for name, _ in PLOTS:
+        path = args.plots / name
+        if not path.exists():
+            raise DatasheetError(f"{path}: plot is missing; run python3 -m rasband.views plots")
+    curves = plot_corners(args.plots / "gain.png")
+    stability = plot_corners(args.plots / "stability.png")
     lines += ["## Curves", ""]
     lines += [
-        "Gain, S11 and noise figure come from the curves bench on the extracted core at tt, slow_hot and "
-        f"fast_cold (`{VIEWS_RUN}`). The compression curve and K come from the p1db and stability "
-        f"benches of the last sign-off run (`{MAIN_RUN}`), on the extracted core. K is shown at tt and "
-        "fast_cold, where it is lowest.",
+        f"Gain, S11 and noise figure come from the curves bench on the extracted core at {sentence_list(curves)} "
+        f"(`{VIEWS_RUN}`). The compression curve and K come from the p1db and stability benches of the last "
+        f"sign-off run (`{MAIN_RUN}`), on the extracted core and with the mixer load. K is shown at "
+        f"{sentence_list(stability)}.",
         "",
     ]
     for name, caption in PLOTS:
         path = args.plots / name
-        if not path.exists():
-            raise DatasheetError(f"{path}: plot is missing; run python3 -m rasband.views plots")
         lines += [f"![{caption}]({path.relative_to(args.out.parent)})", "", f"{caption}.", ""]
     layout = ROOT / "doc" / "rasband_core_layout.png"
     lines += [f"![The drawn core]({layout.relative_to(args.out.parent)})", "",
               "The drawn core, from its GDS (`make layout-png`).", ""]
-    lines += [
-        "## S-parameters",
-        "",
-        "`make datasheet` writes Touchstone files of every pin state at tt into build/touchstone/, one "
-        "rasband_<band>_<gain>_tt.s2p a state, from 0.1 to 10 GHz (sparams bench on the extracted core, "
-        f"`{VIEWS_RUN}`). Port 1 is the differential match input and port 2 the differential output pins, "
-        "both referred to 200 ohm, with the mixer load of the benches lifted. The files are not kept in the "
-        "repository.",
-        "",
-    ]
 
 
 def write(args) -> str:
@@ -490,8 +629,10 @@ def write(args) -> str:
     match_section(args, lines)
     values = spec_section(args, lines)
     power_area_section(args, values, lines)
+    temperature_section(args, lines)
     stress_section(args, lines)
     plots_section(args, lines)
+    sparams_section(args, lines)
     model_section(args, lines)
     twotone_section(args, lines)
     return "\n".join(lines).rstrip() + "\n"
@@ -507,14 +648,18 @@ def main(argv=None) -> int:
     parser.add_argument("--views", type=Path, default=ROOT / "build" / "datasheet" / "views", help="curves, sparams and levels run")
     parser.add_argument("--stress", type=Path, default=ROOT / "build" / "datasheet" / "stress", help="stress run")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots", help="folder of the PNG plots")
+    parser.add_argument("--temperature", type=Path, default=ROOT / "build" / "datasheet" / "temperature",
+                        help="ac and power run at -40, 27 and 85 C")
+    parser.add_argument("--touchstone", type=Path, default=ROOT / "build" / "touchstone", help="Touchstone files")
     parser.add_argument("--twotone", type=Path, default=ROOT / "doc" / "twotone.md", help="two-tone record")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md", help="page to write")
     args = parser.parse_args(argv)
     args.out = args.out.resolve()
     args.plots = args.plots.resolve()
+    args.touchstone = args.touchstone.resolve()
     try:
         text = write(args)
-    except (DatasheetError, fit.FitError, KeyError, OSError) as error:
+    except (DatasheetError, views.ViewError, RawError, MeasureError, fit.FitError, KeyError, OSError) as error:
         print(f"rasband.datasheet: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)

@@ -34,20 +34,40 @@ class Plot:
         return name.lower() in self.vectors
 
     def __getitem__(self, name: str) -> np.ndarray:
-        try:
-            return self.vectors[name.lower()]
-        except KeyError:
+        """A vector by name, refused if it holds NaN, infinity or a negative density."""
+        values = self.vectors.get(name.lower())
+        if values is None:
             raise RawError(
                 f"{self.path}: plot '{self.name}' has no vector '{name}' "
                 f"(it has {', '.join(self.names)})"
-            ) from None
+            )
+
+        where = f"{self.path}: plot '{self.name}': vector '{name}'"
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            what = "NaN" if np.isnan(values[bad[0]]) else "an infinite value"
+            raise RawError(f"{where} holds {what} at point {bad[0]} ({bad.size} of {values.size} points are not finite)")
+
+        # ngspice types .noise spectra as voltage-density or current-density
+        kind = self.type_of(name)
+        if kind.endswith("-density"):
+            negative = np.flatnonzero(np.real(values) < 0)
+            if negative.size:
+                raise RawError(f"{where} is a {kind} but holds {values[negative[0]]:g} at point {negative[0]}")
+        return values
+
+    def type_of(self, name: str) -> str:
+        for each, kind in zip(self.names, self.types):
+            if each.lower() == name.lower():
+                return kind.lower()
+        raise RawError(f"{self.path}: plot '{self.name}' has no vector '{name}'")
 
     def real(self, name: str) -> np.ndarray:
         """Vector as real numbers, for scales that ngspice stores as complex."""
         values = self[name]
         if np.iscomplexobj(values):
             if np.any(values.imag != 0):
-                raise RawError(f"{self.path}: vector '{name}' has an imaginary part")
+                raise RawError(f"{self.path}: plot '{self.name}': vector '{name}' has an imaginary part")
             values = values.real
         return values
 
@@ -92,6 +112,8 @@ def read_plot(path, *vectors: str, plotname: str | None = None) -> Plot:
 
 
 def _next_line(data: bytes, position: int) -> tuple[str | None, int]:
+    """The line at position and the position after its newline, which lies past the
+    end of data when the last line has no newline."""
     if position >= len(data):
         return None, position
     end = data.find(b"\n", position)
@@ -114,11 +136,14 @@ def _read_plot(path: str, data: bytes, position: int, number: int):
         if line is None:
             if first:
                 raise RawError(f"{where}: file ends before the header")
-            raise RawError(f"{where}: file ends in the header, before the Binary: or Values: section")
+            raise RawError(f"{where}: truncated, the file ends in the header, before the Binary: or Values: section")
+        cut = position > len(data)
         if not line.strip():
             continue
-        if first and not line.startswith("Title:"):
+        if first and not line.startswith("Title:") and not (cut and "Title:".startswith(line)):
             raise RawError(f"{where}: header does not start with Title: (found {line[:40]!r})")
+        if cut:
+            raise RawError(f"{where}: truncated, the file ends inside the header line {line[:60]!r}")
         first = False
 
         if line[:1].isspace():
@@ -155,7 +180,7 @@ def _read_plot(path: str, data: bytes, position: int, number: int):
     if section == "binary":
         table, position = _read_binary(where, data, position, count, points, is_complex)
     else:
-        table, position = _read_ascii(where, data, position, count, points, is_complex)
+        table, position = _read_ascii(where, data, position, names, points, is_complex)
 
     vectors = {}
     for index, name in enumerate(names):
@@ -186,7 +211,9 @@ def _read_variables(where: str, data: bytes, position: int, count: int):
     for index in range(count):
         line, position = _next_line(data, position)
         if line is None:
-            raise RawError(f"{where}: file ends in the Variables: list")
+            raise RawError(f"{where}: truncated, the file ends in the Variables: list")
+        if position > len(data):
+            raise RawError(f"{where}: truncated, the file ends inside the variable line {line[:60]!r}")
         fields = line.split()
         if len(fields) < 3 or not line[:1].isspace():
             raise RawError(f"{where}: bad variable line {line[:60]!r}")
@@ -221,7 +248,8 @@ def _read_binary(where, data, position, count, points, is_complex):
     return table, position
 
 
-def _read_ascii(where, data, position, count, points, is_complex):
+def _read_ascii(where, data, position, names, points, is_complex):
+    count = len(names)
     table = np.empty((points, count), dtype=complex if is_complex else float)
     for point in range(points):
         for index in range(count):
@@ -242,9 +270,9 @@ def _read_ascii(where, data, position, count, points, is_complex):
                 text = fields[1]
             else:
                 if len(fields) != 1 or not line[:1].isspace():
-                    raise RawError(f"{where}: bad value line {line[:60]!r} in point {point}")
+                    raise RawError(f"{where}: bad value line {line[:60]!r} of vector '{names[index]}' in point {point}")
                 text = fields[0]
-            table[point, index] = _parse_value(where, text, is_complex, point)
+            table[point, index] = _parse_value(where, text, is_complex, point, names[index])
 
     # the next plot, if any, must start right after the data
     probe = position
@@ -257,7 +285,7 @@ def _read_ascii(where, data, position, count, points, is_complex):
     return table, position
 
 
-def _parse_value(where, text, is_complex, point):
+def _parse_value(where, text, is_complex, point, name):
     try:
         if is_complex:
             real, comma, imaginary = text.partition(",")
@@ -266,4 +294,4 @@ def _parse_value(where, text, is_complex, point):
             return complex(float(real), float(imaginary))
         return float(text)
     except ValueError:
-        raise RawError(f"{where}: unparsable number {text[:40]!r} in point {point}") from None
+        raise RawError(f"{where}: unparsable number {text[:40]!r} of vector '{name}' in point {point}") from None

@@ -12,10 +12,13 @@ from scipy.interpolate import CubicSpline
 
 from rasband.measure import MeasureError, figure_lines
 from rasband.raw import RawError, read_plot
+from rasband.table import netlist_sources
 
 GENERATOR = "python3 -m rasband.twotone record"
 COMMAND = "signoff sim signoff/rasband.toml twotone --corner tt --out build/twotone"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+MODEL_SENTENCE = "The fitted model"
+RECORD_IIP3 = re.compile(r"^IIP3 is (-?\d+\.\d+) dBm, the mean")
 
 
 class TwoToneError(Exception):
@@ -103,14 +106,14 @@ def levels(path: Path, power: float, tones: list[float], window: float, node: st
 
     # bins of the 9th to 15th order products, empty but for numerical noise
     floor_bins = [frequency for order in range(4, 8) for frequency in (low - order * spacing, high + order * spacing)]
+    time, signal = plot.real("time"), plot.real(node)
     try:
-        found = amplitudes(plot.real("time"), plot.real(node), [low, high, 2 * low - high, 2 * high - low, *floor_bins],
-                           window)
+        found = amplitudes(time, signal, [low, high, 2 * low - high, 2 * high - low, *floor_bins], window)
+        tone_low, tone_high, im3_low, im3_high = (_dbm(amplitude, load) for amplitude in found[:4])
+        floor = _dbm(max(found[4:]), load)
     except TwoToneError as error:
-        raise TwoToneError(f"{path}: {error}") from None
-    tone_low, tone_high, im3_low, im3_high = (_dbm(amplitude, load) for amplitude in found[:4])
-    return Step(pin=power, tone=_mean_dbm(tone_low, tone_high), im3_low=im3_low, im3_high=im3_high,
-                floor=_dbm(max(found[4:]), load))
+        raise TwoToneError(f"{path}: vector '{node}': {error}") from None
+    return Step(pin=power, tone=_mean_dbm(tone_low, tone_high), im3_low=im3_low, im3_high=im3_high, floor=floor)
 
 
 def intercept(steps: list[Step], slope_tolerance: float, compression: float) -> tuple[float, float]:
@@ -241,15 +244,22 @@ def model_iip3(path: Path, corner: str) -> tuple[float | None, str]:
     return None, f"{path} holds no row iip3 at {corner}"
 
 
+def record_iip3(text: str) -> float | None:
+    """The transistors' IIP3 that a record states, or None where its run failed."""
+    found = [RECORD_IIP3.match(line) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) > 1:
+        raise TwoToneError(f"the record states {len(found)} values of IIP3, not one")
+    return float(found[0][1]) if found else None
+
+
 def netlists(folder: Path) -> str:
     cells = folder / "cells.spice"
     if not cells.is_file():
         return "an unknown netlist, because the run left no cells.spice"
-    names = []
-    for line in cells.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\* (rasband\w*)(, extracted by Magic)?", line.strip())
-        if match:
-            names.append(f"{match[1]} as extracted by Magic" if match[2] else f"{match[1]} as its schematic")
+    names = [f"{cell} as extracted by {source}" if source else f"{cell} as its schematic"
+             for cell, source in netlist_sources(cells.read_text(errors="replace")).items()
+             if cell.startswith("rasband")]
     return " and ".join(names) if names else "an unknown netlist"
 
 
@@ -302,9 +312,9 @@ def record(args) -> str:
         ]
 
     if model is None:
-        lines.append(f"The fitted model's IIP3 at {args.corner} was not available, because {source}.")
+        lines.append(f"{MODEL_SENTENCE}'s IIP3 at {args.corner} was not available, because {source}.")
     else:
-        lines.append(f"The fitted model gives an IIP3 of {model:.2f} dBm at {args.corner} ({source}).")
+        lines.append(f"{MODEL_SENTENCE} gives an IIP3 of {model:.2f} dBm at {args.corner} ({source}).")
         if steps and not failure:
             difference = model - figures["iip3_dbm"]
             side = "above" if difference >= 0 else "below"

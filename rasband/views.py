@@ -3,6 +3,7 @@ import re
 import shlex
 import sys
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
+from rasband.crossings import CrossingsError
+from rasband.crossings import read_values as read_value_table
 from rasband.measure import (
     MeasureError,
     compression_point,
@@ -18,6 +21,8 @@ from rasband.measure import (
     rollett_k,
 )
 from rasband.raw import RawError, read_plot
+from rasband.table import figures as log_figures
+from rasband.table import netlist_sources
 
 SCRIPT = "rasband/views.py"
 STATES = ("000", "001", "010", "011", "100", "101", "110", "111")
@@ -104,21 +109,11 @@ def describe_run(folder) -> RunInfo:
     if not match:
         raise ViewError(f"{deck}: first line is not '* run at PROCESS, VDD V, TEMP C'")
 
-    text = cells.read_text(errors="replace")
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
-    parts = []
-    extracted = False
-    for line in text.splitlines():
-        heading = re.fullmatch(r"\* (\w+)(?:, (extracted by .+))?", line.strip())
-        if not heading or heading[1] not in defined:
-            continue
-        if heading[2]:
-            extracted = True
-            parts.append(f"{heading[1]} {heading[2]}")
-        else:
-            parts.append(f"{heading[1]} schematic")
-    if not parts:
+    sources = netlist_sources(cells.read_text(errors="replace"))
+    if not sources:
         raise ViewError(f"{cells}: names no cell")
+    parts = [f"{cell} extracted by {source}" if source else f"{cell} schematic" for cell, source in sources.items()]
+    extracted = any(sources.values())
 
     return RunInfo(
         folder=folder,
@@ -129,7 +124,105 @@ def describe_run(folder) -> RunInfo:
     )
 
 
+# output load
+
+@dataclass
+class Load:
+    """The load that a testbench puts from each output to ground."""
+    capacitance: float
+    resistance: float
+
+    @property
+    def bare(self) -> bool:
+        # the sparams bench lifts the load to 1 aF and 1 Tohm
+        return self.capacitance <= 1e-17 and self.resistance >= 1e9
+
+    def describe(self) -> str:
+        if self.bare:
+            return "none"
+        return f"{self.capacitance * 1e15:g} fF and {self.resistance / 1e3:g} kohm from each output to ground"
+
+    def across_port(self) -> str:
+        return f"{self.capacitance * 1e15 / 2:g} fF and {self.resistance * 2 / 1e3:g} kohm in parallel across port 2"
+
+
+SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
+
+
+def spice_number(text: str) -> float:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    # scaled in decimal, so that 150f reads as exactly 150e-15
+    return float(Decimal(match[1]).scaleb(SUFFIXES.get(match[2], 0)))
+
+
+def output_loads(deck) -> tuple[Load, Load]:
+    """The mixer load that the fixture places in a run's deck, and what the deck's alter lines leave of it."""
+    deck = Path(deck)
+    try:
+        text = deck.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ViewError(f"{deck}: file is missing, so the output load is unknown") from None
+
+    placed, altered = {}, {}
+    for line in text.splitlines():
+        change = re.match(r"\s*alter\s+([cr]load[pn])\s*=\s*(\S+)", line, re.IGNORECASE)
+        element = re.match(r"\s*([cr]load[pn])\s+\S+\s+\S+\s+(\S+)", line, re.IGNORECASE)
+        if not (change or element):
+            continue
+        name, value = (change or element)[1].lower(), (change or element)[2]
+        try:
+            (altered if change else placed)[name] = spice_number(value)
+        except ValueError as error:
+            raise ViewError(f"{deck}: {name}: {error}") from None
+
+    missing = sorted({"cloadp", "cloadn", "rloadp", "rloadn"} - placed.keys())
+    if missing:
+        raise ViewError(f"{deck}: the mixer load has no {', '.join(missing)}")
+    left = placed | altered
+    for values in (placed, left):
+        if values["cloadp"] != values["cloadn"] or values["rloadp"] != values["rloadn"]:
+            raise ViewError(f"{deck}: the load on outp differs from the load on outn")
+    return Load(placed["cloadp"], placed["rloadp"]), Load(left["cloadp"], left["rloadp"])
+
+
+def add_output_load(frequency, s, load: Load, z0: float = 200.0):
+    """S-parameters (points by 2 by 2) of a two-port with load added on each output.
+
+    Port 2 is differential, so on a symmetric circuit the two outputs' loads
+    act in series across it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    unit = np.eye(2)
+    admittance = (unit - s) @ np.linalg.inv(unit + s) / z0
+    admittance[:, 1, 1] += (1.0 / load.resistance + 2j * np.pi * frequency * load.capacitance) / 2.0
+    return (unit - z0 * admittance) @ np.linalg.inv(unit + z0 * admittance)
+
+
 # touchstone
+
+LOAD_COMMENT = "output load: "
+
+
+@dataclass
+class Touchstone:
+    path: Path
+    frequency: np.ndarray
+    s: np.ndarray
+    z0: float
+    comments: list[str]
+
+    @property
+    def load(self) -> str:
+        found = [comment[len(LOAD_COMMENT):] for comment in self.comments if comment.startswith(LOAD_COMMENT)]
+        if len(found) != 1:
+            raise ViewError(f"{self.path}: holds {len(found)} '{LOAD_COMMENT.strip()}' comment lines, not one")
+        return found[0]
+
+    def rollett_k(self) -> np.ndarray:
+        return np.atleast_1d(rollett_k(self.s[:, 0, 0], self.s[:, 0, 1], self.s[:, 1, 0], self.s[:, 1, 1]))
+
 
 def write_touchstone(raw, path, z0: float = 200.0, comments=()) -> Path:
     """Writes the two-port of one ngspice sp raw file as a Touchstone 1.1 .s2p file."""
@@ -139,11 +232,8 @@ def write_touchstone(raw, path, z0: float = 200.0, comments=()) -> Path:
 
     if frequency.size == 0:
         raise ViewError(f"{raw}: the S-parameter plot has no points")
-    if not np.all(np.isfinite(frequency)) or frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
-        raise ViewError(f"{raw}: frequency does not rise monotonically from zero or above")
-    for name, values in (("S11", s11), ("S12", s12), ("S21", s21), ("S22", s22)):
-        if not np.all(np.isfinite(values)):
-            raise ViewError(f"{raw}: {name} holds NaN or infinite values")
+    if frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
+        raise ViewError(f"{raw}: vector 'frequency' does not rise monotonically from zero or above")
     if not z0 > 0:
         raise ViewError(f"reference impedance must be positive (got {z0})")
 
@@ -165,20 +255,63 @@ def write_touchstone(raw, path, z0: float = 200.0, comments=()) -> Path:
     return path
 
 
-def touchstone_comments(state: str, info: RunInfo, raw, command: str, z0: float = 200.0) -> list[str]:
-    return [
+def read_touchstone(path) -> Touchstone:
+    """Reads back a .s2p file in the form that write_touchstone gives."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ViewError(f"{path}: file is missing") from None
+
+    comments, rows, z0 = [], [], None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("!"):
+            comments.append(line[1:].strip())
+        elif line.startswith("#"):
+            option = re.fullmatch(r"#\s*HZ\s+S\s+RI\s+R\s+(\S+)\s*", line, re.IGNORECASE)
+            if not option or z0 is not None:
+                raise ViewError(f"{path}: line {number}: option line {line!r} is not '# HZ S RI R Z0' or is repeated")
+            z0 = float(option[1])
+        elif line.strip():
+            try:
+                values = [float(word) for word in line.split()]
+            except ValueError:
+                values = []
+            if len(values) != 9 or not all(np.isfinite(values)):
+                raise ViewError(f"{path}: line {number} is not a frequency and four finite complex values")
+            rows.append(values)
+    if z0 is None or not rows:
+        raise ViewError(f"{path}: no option line or no data")
+
+    table = np.array(rows)
+    pairs = table[:, 1::2] + 1j * table[:, 2::2]
+    s = np.empty((len(rows), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = pairs.T
+    return Touchstone(path, table[:, 0], s, z0, comments)
+
+
+def touchstone_comments(state: str, info: RunInfo, raw, command: str, fixture: Load, load: Load,
+                        z0: float = 200.0) -> list[str]:
+    comments = [
         f"generated by {SCRIPT} with: {command}",
         f"Rasband with its external match, {mode_label(state)} (band1 band0 lowgain {state})",
         f"corner {info.corner} ({info.conditions}), {info.netlist}",
         f"port 1 between mp and mn, port 2 between outp and outn, both differential and {z0:g} ohm",
-        "the mixer load of the testbench is removed from the outputs",
-        f"simulated by benches/sparams.spice into {raw}",
+        f"{LOAD_COMMENT}{load.describe()}",
     ]
+    if load.bare:
+        comments += [
+            f"the testbench's mixer load ({fixture.describe()}) is lifted, so K and S11 differ from the",
+            f"datasheet's figures, which that load gives back when placed as {fixture.across_port()}",
+        ]
+    comments.append(f"simulated by benches/sparams.spice into {raw}")
+    return comments
 
 
 def write_touchstones(run, out, states=STATES, command: str = "", z0: float = 200.0) -> list[Path]:
     folder = bench_folder(run, "sparams")
     info = describe_run(folder)
+    fixture, load = output_loads(folder / "run.sp")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -186,7 +319,7 @@ def write_touchstones(run, out, states=STATES, command: str = "", z0: float = 20
     for state in states:
         raw = folder / f"sp_{check_state(state)}.raw"
         path = out / f"rasband_{mode_name(state)}_{info.corner}.s2p"
-        comments = touchstone_comments(state, info, raw, command, z0)
+        comments = touchstone_comments(state, info, raw, command, fixture, load, z0)
         written.append(write_touchstone(raw, path, z0, comments))
     return written
 
@@ -212,10 +345,11 @@ def s11_db(folder, state: str):
 
 def noise_figure(folder, state: str):
     plot = read_plot(Path(folder) / f"noise_{state}.raw", "frequency", "inoise_spectrum")
+    frequency, density = plot.real("frequency"), plot.real("inoise_spectrum")
     try:
-        return plot.real("frequency"), np.atleast_1d(noise_figure_db(plot.real("inoise_spectrum")))
+        return frequency, np.atleast_1d(noise_figure_db(density))
     except MeasureError as error:
-        raise ViewError(f"{plot.path}: {error}") from None
+        raise ViewError(f"{plot.path}: vector 'inoise_spectrum': {error}") from None
 
 
 def rollett_k_curve(folder, state: str):
@@ -255,7 +389,8 @@ def _save(figure, out, runs) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     described = "; ".join(f"{label}: {_provenance(folder)}" for label, folder in runs.items())
-    figure.savefig(out, dpi=DPI, metadata={"Software": SCRIPT, "Description": described})
+    metadata = {"Software": SCRIPT, "Description": described, "Corners": ", ".join(runs)}
+    figure.savefig(out, dpi=DPI, metadata=metadata)
     if not out.is_file() or out.stat().st_size == 0:
         raise ViewError(f"{out}: nothing was written")
     return out
@@ -329,10 +464,11 @@ def compression_steps(folder, powers=P1DB_POWERS, frequency=2.1e9, window=10e-9,
     steps = []
     for step, power in enumerate(powers):
         plot = read_plot(Path(folder) / f"p1db_{step}.raw", "time", node)
+        time, signal = plot.real("time"), plot.real(node)
         try:
-            amplitude = fundamental_amplitude(plot.real("time"), plot.real(node), frequency, window)
+            amplitude = fundamental_amplitude(time, signal, frequency, window)
         except MeasureError as error:
-            raise ViewError(f"{plot.path}: {error}") from None
+            raise ViewError(f"{plot.path}: vector '{node}': {error}") from None
         steps.append((float(power), amplitude))
     return steps
 
@@ -379,6 +515,116 @@ def plot_compression(run, out, powers=P1DB_POWERS, frequency=2.1e9, window=10e-9
         axis.set_xlabel(f"available input power at {frequency / 1e9:g} GHz (dBm)")
         axis.grid(True, alpha=0.35)
     return _save(figure, out, {"p1db": folder})
+
+
+# temperature
+
+TEMPERATURES = (-40.0, 27.0, 85.0)
+TEMPERATURE_CODES = ("11", "01", "00")
+TEMPERATURE_RUN = "signoff sim signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85"
+SIGNOFF_RUN = "signoff run signoff/rasband.toml"
+
+
+@dataclass
+class TemperaturePoint:
+    corner: str
+    temperature: float
+    noise_figure: dict[str, float]
+    gain: dict[str, float]
+    power: float
+
+
+def temperature_label(temperature: float) -> str:
+    text = f"{abs(temperature):g}"
+    return f"m{text}" if temperature < 0 else text
+
+
+def temperature_figures(run, signoff) -> dict[str, list[TemperaturePoint]]:
+    """Noise figure, gain (by band short name) and supply power at each corner and temperature.
+
+    run is the --out folder of the ac and power run at --at temp, whose
+    values.csv gives gain and power, and signoff the folder of the sign-off
+    run, whose noise_temperature bench gives the noise figures.
+    """
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        values = read_value_table(path)
+    except CrossingsError as error:
+        raise ViewError(f"{error}; run {TEMPERATURE_RUN} --out {run}") from None
+
+    found: dict[str, dict[float, dict[str, float]]] = {}
+    for (row, where), value in values.items():
+        match = re.fullmatch(r"(\w+) temp=([-+\d.eE]+)", where)
+        if not match:
+            raise ViewError(f"{path}: row {row} is at {where!r}, not at 'CORNER temp=T', "
+                            "so the file is not from a run at --at temp")
+        found.setdefault(match[1], {}).setdefault(float(match[2]), {})[row] = value.number
+    if not found:
+        raise ViewError(f"{path}: holds no values")
+
+    bands = [BANDS[code][0] for code in TEMPERATURE_CODES]
+    table = {}
+    for corner, by_temperature in found.items():
+        folder = Path(signoff) / "spec" / "noise_temperature" / corner
+        if not folder.is_dir():
+            raise ViewError(f"{folder}: no run of noise_temperature at {corner}; run {SIGNOFF_RUN}")
+        noise = log_figures(folder)
+
+        points = []
+        for temperature in TEMPERATURES:
+            rows = by_temperature.get(temperature)
+            if rows is None:
+                raise ViewError(f"{path}: no values at {corner} and {temperature:g} C")
+            wanted = [f"gain_{band}" for band in bands] + ["power"]
+            missing = [name for name in wanted if name not in rows]
+            if missing:
+                raise ViewError(f"{path}: no {', '.join(missing)} at {corner} and {temperature:g} C")
+            names = {band: f"nf_{band}_{temperature_label(temperature)}_db" for band in bands}
+            missing = [name for name in names.values() if name not in noise]
+            if missing:
+                raise ViewError(f"{folder}: the logs hold no {', '.join(missing)}")
+            points.append(TemperaturePoint(
+                corner, temperature,
+                {band: noise[name] for band, name in names.items()},
+                {band: rows[f"gain_{band}"] for band in bands},
+                rows["power"],
+            ))
+        table[corner] = points
+    return table
+
+
+def plot_temperature(table: dict, out, runs: dict) -> Path:
+    """Noise figure, gain and supply power against temperature, one line style a corner."""
+    if len(table) > len(LINE_STYLES):
+        raise ViewError(f"at most {len(LINE_STYLES)} corners fit one plot (got {len(table)})")
+    figure = _figure()
+    axes = figure.subplots(1, 3)
+
+    for style, (corner, points) in zip(LINE_STYLES, table.items()):
+        temperature = [point.temperature for point in points]
+        for code in TEMPERATURE_CODES:
+            band, _, colour = BANDS[code]
+            axes[0].plot(temperature, [point.noise_figure[band] for point in points], linestyle=style,
+                         color=colour, marker="o", markersize=3, linewidth=1.4)
+            axes[1].plot(temperature, [point.gain[band] for point in points], linestyle=style,
+                         color=colour, marker="o", markersize=3, linewidth=1.4)
+        axes[2].plot(temperature, [point.power for point in points], linestyle=style, color="black",
+                     marker="o", markersize=3, linewidth=1.4)
+
+    for axis, label in zip(axes, ("noise figure (dB)", "high-gain gain (dB)", "supply power (mW)")):
+        axis.set_xlabel("temperature (C)")
+        axis.set_ylabel(label)
+        axis.set_xticks(TEMPERATURES)
+        axis.grid(True, alpha=0.35)
+
+    handles = [Line2D([], [], color=BANDS[code][2], linewidth=2) for code in TEMPERATURE_CODES]
+    labels = [BANDS[code][1] for code in TEMPERATURE_CODES]
+    handles += [Line2D([], [], color="black", linestyle=style, linewidth=1.4)
+                for style, _ in zip(LINE_STYLES, table)]
+    labels += list(table)
+    figure.legend(handles, labels, loc="outside lower center", ncol=min(len(labels), 6),
+                  frameon=False, fontsize=9)
+    return _save(figure, out, runs)
 
 
 # command line
@@ -430,10 +676,11 @@ def _parser() -> argparse.ArgumentParser:
 
     sub = kinds.add_parser(
         "plots",
-        help="gain, S11, noise figure, compression and K plots",
+        help="gain, S11, noise figure, compression, K and temperature plots",
         description=(
             "Writes gain.png, s11.png and noise_figure.png from the curves runs, "
-            "compression.png from a p1db run and stability.png from the stability runs "
+            "compression.png from a p1db run, stability.png from the stability runs and "
+            "temperature.png from an ac and power run at --at temp with the noise_temperature runs "
             "into OUT. Each run is the folder of the raw files or the --out folder of "
             "signoff sim, and the first corner named is drawn solid."
         ),
@@ -442,6 +689,9 @@ def _parser() -> argparse.ArgumentParser:
     sub.add_argument("--curves", type=_pair, action="append", metavar="CORNER=FOLDER")
     sub.add_argument("--p1db", metavar="FOLDER")
     sub.add_argument("--stability", type=_pair, action="append", metavar="CORNER=FOLDER")
+    sub.add_argument("--temperature", metavar="FOLDER", help="--out folder of the ac and power run at --at temp")
+    sub.add_argument("--noise-temperature", metavar="FOLDER",
+                     help="sign-off run folder that holds the noise_temperature runs")
     sub.add_argument("--states", type=_states, default=list(STATES), help="pin states (default: all eight)")
     return parser
 
@@ -456,8 +706,10 @@ def main(argv: list[str] | None = None) -> int:
         else:
             curves = _runs(args.curves)
             stability = _runs(args.stability)
-            if not (curves or stability or args.p1db):
-                raise ViewError("name at least one of --curves, --p1db and --stability")
+            if not (curves or stability or args.p1db or args.temperature):
+                raise ViewError("name at least one of --curves, --p1db, --stability and --temperature")
+            if bool(args.temperature) != bool(args.noise_temperature):
+                raise ViewError("--temperature and --noise-temperature go together")
             out = Path(args.out)
             written = []
             if curves:
@@ -468,6 +720,11 @@ def main(argv: list[str] | None = None) -> int:
                 written.append(plot_compression(args.p1db, out / "compression.png"))
             if stability:
                 written.append(plot_stability(stability, out / "stability.png", args.states))
+            if args.temperature:
+                table = temperature_figures(args.temperature, args.noise_temperature)
+                runs = {corner: Path(args.noise_temperature) / "spec" / "noise_temperature" / corner
+                        for corner in table}
+                written.append(plot_temperature(table, out / "temperature.png", runs))
     except (ViewError, RawError, MeasureError, OSError) as error:
         print(f"rasband.views {args.kind}: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from rasband.crossings import CrossingsError, Row, main, read_config, read_values, table
+from rasband.crossings import CrossingsError, Row, corner_names, main, read_config, read_values, table
 
 CONFIG = CASES / "crossings.toml"
 VALUES = CASES / "crossings_values.csv"
@@ -84,3 +84,23 @@ def test_config_without_rows_fails(tmp_path):
 
     with pytest.raises(CrossingsError, match="needs corners and rows"):
         read_config(config)
+
+
+def test_corners_follow_an_included_file(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('include = "tests/cases/crossings.toml"\n'
+                      '[[corner]]\nname = "tt_hot"\nprocess = "tt"\nvdd = 1.8\ntemp = 85\n')
+
+    corners, rows, benches, drawn = read_config(config)
+
+    assert corner_names(config) == ["slow_cold", "fast_hot", "tt_hot"]
+    assert [corner.passives for corner in corners] == ["high", "low", "nominal"]
+    assert [row.name for row in rows] == ["gain", "s11", "step", "startup"]
+
+
+def test_missing_include_fails(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('include = "tests/cases/absent.toml"\n')
+
+    with pytest.raises(CrossingsError, match="absent.toml: file is missing"):
+        corner_names(config)

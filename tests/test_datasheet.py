@@ -1,6 +1,16 @@
+import shutil
+from types import SimpleNamespace
+
+import numpy as np
 import pytest
 
-from rasband import datasheet
+from conftest import CASES
+from rasband import datasheet, views
+from rasband.measure import rollett_k
+from rasband.raw import read_plot
+from test_views import differential_run, synthetic_curves  # noqa: F401
+
+TEMPERATURE = CASES / "temperature"
 
 
 def _values(tmp_path, lines):
@@ -50,3 +60,214 @@ def test_rows_of_the_configuration_carry_their_limits():
     assert rows["iip3"].stretch
     assert rows["nf_typ_2g1"].about.endswith("at tt")
     assert rows["open_pins"].config == "rasband"
+
+
+# five corners
+
+def test_corners_come_from_the_configuration():
+    assert datasheet.corner_names() == ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+    fast_hot = datasheet.config_corners()[-1]
+    assert datasheet.corner_conditions(fast_hot) == "ff, 1.98 V, low resistors and capacitors"
+
+
+def test_plot_names_its_corners(tmp_path):
+    curves = tmp_path / "curves"
+    curves.mkdir()
+    synthetic_curves(curves)
+    runs = {corner: curves for corner in ("tt", "slow_hot", "fast_cold", "fast_hot")}
+
+    out = views.plot_gain(runs, tmp_path / "gain.png")
+
+    assert datasheet.plot_corners(out) == ["tt", "slow_hot", "fast_cold", "fast_hot"]
+    assert datasheet.sentence_list(datasheet.plot_corners(out)) == "tt, slow_hot, fast_cold and fast_hot"
+
+
+# temperature
+
+def _args(tmp_path, **changes):
+    values = {
+        "signoff": TEMPERATURE / "signoff",
+        "model": tmp_path / "model",
+        "views": tmp_path / "views",
+        "plots": tmp_path / "plots",
+        "temperature": TEMPERATURE / "run",
+        "touchstone": tmp_path / "touchstone",
+        "twotone": tmp_path / "twotone.md",
+        "out": tmp_path / "datasheet.md",
+    }
+    return SimpleNamespace(**(values | changes))
+
+
+def _temperature_plot(args):
+    table = views.temperature_figures(args.temperature, args.signoff / "rasband")
+    views.plot_temperature(table, args.plots / "temperature.png", {corner: args.temperature for corner in table})
+
+
+def test_temperature_table(tmp_path):
+    args = _args(tmp_path)
+    _temperature_plot(args)
+    lines = []
+
+    datasheet.temperature_section(args, lines)
+
+    text = "\n".join(lines)
+    assert "at tt (tt, 1.8 V, nominal resistors and capacitors), slow_hot (ss, 1.62 V, high resistors and " \
+           "capacitors) and fast_hot (ff, 1.98 V, low resistors and capacitors)" in text
+    assert "| tt | -40 | 2.210 / 2.230 / 2.260 | 16.90 / 17.40 / 18.10 | 8.120 |" in lines
+    assert "| slow_hot | 85 | 2.950 / 2.970 / 3.010 | 13.40 / 14.00 / 14.90 | 16.40 |" in lines
+    assert "| fast_hot | 27 | 1.970 / 1.990 / 2.020 | 17.80 / 18.40 / 19.00 | 20.50 |" in lines
+    assert sum(line.startswith("| ") for line in lines) == 2 + 9
+    assert "![Noise figure, gain and supply power against temperature](plots/temperature.png)" in lines
+
+
+def test_temperature_table_without_its_run_fails(tmp_path):
+    args = _args(tmp_path, temperature=tmp_path / "temperature")
+
+    with pytest.raises(datasheet.DatasheetError, match="temperature/spec/values.csv: file is missing; run signoff "
+                                                       "sim signoff/rasband.toml ac power"):
+        datasheet.temperature_section(args, [])
+
+
+def test_temperature_table_without_the_signoff_run_fails(tmp_path):
+    args = _args(tmp_path, signoff=tmp_path / "signoff")
+
+    with pytest.raises(datasheet.DatasheetError, match="no run of noise_temperature at tt; run signoff run"):
+        datasheet.temperature_section(args, [])
+
+
+def test_temperature_table_without_its_plot_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="temperature.png: plot is missing"):
+        datasheet.temperature_section(_args(tmp_path), [])
+
+
+def test_command_line_names_the_missing_run(tmp_path, capsys):
+    code = datasheet.main(["--signoff", str(tmp_path), "--out", str(tmp_path / "datasheet.md")])
+
+    assert code == 1
+    assert not (tmp_path / "datasheet.md").exists()
+    assert capsys.readouterr().err.startswith("rasband.datasheet: ")
+
+
+# S-parameters
+
+def test_sparams_give_bare_and_loaded_k(differential_run, tmp_path):
+    args = _args(tmp_path, signoff=tmp_path / "signoff")
+    run = args.views / "spec" / "sparams" / "tt"
+    run.mkdir(parents=True)
+    deck = "* run at tt, 1.8 V, 27 C\n" + (CASES / "differential_sp.cir").read_text()
+    (run / "run.sp").write_text(deck)
+    (run / "cells.spice").write_text("* differential\n.subckt differential a b\n.ends differential\n")
+    for state in views.STATES:
+        shutil.copy(differential_run / "sp_000.raw", run / f"sp_{state}.raw")
+    views.write_touchstones(run, args.touchstone, command="test")
+
+    # the stability bench's own figures, here the loaded run's lowest K for every state
+    loaded = read_plot(differential_run / "sp_loaded.raw", "s_1_1")
+    k_loaded = rollett_k(*(loaded[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
+    stability = args.signoff / "rasband" / "spec" / "stability" / "tt"
+    stability.mkdir(parents=True)
+    (stability / "post.log").write_text("".join(f"k_min_{state} = {k_loaded.min():.6g}\n" for state in views.STATES))
+    lines = []
+
+    datasheet.sparams_section(args, lines)
+
+    bare = read_plot(differential_run / "sp_000.raw", "s_1_1")
+    k_bare = rollett_k(*(bare[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
+    frequency = bare.real("frequency")
+    s11_bare = 20 * np.log10(abs(np.interp(2.1e9, frequency, bare["s_1_1"].real)
+                                 + 1j * np.interp(2.1e9, frequency, bare["s_1_1"].imag)))
+    s11_loaded = 20 * np.log10(abs(np.interp(2.1e9, frequency, loaded["s_1_1"].real)
+                                   + 1j * np.interp(2.1e9, frequency, loaded["s_1_1"].imag)))
+    row = next(line for line in lines if line.startswith("| 2.1 GHz band, high gain (000)"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1:3] == ["rasband_2g1_high_tt.s2p", "none"]
+    assert float(cells[3]) == pytest.approx(k_bare.min(), abs=1e-3)
+    assert float(cells[4]) == pytest.approx(k_loaded.min(), abs=1e-3)
+    assert float(cells[3]) < float(cells[4]) - 0.3
+    assert cells[5] == "2.1"
+    assert float(cells[6]) == pytest.approx(s11_bare, abs=0.01)
+    assert float(cells[7]) == pytest.approx(s11_loaded, abs=0.01)
+    assert "mixer load of the benches (150 fF and 2 kohm from each output to ground)" in "\n".join(lines)
+
+
+def test_sparams_without_files_fail(tmp_path):
+    args = _args(tmp_path)
+    run = args.views / "spec" / "sparams" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("cloadp outp 0 150f\nrloadp outp 0 2k\ncloadn outn 0 150f\nrloadn outn 0 2k\n")
+    stability = tmp_path / "signoff" / "rasband" / "spec" / "stability" / "tt"
+    stability.mkdir(parents=True)
+    (stability / "post.log").write_text("k_min = 1.3\n")
+
+    with pytest.raises(views.ViewError, match="rasband_2g1_high_tt.s2p: file is missing"):
+        datasheet.sparams_section(_args(tmp_path, signoff=tmp_path / "signoff"), [])
+
+
+# two-tone record
+
+RECORD = """<!-- generated by python3 -m rasband.twotone record -->
+
+# Two-tone intermodulation
+
+IIP3 is 5.05 dBm, the mean over all 5 powers, which equals the intercept.
+
+The fitted model's IIP3 at tt was not available, because build/signoff/rasband/spec/values.csv does not exist.
+"""
+
+
+def test_record_takes_the_model_from_its_own_run(tmp_path):
+    args = _args(tmp_path)
+    args.twotone.write_text(RECORD)
+    (args.model / "spec").mkdir(parents=True)
+    (args.model / "spec" / "values.csv").write_text("row,where,value,unit,netlist\niip3,tt,2.2,dBm,configured\n")
+    lines = []
+
+    datasheet.twotone_section(args, lines)
+
+    text = "\n".join(lines)
+    assert "not available" not in text
+    assert "IIP3 is 5.05 dBm" in text
+    assert "The fitted model gives an IIP3 of 2.20 dBm at tt" in text
+    assert "2.85 dB below the transistors." in text
+
+
+def test_record_without_a_model_run_fails(tmp_path):
+    args = _args(tmp_path)
+    args.twotone.write_text(RECORD)
+
+    with pytest.raises(datasheet.DatasheetError, match="model's IIP3 is missing, because .*values.csv does "
+                                                       "not exist; run make model"):
+        datasheet.twotone_section(args, [])
+
+
+# model
+
+MODEL_FIGURES = ("gain_error_db", "low_error_db", "iip3_dbm", "nf_2g1_db", "model_nf_2g1_db", "compression_db",
+                 "model_compression_db")
+
+
+def _model_run(folder, corners):
+    for index, corner in enumerate(corners):
+        run = folder / "spec" / "model" / corner
+        run.mkdir(parents=True)
+        shutil.copy(datasheet.ROOT / "model" / "rasband_tt.params", run / "rasband.params")
+        (run / "command.log").write_text("".join(f"{name} = {index + 0.25}\n" for name in MODEL_FIGURES))
+
+
+def test_model_table_carries_every_corner(tmp_path):
+    args = _args(tmp_path)
+    _model_run(args.model, datasheet.corner_names())
+    lines = []
+
+    datasheet.model_section(args, lines)
+
+    assert "| Parameter | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |" in lines
+    assert "| Largest peak-gain error over the three bands (dB) | 0.250 | 1.250 | 2.250 | 3.250 | 4.250 |" in lines
+
+
+def test_model_table_without_fast_hot_fails(tmp_path):
+    args = _args(tmp_path)
+    _model_run(args.model, ["tt", "slow_cold", "slow_hot", "fast_cold"])
+
+    with pytest.raises(datasheet.DatasheetError, match="fast_hot/rasband.params: no fit at fast_hot; run make model"):
+        datasheet.model_section(args, [])

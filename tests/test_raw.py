@@ -171,3 +171,92 @@ def test_missing_empty_and_foreign_files(tmp_path):
     (tmp_path / "noise.raw").write_bytes(np.random.default_rng(1).bytes(400))
     with pytest.raises(RawError, match="noise.raw"):
         read(tmp_path / "noise.raw")
+
+
+def _patched_noise(pad_run, tmp_path, point, column, value):
+    # the pad's noise file holds frequency and inoise_spectrum at 11 points
+    data = (pad_run / "noise_1g8.raw").read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    table = np.frombuffer(data[start:], dtype="<f8").copy().reshape(11, 2)
+    table[point, column] = value
+    path = tmp_path / "noise_1g8.raw"
+    path.write_bytes(data[:start] + table.tobytes())
+    return path
+
+
+def test_nan_frequency_is_named(pad_run, tmp_path):
+    path = _patched_noise(pad_run, tmp_path, 2, 0, np.nan)
+    plot = read_plot(path, "frequency", "inoise_spectrum")
+
+    assert np.all(plot["inoise_spectrum"] > 0)
+    with pytest.raises(RawError) as error:
+        plot.real("frequency")
+    assert str(error.value) == (f"{path}: plot 'Noise Spectral Density Curves': vector 'frequency' holds NaN "
+                                "at point 2 (1 of 11 points are not finite)")
+
+
+def test_infinite_density_is_named(pad_run, tmp_path):
+    path = _patched_noise(pad_run, tmp_path, 10, 1, np.inf)
+
+    with pytest.raises(RawError, match="vector 'inoise_spectrum' holds an infinite value at point 10") as error:
+        read_plot(path, "inoise_spectrum")["inoise_spectrum"]
+    assert str(path) in str(error.value)
+
+
+def test_negative_density_is_named(pad_run, tmp_path):
+    path = _patched_noise(pad_run, tmp_path, 4, 1, -2.5e-9)
+    plot = read_plot(path, "frequency", "inoise_spectrum")
+
+    assert plot.real("frequency")[4] == pytest.approx(1.9e9)
+    with pytest.raises(RawError) as error:
+        plot["inoise_spectrum"]
+    assert str(error.value) == (f"{path}: plot 'Noise Spectral Density Curves': vector 'inoise_spectrum' "
+                                "is a voltage-density but holds -2.5e-09 at point 4")
+
+
+def test_negative_voltage_is_kept(tmp_path):
+    path = write_raw(tmp_path / "tran.raw", "Transient Analysis", {"time": [0.0, 1e-9], "v(out)": [-0.5, -1.25]})
+
+    assert list(read_plot(path, "v(out)")["v(out)"]) == [-0.5, -1.25]
+
+
+@pytest.mark.parametrize("line", [b"Plotname: SP Analysis", b"Flags: complex", b"No. Points: 100", b"Binary:"])
+def test_cut_inside_a_header_line(sp_run, tmp_path, line):
+    data = (sp_run / "sp_000.raw").read_bytes()
+    cut = data.index(line) + len(line) // 2
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:cut])
+
+    with pytest.raises(RawError) as error:
+        read(path)
+    assert str(error.value) == (f"{path}: plot 1: truncated, the file ends inside the header line "
+                                f"{data[data.index(line):cut].decode()!r}")
+
+
+def test_cut_inside_a_variable_line(sp_run, tmp_path):
+    data = (sp_run / "sp_000.raw").read_bytes()
+    cut = data.index(b"\t3\ts_2_1") + 4
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:cut])
+
+    with pytest.raises(RawError, match="plot 1: truncated, the file ends inside the variable line '\\\\t3\\\\ts'"):
+        read(path)
+
+
+def test_cut_inside_the_title_line(sp_run, tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(b"Tit")
+
+    with pytest.raises(RawError, match="truncated, the file ends inside the header line 'Tit'"):
+        read(path)
+
+
+def test_unparsable_ascii_value_names_its_vector(tmp_path):
+    path = write_raw(tmp_path / "noise.raw", "Noise", {"frequency": [1e9, 2e9], "inoise_spectrum": [1e-9, 2e-9]},
+                     ascii=True)
+    path.write_bytes(path.read_bytes().replace(b"2.000000000000000e-09", b"2.0000x0000000000e-09"))
+
+    with pytest.raises(RawError) as error:
+        read(path)
+    assert str(error.value) == (f"{path}: plot 1: unparsable number '2.0000x0000000000e-09' of vector "
+                                "'inoise_spectrum' in point 1")

@@ -138,13 +138,15 @@ def test_compression_outside_small_signal(capsys, cubic_run):
 
 # record
 
-def run_folder(tmp_path, post_log):
+def run_folder(tmp_path, post_log, extractor="Magic"):
     folder = tmp_path / "run" / "spec" / "twotone" / "tt"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(post_log)
     (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n")
-    (folder / "cells.spice").write_text("* The cells of bench twotone\n* rasband_core, extracted by Magic\n"
-                                        "* rasband_bias\n")
+    (folder / "cells.spice").write_text(
+        f"* The cells of bench twotone\n* rasband_core, extracted by {extractor}\n* rasband_core\n"
+        ".subckt rasband_core a b\n.ends rasband_core\n* rasband_bias\n.subckt rasband_bias a\n.ends rasband_bias\n"
+    )
     return tmp_path / "run"
 
 
@@ -169,6 +171,15 @@ def test_record_of_a_run(capsys, tmp_path, cubic_run):
     assert f"IIP3 is {figures(out)['iip3_dbm']:.2f} dBm" in text
     assert "The fitted model gives an IIP3 of 2.25 dBm at tt" in text
     assert "failed" not in text
+
+
+def test_record_names_the_project_extraction(capsys, tmp_path, cubic_run):
+    code, out, err = measure(capsys, cubic_run, PIN, WINDOW)
+    run = run_folder(tmp_path, out, extractor="the project")
+
+    text = record(tmp_path, run, 0, tmp_path / "values.csv")
+
+    assert "on rasband_core as extracted by the project and rasband_bias as its schematic" in text
 
 
 @pytest.mark.parametrize("contents, reason", [
