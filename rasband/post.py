@@ -77,30 +77,100 @@ def _states(text: str) -> list[str]:
     return states
 
 
+def _noise_figure_at(path: Path, frequency: float, args) -> float:
+    plot = read_plot(path, "frequency", args.vector)
+    sweep = plot.real("frequency")
+    density = plot.real(args.vector)
+    if sweep.size == 0:
+        raise PostError(f"{path}: the noise plot has no points")
+    if np.any(np.diff(sweep) <= 0):
+        raise PostError(f"{path}: frequency does not rise monotonically")
+
+    # a band centre swept alone can come back a rounding error away from itself
+    tolerance = 1e-9 * frequency
+    if sweep[0] - tolerance <= frequency < sweep[0]:
+        frequency = sweep[0]
+    elif sweep[-1] < frequency <= sweep[-1] + tolerance:
+        frequency = sweep[-1]
+    if not sweep[0] <= frequency <= sweep[-1]:
+        raise PostError(
+            f"{path}: {frequency:g} Hz lies outside the sweep "
+            f"{sweep[0]:g} to {sweep[-1]:g} Hz"
+        )
+    try:
+        return noise_figure_db(np.interp(frequency, sweep, density), args.rsource)
+    except MeasureError as error:
+        raise PostError(f"{path}: vector {args.vector}: {error}") from None
+
+
 def noise(args, folder: Path) -> list[tuple[str, float]]:
+    return [
+        (f"nf_{label}_db", _noise_figure_at(folder / f"noise_{label}.raw", frequency, args))
+        for label, frequency in args.bands
+    ]
+
+
+def _temperature_label(temperature: float) -> str:
+    text = f"{abs(temperature):g}"
+    return f"m{text}" if temperature < 0 else text
+
+
+ANALYSIS = re.compile(r"^analysis (\S+)\s*$")
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM")
+
+
+def analysis_temperatures(log: Path) -> dict[str, list[float]]:
+    """Maps each 'analysis NAME' marker of a log to the temperatures that
+    ngspice reported for the analyses after it."""
+    try:
+        lines = log.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise PostError(f"{log}: cannot read the run's log ({error.strerror})") from None
+
+    found: dict[str, list[float]] = {}
+    current = None
+    for line in lines:
+        marker = ANALYSIS.match(line.strip())
+        if marker:
+            current = marker[1]
+            if current in found:
+                raise PostError(f"{log}: analysis {current} is marked twice")
+            found[current] = []
+            continue
+        reported = TEMPERATURE.match(line.strip())
+        if reported and current is not None:
+            try:
+                found[current].append(float(reported[1]))
+            except ValueError:
+                raise PostError(f"{log}: unreadable temperature in {line.strip()!r}") from None
+    return found
+
+
+def noise_temperature(args, folder: Path) -> list[tuple[str, float]]:
+    log = folder / args.log
+    ran = analysis_temperatures(log)
     figures = []
+    spreads = {}
     for label, frequency in args.bands:
-        path = folder / f"noise_{label}.raw"
-        plot = read_plot(path, "frequency", args.vector)
-        sweep = plot.real("frequency")
-        density = plot.real(args.vector)
-        if sweep.size == 0:
-            raise PostError(f"{path}: the noise plot has no points")
-        if np.any(np.diff(sweep) <= 0):
-            raise PostError(f"{path}: frequency does not rise monotonically")
-        # a band centre swept alone can come back a rounding error away from itself
-        tolerance = 1e-9 * frequency
-        if sweep[0] - tolerance <= frequency < sweep[0]:
-            frequency = sweep[0]
-        elif sweep[-1] < frequency <= sweep[-1] + tolerance:
-            frequency = sweep[-1]
-        if not sweep[0] <= frequency <= sweep[-1]:
-            raise PostError(
-                f"{path}: {frequency:g} Hz lies outside the sweep "
-                f"{sweep[0]:g} to {sweep[-1]:g} Hz"
-            )
-        value = np.interp(frequency, sweep, density)
-        figures.append((f"nf_{label}_db", noise_figure_db(value, args.rsource)))
+        values = []
+        for temperature in args.temps:
+            name = f"noise_{label}_{_temperature_label(temperature)}"
+            reported = ran.get(name)
+            if not reported:
+                raise PostError(f"{log}: no analysis at temperature is reported for {name}")
+            wrong = [value for value in reported if abs(value - temperature) > 1e-6]
+            if wrong:
+                raise PostError(
+                    f"{log}: {name} ran at {wrong[0]:g} C, not at {temperature:g} C"
+                )
+            value = _noise_figure_at(folder / f"{name}.raw", frequency, args)
+            figures.append((f"nf_{label}_{_temperature_label(temperature)}_db", value))
+            values.append(value)
+        spreads[label] = max(values) - min(values)
+        figures.append((f"nf_{label}_spread_db", spreads[label]))
+
+    value, label = worst(spreads, "max")
+    figures.append(("nf_spread_db", value))
     return figures
 
 
@@ -191,6 +261,23 @@ def _parser() -> argparse.ArgumentParser:
     sub.add_argument("--vector", default="inoise_spectrum", help="noise vector (default inoise_spectrum)")
 
     sub = kinds.add_parser(
+        "noise_temperature",
+        parents=[common],
+        help="noise figure spread over temperature from noise_<band>_<temp>.raw",
+        description=(
+            "Reads the temperature of every analysis back from the run's log, fails "
+            "unless each noise_<band>_<temp> ran at exactly its temperature, and "
+            "prints nf_<band>_<temp>_db, each band's spread and the largest spread "
+            "as nf_spread_db. A temperature below 0 C is written m40 in names."
+        ),
+    )
+    sub.add_argument("--bands", type=_bands, required=True, help="LABEL:HZ list, e.g. 1g8:1.8e9,2g1:2.1e9")
+    sub.add_argument("--temps", type=_numbers, required=True, help="temperatures in C, e.g. -40,27,85")
+    sub.add_argument("--log", default="run.log", help="the run's ngspice log in the run folder (default run.log)")
+    sub.add_argument("--rsource", type=float, default=200.0, help="source resistance in ohm (default 200)")
+    sub.add_argument("--vector", default="inoise_spectrum", help="noise vector (default inoise_spectrum)")
+
+    sub = kinds.add_parser(
         "stability",
         parents=[common],
         help="lowest Rollett K from sp_<state>.raw",
@@ -248,7 +335,12 @@ def _join_values(argv: list[str], parser: argparse.ArgumentParser) -> list[str]:
 def main(argv: list[str] | None = None) -> int:
     parser = _parser()
     args = parser.parse_args(_join_values(list(sys.argv[1:] if argv is None else argv), parser))
-    kinds = {"noise": noise, "stability": stability, "p1db": p1db}
+    kinds = {
+        "noise": noise,
+        "noise_temperature": noise_temperature,
+        "stability": stability,
+        "p1db": p1db,
+    }
     try:
         lines = figure_lines(kinds[args.kind](args, _run_folder(args)))
     except (PostError, RawError, MeasureError) as error:

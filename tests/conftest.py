@@ -34,6 +34,11 @@ def pad_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def pad_temperature_run(tmp_path_factory):
+    return run_ngspice("pad_noise_temperature.cir", tmp_path_factory.mktemp("pad_temperature"))
+
+
+@pytest.fixture(scope="session")
 def sp_run(tmp_path_factory):
     return run_ngspice("twoport_sp.cir", tmp_path_factory.mktemp("sp"))
 

@@ -1,9 +1,10 @@
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from conftest import figures, run_post, write_raw
+from conftest import CASES, figures, run_post, write_raw
 from rasband.measure import compression_point, emf_amplitude, noise_figure_db
 from test_compression import limiter_fundamental, limiter_p1db
 from test_stability import pi_network_k
@@ -79,6 +80,113 @@ def test_noise_truncated_file_fails(pad_run, tmp_path):
 
 def test_no_run_folder_fails():
     assert_fails(run_post("noise", "--bands", BANDS), "SIGNOFF_DIR")
+
+
+# noise over temperature
+
+TEMPS = "-40,27,85"
+
+
+def pad_noise_figure_db(celsius):
+    """A matched pad of loss L at temperature T has F = 1 + (L - 1) T / 290 K."""
+    loss = 10 ** (3.0 / 10)
+    return 10 * np.log10(1 + (loss - 1) * (celsius + 273.15) / 290.0)
+
+
+def test_noise_temperature_of_3db_pad(pad_temperature_run):
+    result = run_post("noise_temperature", "--bands", "1g8:1.8e9,2g1:2.1e9", "--temps", TEMPS,
+                      "--log", "pad_noise_temperature.cir.log", folder=pad_temperature_run)
+
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for band in ("1g8", "2g1"):
+        assert values[f"nf_{band}_m40_db"] == pytest.approx(pad_noise_figure_db(-40), abs=0.01)
+        assert values[f"nf_{band}_27_db"] == pytest.approx(pad_noise_figure_db(27), abs=0.01)
+        assert values[f"nf_{band}_85_db"] == pytest.approx(pad_noise_figure_db(85), abs=0.01)
+    spread = pad_noise_figure_db(85) - pad_noise_figure_db(-40)
+    assert values["nf_spread_db"] == pytest.approx(spread, abs=0.01)
+
+
+def test_noise_temperature_set_before_reset_fails(tmp_path):
+    deck = (CASES / "pad_noise_temperature.cir").read_text()
+    slipped = deck.replace("    reset\n    option temp=$celsius\n", "    option temp=$celsius\n    reset\n")
+    assert slipped != deck
+    (tmp_path / "slip.cir").write_text(slipped)
+    subprocess.run(["ngspice", "-b", "slip.cir"], cwd=tmp_path, timeout=60,
+                   stdout=(tmp_path / "run.log").open("w"), stderr=subprocess.STDOUT)
+
+    result = run_post("noise_temperature", "--bands", "1g8:1.8e9", "--temps", TEMPS, folder=tmp_path)
+
+    assert_fails(result, "noise_1g8_m40 ran at 16.85 C, not at -40 C")
+
+
+def write_pad_run(folder, log_lines, bands=("2g1",), temps=(-40, 27, 85), densities=None):
+    for band in bands:
+        for index, celsius in enumerate(temps):
+            label = f"m{-celsius}" if celsius < 0 else str(celsius)
+            density = 1e-9 * (1 + index) if densities is None else densities[band][index]
+            write_raw(folder / f"noise_{band}_{label}.raw", "Noise Spectral Density Curves",
+                      {"frequency": [2.0e9, 2.2e9], "inoise_spectrum": [density, density]})
+    (folder / "run.log").write_text("\n".join(log_lines) + "\n")
+
+
+def marked_log(band="2g1", temps=(-40, 27, 85)):
+    lines = []
+    for celsius in temps:
+        label = f"m{-celsius}" if celsius < 0 else str(celsius)
+        lines += [f"analysis noise_{band}_{label}",
+                  f"Doing analysis at TEMP = {celsius:.6f} and TNOM = 27.000000"]
+    return lines
+
+
+def test_noise_temperature_picks_the_widest_band_in_either_order(tmp_path):
+    for order in ((1.0, 2.0), (2.0, 1.0)):
+        densities = {
+            "1g8": [1e-9, 1e-9 * order[0], 1.5e-9],
+            "2g1": [1e-9, 1e-9 * order[1], 1.5e-9],
+        }
+        write_pad_run(tmp_path, marked_log("1g8") + marked_log("2g1"), bands=("1g8", "2g1"),
+                      densities=densities)
+
+        result = run_post("noise_temperature", "--bands", "1g8:2.1e9,2g1:2.1e9", "--temps", TEMPS,
+                          folder=tmp_path)
+
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        spread = noise_figure_db(2e-9) - noise_figure_db(1e-9)
+        assert values["nf_spread_db"] == pytest.approx(spread, abs=1e-4)
+        assert max(values["nf_1g8_spread_db"], values["nf_2g1_spread_db"]) == values["nf_spread_db"]
+
+
+def test_noise_temperature_without_reported_temperature_fails(tmp_path):
+    write_pad_run(tmp_path, [line for line in marked_log() if not line.endswith("85.000000 and TNOM = 27.000000")])
+
+    assert_fails(run_post("noise_temperature", "--bands", "2g1:2.1e9", "--temps", TEMPS, folder=tmp_path),
+                 "no analysis at temperature is reported for noise_2g1_85")
+
+
+def test_noise_temperature_at_a_wrong_temperature_fails(tmp_path):
+    log = [line.replace("TEMP = 27.000000", "TEMP = 27.100000") for line in marked_log()]
+    write_pad_run(tmp_path, log)
+
+    assert_fails(run_post("noise_temperature", "--bands", "2g1:2.1e9", "--temps", TEMPS, folder=tmp_path),
+                 "noise_2g1_27 ran at 27.1 C, not at 27 C")
+
+
+def test_noise_temperature_without_log_fails(tmp_path):
+    write_pad_run(tmp_path, marked_log())
+    (tmp_path / "run.log").unlink()
+
+    assert_fails(run_post("noise_temperature", "--bands", "2g1:2.1e9", "--temps", TEMPS, folder=tmp_path),
+                 "run.log: cannot read the run's log")
+
+
+def test_noise_temperature_missing_raw_fails(tmp_path):
+    write_pad_run(tmp_path, marked_log())
+    (tmp_path / "noise_2g1_85.raw").unlink()
+
+    assert_fails(run_post("noise_temperature", "--bands", "2g1:2.1e9", "--temps", TEMPS, folder=tmp_path),
+                 "noise_2g1_85.raw: file is missing")
 
 
 # stability
