@@ -53,7 +53,7 @@ let bias_supply_ua = (m_is1 - m_ia1 - m_ib1)*1e6
 let iref_b_vsd = m_vsd1
 let iref_b_node = m_vb1
 let startup_node_v = m_st1
-let iref_b_0v3_pct = 100*m_ib3/m_ia3
+let iref_b_0v3_pct = 100*m_ib3/m_ib1
 let ramp_iref_a_ua = m_ia2*1e6
 let ramp_iref_b_ua = m_ib2*1e6
 let ramp_bias_supply_ua = (m_is2 - m_ia2 - m_ib2)*1e6
