@@ -102,7 +102,7 @@ datasheet: $(SETUP) layout
 	test -f build/signoff/rasband/spec/values.csv || signoff run $(CONFIG) || true
 	test -f build/model/run/spec/values.csv || $(MAKE) model
 	signoff sim $(CONFIG) curves sparams levels --out $(DATASHEET)/views
-	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold --out $(DATASHEET)/stress
+	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold,fast_hot --out $(DATASHEET)/stress
 	rm -rf $(DATASHEET)/temperature
 	-signoff sim $(CONFIG) ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out $(DATASHEET)/temperature
 	$(PYTHON) -m rasband.views touchstone $(DATASHEET)/views/spec/sparams/tt build/touchstone

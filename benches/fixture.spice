@@ -4,7 +4,7 @@ rsrcn srcn mn 100 noisy=0
 rsrcref srcn 0 1g noisy=0
 
 * external match, Q 40 at 2 GHz, one setting for every mode
-.param lmatch=32n cmatch=27p twopi=6.2832
+.param lmatch=42n cmatch=27p twopi=6.2832
 lmatch mp lmid {lmatch}
 rmatch lmid mn {twopi*2e9*lmatch/40}
 cmatchp mp cmp {cmatch}

@@ -189,3 +189,48 @@ The bench now finds each mode's gain peak with an ac sweep and drives every
 transient of that mode there. ``signoff sim signoff/rasband.toml stress
 --schematic`` then gave 1.73 V at tt and 1.95 V at fast_cold at -20 dBm,
 against 1.71 V and 1.92 V at the band centres.
+
+A single servo stage bent the law and followed the process
+----------------------------------------------------------
+
+The first servo took a weak-inversion stage whose gate sat a fixed fraction
+of a gate-source voltage below the reference and fed a constant-gm current
+in beside it. Its iref_a came out about 4 % concave against the law, and at
+27 C it sat 17 % low at ss and 20 % high at ff, because the divider's current
+scales as 1/R while the constant-gm current scales as 1/(mu R^2). A second
+stage whose two balancing currents both come from the servo's own reference
+now cancels at 27 C at every process (servo bench, schematic of the bias).
+
+Servo current that followed the supply
+--------------------------------------
+
+Without cascodes, iref_a moved by 33 % between 1.62 and 1.98 V, because the
+weak-inversion drains followed the supply and the second stage amplified
+their mismatch. Every servo unit now has a cascode gated from vn, and iref_a
+moves by 7 % over the supply range at tt. The first stage's divider also
+drew a 1/R current out of the reference diode, worth 2 % of the level at ss
+and ff, so it now returns that current into the reference's cascode node.
+
+Start-up fault no longer caught at fast_hot
+-------------------------------------------
+
+When the old iref_a pfet left the mirror's gate node vp, vp lost a quarter
+of its capacitance to vdd, and under the planted start-up fault the loop
+switched itself on at fast_hot (18.6 mA in the startup bench). A 1.8 pF MIM
+from vp to vdd restores the coupling, and the patched copy then stayed below
+3e-4 mA at every corner.
+
+Noise figure still rising with temperature under the planned law
+-----------------------------------------------------------------
+
+With iref_a within 2.6 % of 7.3 mA (T / 300 K)^2.3 at tt, the
+noise_temperature bench on the extracted core gave a spread of 0.195 dB at
+tt, 0.242 dB at slow_hot and 0.260 dB at fast_hot, against the 0.2 dB of
+nf_flat. In every case the figure still rose with temperature, most at ff,
+where the larger gm leaves Rf, the coil and the match a larger share of the
+noise. The hot end could not take more current, because fast_hot drew 32.4
+mW against its 33 mW limit. The servo's slope resistor r4 was raised from 60
+to 72 um, which cuts the cold current more than it adds hot, and m18 sets
+the 27 C level 5 % under the constant-gm bias. The same bench then gave
+0.089, 0.119 and 0.179 dB, with 13.2 mW at tt and 32.7 mW at fast_hot (power
+bench).

@@ -15,8 +15,8 @@ set mim_table {
     xcbias    iref_a  vss     30
     xccas     vcas    vss     30
     xcsw      vsw     vss     20
-    xfixedp   tankp   vss     9.01
-    xfixedn   tankn   vss     9.01
+    xfixedp   tankp   vss     8.3
+    xfixedn   tankn   vss     8.3
     xcap0p    tankp   unit0p  11.45
     xcap0n    tankn   unit0n  11.45
     xcap1p    tankp   unit1p  8.73

@@ -22,7 +22,7 @@ MAIN_RUN = "signoff run signoff/rasband.toml"
 CORE_RUN = "signoff run signoff/rasband_core.toml"
 MODEL_RUN = "signoff sim signoff/rasband.toml model --out build/model/run"
 VIEWS_RUN = "signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views"
-STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold --out build/datasheet/stress"
+STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress"
 TEMPERATURE_RUN = f"{views.TEMPERATURE_RUN} --out build/datasheet/temperature"
 TOUCHSTONE_CORNER = "tt"
 PLOTS = (
@@ -553,7 +553,7 @@ def temperature_section(args, lines):
     lines += [
         "## Temperature",
         "",
-        "The bias sets the pair's current so that the noise figure holds its 27 C value from -40 to 85 C. "
+        "The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. "
         f"The table gives the high-gain figures at each band centre at {sentence_list(described)}, each at "
         "-40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run "
         f"(`{MAIN_RUN}`), which checks in the run's log that every analysis ran at its temperature. Gain and "
@@ -602,7 +602,8 @@ def write(args) -> str:
         "outside the drawn core. A res_high_po resistor in series with a MIM capacitor feeds each tank back to "
         "its own gate, so the input resistance is set near 100 ohm per side and one external match serves all "
         "three bands. Two switched MIM units retune the tanks, and a switched capacitive divider gives a low-gain "
-        "mode about 10 dB down. A beta-multiplier with a start-up leg sets the bias. It works from 1.62 to 1.98 V "
+        "mode about 10 dB down. A beta-multiplier with a start-up leg sets the bias, and a servo beside it raises "
+        "the pair's current with temperature so that the noise figure stays flat. It works from 1.62 to 1.98 V "
         "and from -40 to 85 C.",
         "",
         "No trim is applied. Every figure is that of the design as drawn, with the same match and settings at "

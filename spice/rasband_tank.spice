@@ -1,13 +1,13 @@
 .subckt rasband_tank vss vsw tankp tankn band0 band1
 
-* fixed capacitance, 0.17 pF per side
+* fixed capacitance, 0.14 pF per side
 * retuned on the core extracted with the mim plane below metal4, whose wiring
-* adds about 55 fF to each tank node, so the schematic alone peaks 3 to 7 % high
-* the bands are drawn together (peaks at 1.85, 1.92 and 2.08 GHz at tt),
-* because s11 is worst in the 1.8 GHz band at slow_hot and in the 2.1 GHz band
-* at fast_cold
-xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=9.01 l=9.01
-xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=9.01 l=9.01
+* adds about 55 fF to each tank node, so the schematic alone peaks high
+* the tanks sit a little above the band centres at tt, because under the bias
+* servo s11 is worst at slow_cold, where the pair runs at its least current,
+* and in the 1.8 GHz band at fast_cold
+xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 
 * band0 unit
 * 0.271 pF mims, and 152 um gives q 38.5 at slow_cold and 32.2 at slow_hot
