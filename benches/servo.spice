@@ -3,7 +3,8 @@ rasband servo: iref_a over temperature after a slow ramp, and its settling after
 * the bias block alone, with stand-ins for the replica and the vcas leg
 * ramp=1 takes the supply from 0 V to vdd in 1 ms. ramp=0 brings it up to
 * 1.62 V and then steps it to 1.98 V and back, each edge 1 us long
-.param ramp=0 tr={ramp ? 1m : 100u} ts={ramp ? 2m : 300u} va={ramp ? vdd : 1.62} vb={ramp ? vdd : 1.98}
+.param supply={vdd}
+.param ramp=0 tr={ramp ? 1m : 100u} ts={ramp ? 2m : 300u} va={ramp ? supply : 1.62} vb={ramp ? supply : 1.98}
 vs vdd 0 dc 0 pwl(0 0 {tr} {va} {ts} {va} {ts+1u} {vb} {ts+40u} {vb} {ts+41u} {va})
 xb vdd 0 oa ob rasband_bias
 va oa la 0
