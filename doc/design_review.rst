@@ -11,7 +11,12 @@ of the first cut, from the schematic in ``signoff run signoff/rasband.toml``
 at tt unless another corner is named. Cases L1 to M4 give the figures of the
 drawn core, extracted, from ``signoff run`` of signoff/rasband.toml and
 signoff/rasband_core.toml, except where a design bench on the schematic is
-named.
+named. The drawn and modelled design was then measured again at its limits,
+over temperature and as a new user meets it (cases N1 to N6), and the plan
+for the bias servo, the fifth corner and the derived extraction was read
+(cases T1 to T5). Cases N1 to T5 give the figures of the core extracted with
+the derived deck and the servo, from ``signoff run`` of both configurations
+at all five corners, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +220,104 @@ named.
      - Pin sources hold their level from t = 0. No bench tests a change of
        mode.
      - stress, whose low-gain runs start settled from the operating point.
+   * - N1
+     - Magic's stock deck counts every MIM's plate capacitance twice, 57.6
+       fF on each tank node, which held the tanks 1.1 to 1.8 % below
+       silicon and left S11 at -9.43 dB at fast_cold once removed.
+     - tank tuning
+     - ``make layout`` derives a deck with the MIM plane between metal3 and
+       metal4 and extracts the core with it. Both configurations sign off
+       on that netlist. The fixed tank MIM (8.3 um), the band units (11.45
+       and 8.73 um) and the match (42 nH, 27 pF) were chosen again on it
+       against every band and corner case. The failure note is corrected.
+     - The derived netlist holds 1058 of Magic's 1650 fF (signoff's pex
+       check). ac: worst S11 -10.79 dB (1.8 GHz band, fast_cold), every span
+       holds its centre, least gain 13.72 dB.
+   * - N2
+     - With PDK_ROOT pointing nowhere, ``make layout`` exited 0 without a
+       GDS and later targets reported a missing GDS.
+     - bad input
+     - The layout target checks for the kit's rc file and for the GDS that
+       Magic writes, and names the kit path in its message.
+     - tests/test_layout.py runs the target against an empty folder and
+       against a kit folder with an empty rc file. Both fail with the path.
+   * - N3
+     - The Touchstone files are the bare LNA, while the datasheet quoted K
+       with the mixer load.
+     - views
+     - Every file states the output load that it holds and how to add the
+       mixer load back, and the datasheet gives the bare two-port's K
+       beside the loaded one.
+     - tests/test_views.py reads a written file back with scikit-rf and
+       reproduces the loaded run within 1e-5 once the load is added.
+   * - N4
+     - ``make twotone`` run before any sign-off run wrote "not available"
+       for the model's IIP3, and the datasheet copied it.
+     - views
+     - The record takes the model's IIP3 from the model's own run, which
+       the target makes first where none is left. The datasheet quotes the
+       model run itself.
+     - tests/test_twotone.py and tests/test_datasheet.py.
+   * - N5
+     - Two refusals of the raw reader named no file, and a cut inside a
+       header line read as a bad header line.
+     - bad input
+     - Every refusal names the file, the plot and the vector. NaN, infinite
+       and negative noise densities are refused where they are read.
+     - tests/test_raw.py: a NaN frequency, a negative density and cuts
+       inside header, variable and title lines.
+   * - N6
+     - ``make corners`` printed a power column of n/a.
+     - views
+     - The power bench runs at every corner in ``make corners``, and the
+       table fails on any missing figure.
+     - tests/test_table.py.
+   * - T1
+     - The derived netlist would be written only by ``make extract``, so a
+       clean clone and every fault build would meet no netlist or an old
+       one.
+     - blocks every core row
+     - The netlist is a file target of ``make layout``, renewed whenever
+       the layout is redrawn, fault builds included.
+     - .ci/run on a clean clone, and fault B, whose build ``make model-tt``
+       redraws and extracts.
+   * - T2
+     - The derived netlist might hold under half of Magic's capacitance,
+       which signoff refuses.
+     - blocks every core row
+     - Measured before the switch: 1057.6 of 1648.1 fF on the landed core
+       (64 %), so the derived netlist signs off.
+     - ``signoff run signoff/rasband_core.toml``: pex 1058 fF, DRC and LVS
+       clean, core_gain met at every corner.
+   * - T3
+     - Once the bias is drawn, a patch to its schematic alone changes
+       nothing that is simulated, so faults A and the servo fault would be
+       caught by nothing.
+     - fault check
+     - Not yet due, because the bias is still simulated as its schematic.
+       The drawn bias stands in signoff/pending, and both patches must then
+       change its layout script too.
+     - The faults check today: fault A caught by startup, the servo fault
+       by nf_flat and servo_ramp.
+   * - T4
+     - Nothing showed the servo's dynamics or that its leg starts after a
+       real ramp.
+     - coverage
+     - Rows servo_ramp and servo_settle at all five corners, from the servo
+       bench on the bias block. The servo is feed-forward, not a loop, so
+       it has no phase margin row.
+     - servo_ramp 2.67 at worst (slow_cold, slow_hot), servo_settle 0.09 us
+       at worst (slow_cold). Under the planted servo fault servo_ramp falls
+       to about 1.5 and nf_flat fails.
+   * - T5
+     - ``reset`` drops a temperature set before it, so a slip in the
+       noise_temperature bench would run every analysis at one temperature
+       and pass nf_flat.
+     - coverage
+     - The temperature is set after every reset, and the post script reads
+       each analysis's temperature from the log and fails unless it is
+       exactly -40, 27 or 85 C.
+     - nf_flat 0.087, 0.118 and 0.180 dB at tt, slow_hot and fast_hot. The
+       planted slip (option before reset) is caught by the bench's own run
+       at tt. tests/test_post.py runs a 3 dB pad at the three temperatures
+       and the slip.

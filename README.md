@@ -10,7 +10,10 @@ retune the tanks, a 3 kohm load across them keeps the input steady as the tank
 moves over corners, and a switched capacitive divider at the outputs gives a
 low-gain mode about 10 dB down. A beta-multiplier with a start-up leg sets the
 bias, and a replica with its own cascode mirrors it into the pair at 35 times
-its current. The IP works from 1.62 to 1.98 V and from -40 to 85 C.
+its current. A servo beside the beta-multiplier raises the pair's current
+with temperature, from 3.79 mA at -40 C to 10.48 mA at 85 C at tt, so that the
+noise figure stays within 0.2 dB over the temperature range. The IP works
+from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
                  vdd                                        vdd
@@ -31,79 +34,129 @@ its current. The IP works from 1.62 to 1.98 V and from -40 to 85 C.
 ## Results at typical
 
 Figures at tt, 1.8 V and 27 C, with the benches' 200 ohm source, fixed match
-(45 nH across the pair, 27 pF in each leg, both of Q 40) and mixer load (150
-fF and 2 kohm on each output). The extracted column comes from `signoff run
-signoff/rasband.toml`, which simulates the core as extracted by Magic from
-layout/rasband_core.tcl and the bias block as its schematic. Its table labels
-such rows "schematic" because the bias is not drawn, while the cells it
-simulates name the core as extracted. The schematic column comes from
-`signoff sim signoff/rasband.toml BENCH --schematic --corner tt`. The fixed
-tank MIM was retuned on the extracted core, so the schematic alone peaks 6 to
-9 % high (1.8 GHz band at 1.92 GHz, 2.1 GHz band at 2.29 GHz).
+(42 nH across the pair, 27 pF in each leg, both of Q 40) and mixer load (150
+fF and 2 kohm on each output), from `signoff run signoff/rasband.toml`. That
+run simulates the core as extracted from layout/rasband_core.tcl with a copy
+of Magic's deck whose MIM plane lies between metal3 and metal4 (see Layout
+and extraction below), and the bias block as its schematic. Its table labels the
+rows "schematic" because the bias is not drawn, while the cells it simulates
+name the core as extracted. The tanks were tuned on that netlist, so the
+schematic alone peaks a few percent high.
 
-| Figure | Extracted | Schematic | Bench |
-| --- | --- | --- | --- |
-| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.9 / 17.4 / 18.1 | 17.0 / 17.3 / 17.8 | ac |
-| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -22.8 / -22.6 / -21.7 | -15.9 / -14.1 / -11.4 | ac |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.28 / 2.29 / 2.31 | 2.32 / 2.32 / 2.32 | noise |
-| -3 dB span, 1.8 GHz band (GHz) | 1.60 to 2.09 | 1.67 to 2.19 | ac |
-| -3 dB span, 1.9 GHz band (GHz) | 1.68 to 2.20 | 1.77 to 2.34 | ac |
-| -3 dB span, 2.1 GHz band (GHz) | 1.83 to 2.40 | 1.98 to 2.63 | ac |
-| Gain step at 2.1 GHz (dB) | 9.72 | 10.44 | ac |
-| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.27 | 1.26 | stability |
-| Input 1 dB compression at 2.1 GHz (dBm) | -6.5 | -6.4 | p1db |
-| Supply power (mW) | 13.8 | 13.8 | power |
-| Pair current after a 1 ms supply ramp (mA) | 7.26 | 7.26 | startup |
-| Worst gain imbalance of 30 mismatch samples (dB) | 0.21 | 0.22 | mismatch |
+| Figure | Value | Bench |
+| --- | --- | --- |
+| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.5 / 17.0 / 17.8 | ac |
+| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -18.4 / -20.2 / -22.3 | ac |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.33 / 2.33 / 2.35 | noise |
+| Noise figure spread over -40, 27 and 85 C (dB) | 0.09 | noise_temperature |
+| -3 dB span, 1.8 GHz band (GHz) | 1.63 to 2.14 | ac |
+| -3 dB span, 1.9 GHz band (GHz) | 1.70 to 2.22 | ac |
+| -3 dB span, 2.1 GHz band (GHz) | 1.84 to 2.41 | ac |
+| Gain step at 2.1 GHz (dB) | 9.62 | ac |
+| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.28 | stability |
+| Input 1 dB compression at 2.1 GHz (dBm) | -6.4 | p1db |
+| Supply power (mW) | 13.2 | power |
+| Pair current after a 1 ms supply ramp (mA) | 6.92 | startup |
+| iref_a after a ramp at 85 C over the same at -40 C | 2.82 | servo |
+| Worst gain imbalance of 30 mismatch samples (dB) | 0.19 | mismatch |
 
-The drawn core measures 165.0 by 148.5 um (24,507 um², from `signoff run
+The drawn core measures 165.0 by 149.2 um (24,623 um², from `signoff run
 signoff/rasband_core.toml`), which passes DRC in the kit's KLayout deck and
 in Magic's rules, matches its schematic in LVS, and meets core_gain at every
-corner (least 14.59 dB at slow_hot).
+corner (least 13.72 dB at slow_cold).
 
 ![rasband_core layout](doc/rasband_core_layout.png)
 
 ## Margins
 
-Every row of the specification at its worst corner, on the extracted core,
-from `signoff run signoff/rasband.toml`. The design also keeps two margins of
-its own: at least 13 dB of gain at every centre and corner, and at most 3.0
-dB of noise figure at slow_hot.
+Every row of the specification at its worst of the five corners, on the
+extracted core, from `signoff run signoff/rasband.toml`. The design also
+keeps margins of its own: at least 13 dB of gain and -10 dB of S11 at every
+centre and corner, at most 3.0 dB of noise figure at every corner, and at
+most 33 mW of supply power at fast_hot.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 14.59 / 15.10 / 15.99 dB | slow_hot |
-| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.67 / -10.43 / -10.14 dB | fast_cold |
-| Span of the 1.8 GHz band | contains 1.8 GHz | 1.697 GHz low edge, 1.946 GHz high edge | fast_cold, slow_cold |
-| Span of the 1.9 GHz band | contains 1.9 GHz | 1.774 GHz low edge, 2.049 GHz high edge | fast_cold, slow_cold |
-| Span of the 2.1 GHz band | contains 2.1 GHz | 1.922 GHz low edge, 2.251 GHz high edge | fast_cold, slow_cold |
-| Gain step at 2.1 GHz | 8 to 12 dB | 9.40 to 9.85 dB | slow_hot, slow_cold |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.93 / 2.94 / 2.97 dB | slow_hot |
-| Gain imbalance, 30 samples | at most 0.5 dB | 0.21 dB at tt, 0.24 dB over the corners | fast_cold |
-| Input 1 dB compression | at least -20 dBm | -6.5 dBm | tt only |
-| Supply power | at most 16 mW | 13.8 mW | tt only |
-| Rollett K | at least 1 | 1.23 | fast_cold |
-| Pair current after start-up | at least 2 mA | 4.71 mA | slow_cold |
+| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 13.72 / 13.91 / 14.29 dB | slow_cold |
+| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.79 / -11.33 / -10.87 dB | fast_cold, slow_cold, slow_cold |
+| Span of the 1.8 GHz band | contains 1.8 GHz | 1.737 GHz low edge, 1.978 GHz high edge | fast_cold, slow_cold |
+| Span of the 1.9 GHz band | contains 1.9 GHz | 1.801 GHz low edge, 2.064 GHz high edge | fast_cold, slow_cold |
+| Span of the 2.1 GHz band | contains 2.1 GHz | 1.936 GHz low edge, 2.248 GHz high edge | fast_cold, slow_cold |
+| Gain step at 2.1 GHz | 8 to 12 dB | 9.33 to 9.76 dB | slow_hot, slow_cold |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.73 / 2.73 / 2.76 dB | slow_hot |
+| Noise figure spread over temperature (nf_flat) | at most 0.2 dB | 0.087 / 0.118 / 0.180 dB | tt, slow_hot, fast_hot |
+| Gain imbalance, 30 samples | at most 0.5 dB | 0.19 dB at tt, 0.24 dB over the corners | fast_hot |
+| Input 1 dB compression | at least -20 dBm | -6.4 dBm | tt only |
+| Supply power | at most 16 mW | 13.2 mW | tt only |
+| Supply power at fast_hot | at most 33 mW | 32.7 mW | fast_hot |
+| Rollett K | at least 1 | 1.24 | fast_hot |
+| Pair current after start-up | at least 2 mA | 2.93 mA | slow_cold |
+| Servo ramp ratio (servo_ramp) | at least 2.2 | 2.67 | slow_cold, slow_hot |
+| Servo settling after a supply step (servo_settle) | at most 10 us | 0.09 us | slow_cold |
 | Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
-| core_gain, core alone | at least 10 dB | 14.59 dB | slow_hot |
-| Model against transistors, peak high-gain gain | at most 1 dB | 0.164 dB | slow_hot |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.48 dBm | slow_cold |
+| core_gain, core alone | at least 10 dB | 13.72 dB | slow_cold |
+| Model against transistors, peak high-gain gain | at most 1 dB | 0.181 dB | slow_cold |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.24 dBm | slow_hot |
 
 At -20 dBm, the least input compression point allowed, the largest
-drain-source, gate-source or gate-drain voltage of any device is 1.73 V at tt
-and 1.95 V at fast_cold (cascodes, 2.1 GHz band), against 1.98 V, and every
-device stays within 1.98 V up to -15.0 dBm at tt and -19.2 dBm at fast_cold.
-At -15 dBm every off switch keeps its gate at most 0.05 V above its channel,
-far below its threshold. These come from the stress bench on the schematic,
-which drives each mode at its own gain peak because the schematic's tanks sit
-6 to 9 % above the extracted ones (`signoff sim signoff/rasband.toml stress
---schematic --corner tt,fast_cold`).
+drain-source, gate-source or gate-drain voltage of any device is 1.72 V at
+tt, 1.89 V at fast_cold and 1.76 V at fast_hot (cascodes), against 1.98 V,
+and every device stays within 1.98 V up to -14.8 dBm at tt, -17.6 dBm at
+fast_cold and -15.7 dBm at fast_hot. These come from the stress bench on the
+schematic, which drives each mode at its own gain peak (`signoff sim
+signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot`).
 
 The model rows come from `make model`, which fits the Verilog-A model to the
 extracted core at each corner and simulates the fitted model over the same
 sweeps. The datasheet, doc/datasheet.md, gives every row with its margin, the
-pins and their levels, the model's parameters at each corner, the two-tone
-record and the main curves.
+pins and their levels, the model's parameters at each corner, the noise
+figure, gain and supply power against temperature at tt, slow_hot and
+fast_hot, the two-tone record and the main curves.
+
+## Bias servo
+
+The constant-gm beta-multiplier holds the pair's gm nearly constant over
+temperature, while every noise source sits at die temperature, so the noise
+figure rose by 0.75 dB from -40 to 85 C at tt. The servo takes a 5 uA copy of
+the constant-gm current into weak-inversion units and offsets the gate of its
+output units by a voltage that grows with temperature faster than kT/q, so
+iref_a, and with it the pair, follows a steeper law than the constant-gm
+bias while keeping each process's own current. iref_b, which sets vcas,
+keeps the constant-gm law, so vcas is never lower at cold than before. The
+servo is a feed-forward stage, not a loop, so it has no loop gain to
+stabilise.
+
+| Process, supply | iref_a at -40 / 27 / 85 C (uA) | Noise figure spread (dB) | Supply power at -40 / 27 / 85 C (mW) |
+| --- | --- | --- | --- |
+| tt, 1.8 V | 51.3 / 95.0 / 144.8 | 0.087 | 7.40 / 13.23 / 19.80 |
+| ss, 1.62 V (slow_hot) | 40.7 / 72.9 / 108.7 | 0.118 | 5.17 / 8.99 / 13.21 |
+| ff, 1.98 V (fast_hot) | 68.0 / 131.9 / 208.6 | 0.180 | 11.25 / 21.14 / 32.65 |
+
+The currents are from the servo bench on the bias block alone (schematic).
+The spreads are from the noise_temperature bench in `signoff run
+signoff/rasband.toml`, and the powers from the power bench run at each
+temperature for the datasheet (`signoff sim signoff/rasband.toml ac power
+--corner tt,slow_hot,fast_hot --at temp=-40,27,85`), both on the extracted
+core. doc/datasheet.md gives the noise figure and gain at each temperature
+and their plot. The pair draws 3.79, 6.92 and
+10.48 mA at -40, 27 and 85 C at tt (startup bench, `--at temp=-40,85`).
+The slope is steeper than (T / 300 K)^2.3 at ff, where the larger gm leaves Rf, the coil
+and the match a larger share of the noise, and the 27 C level sits 5 % under
+the constant-gm bias, so that fast_hot stays under 33 mW.
+
+## Layout and extraction
+
+`make layout` draws the core in batch Magic, then writes into build/layout/ a
+copy of the kit's Magic deck in which only the MIM plane is moved between
+metal3 and metal4 in the plane order, and extracts the core with it. The
+stock deck places the MIM plane after metal5, so its extraction adds the
+metal4 to metal3 overlap across every MIM beside the kit's MIM model, which
+already holds the whole plate (57.6 fF on each tank node). The derived
+netlist holds 1058 of the 1650 fF that Magic's own finds, and both
+configurations sign off on it through the cell's `extracted` key. Every
+target that redraws the layout renews that netlist, and `make layout` fails,
+naming the kit path that it looked for, when the kit is missing or Magic
+writes no GDS.
 
 ## Pins
 
@@ -124,8 +177,8 @@ unconnected IP runs in the 2.1 GHz band in high gain.
 | --- | --- |
 | `make typ` | the whole LNA at tt, printing gain, S11, noise figure and supply power for each mode |
 | `make check` | the test suite, the layout and the model's tt fit, then `signoff run` of signoff/rasband_core.toml and signoff/rasband.toml |
-| `make corners` | the ac, noise, stability, startup and mismatch benches at every corner, as a table |
-| `make layout extract` | draws the core into build/layout/, extracts it, and runs the ac and noise benches at tt on the extracted netlist |
+| `make corners` | the ac, noise, stability, startup, mismatch and power benches at every corner, as a table |
+| `make layout extract` | draws the core into build/layout/, extracts it with the derived deck, and runs the ac and noise benches at tt on that netlist |
 | `make layout-png` | redraws doc/rasband_core_layout.png from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.rst |
 | `make model` | compiles model/rasband.va with OpenVAF and fits it at every corner; the tt fit goes to build/model/rasband_tt.params |
@@ -140,7 +193,8 @@ PDK under `$PDK_ROOT` (sky130A) and `signoff`.
 `signoff` is the project's sign-off command and a tool that the project needs.
 It runs the benches at every corner, judges each figure against the
 specification's limits in signoff/rasband.limits.toml and
-signoff/rasband_core.limits.toml, checks the drawn core's DRC and LVS, and
+signoff/rasband_core.limits.toml (signoff/rasband_bias.limits.toml waits for
+the drawn bias), checks the drawn core's DRC and LVS, and
 tries the planted faults. Only a last line of SIGNOFF PASS is signed off. The
 run ends in SIGNOFF OPEN while anything stands in signoff/pending, which holds
 every row not yet met and every part not yet built, with its reason.
@@ -150,7 +204,7 @@ every row not yet met and every part not yet built, with its reason.
 | Path | Contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit a cell: rasband_bias, rasband_lna, rasband_tank, rasband_atten, rasband_core, rasband_coil, rasband |
-| layout/ | rasband_core.tcl, the Magic script that draws the core from the kit's device generators, and plot.py for its picture |
+| layout/ | rasband_core.tcl, the Magic script that draws the core from the kit's device generators, derive_deck.py and extract_core.tcl for the derived extraction, and plot.py for the picture |
 | benches/ | ngspice testbenches, all built on benches/fixture.spice; stress and operating are design benches run with `--schematic` |
 | rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page, the model fit and its command bench, the datasheet and its plots and Touchstone files, the two-tone record |
 | tests/ | pytest suite, with its own inputs in tests/cases and planted faults in tests/faults |
