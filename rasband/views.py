@@ -427,14 +427,19 @@ def _mode_panels(runs: dict, out, curve, ylabel: str, states, log_frequency=Fals
     visible[0].set_ylabel(ylabel)
 
     bands = [code for code in BANDS if any(state[:2] == code for state in states)]
+    _legend(figure, bands, runs, 4)
+    return _save(figure, out, runs)
+
+
+def _legend(figure, bands, runs, columns: int):
+    """One legend below the panels: a colour for each band, a line style for each run."""
     handles = [Line2D([], [], color=BANDS[code][2], linewidth=2) for code in bands]
     labels = [BANDS[code][1] for code in bands]
     handles += [Line2D([], [], color="black", linestyle=style, linewidth=1.4)
                 for style, _ in zip(LINE_STYLES, runs)]
     labels += list(runs)
-    figure.legend(handles, labels, loc="outside lower center", ncol=min(len(labels), 4),
+    figure.legend(handles, labels, loc="outside lower center", ncol=min(len(labels), columns),
                   frameon=False, fontsize=9)
-    return _save(figure, out, runs)
 
 
 def plot_gain(runs: dict, out, states=STATES) -> Path:
@@ -617,13 +622,7 @@ def plot_temperature(table: dict, out, runs: dict) -> Path:
         axis.set_xticks(TEMPERATURES)
         axis.grid(True, alpha=0.35)
 
-    handles = [Line2D([], [], color=BANDS[code][2], linewidth=2) for code in TEMPERATURE_CODES]
-    labels = [BANDS[code][1] for code in TEMPERATURE_CODES]
-    handles += [Line2D([], [], color="black", linestyle=style, linewidth=1.4)
-                for style, _ in zip(LINE_STYLES, table)]
-    labels += list(table)
-    figure.legend(handles, labels, loc="outside lower center", ncol=min(len(labels), 6),
-                  frameon=False, fontsize=9)
+    _legend(figure, TEMPERATURE_CODES, table, 6)
     return _save(figure, out, runs)
 
 
