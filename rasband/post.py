@@ -110,7 +110,8 @@ def noise(args, folder: Path) -> list[tuple[str, float]]:
     ]
 
 
-def _temperature_label(temperature: float) -> str:
+def temperature_label(temperature: float) -> str:
+    """The name of a temperature in file and figure names, m40 for -40 C."""
     text = f"{abs(temperature):g}"
     return f"m{text}" if temperature < 0 else text
 
@@ -154,7 +155,7 @@ def noise_temperature(args, folder: Path) -> list[tuple[str, float]]:
     for label, frequency in args.bands:
         values = []
         for temperature in args.temps:
-            name = f"noise_{label}_{_temperature_label(temperature)}"
+            name = f"noise_{label}_{temperature_label(temperature)}"
             reported = ran.get(name)
             if not reported:
                 raise PostError(f"{log}: no analysis at temperature is reported for {name}")
@@ -164,12 +165,12 @@ def noise_temperature(args, folder: Path) -> list[tuple[str, float]]:
                     f"{log}: {name} ran at {wrong[0]:g} C, not at {temperature:g} C"
                 )
             value = _noise_figure_at(folder / f"{name}.raw", frequency, args)
-            figures.append((f"nf_{label}_{_temperature_label(temperature)}_db", value))
+            figures.append((f"nf_{label}_{temperature_label(temperature)}_db", value))
             values.append(value)
         spreads[label] = max(values) - min(values)
         figures.append((f"nf_{label}_spread_db", spreads[label]))
 
-    value, label = worst(spreads, "max")
+    value, _ = worst(spreads, "max")
     figures.append(("nf_spread_db", value))
     return figures
 

@@ -20,6 +20,7 @@ from rasband.measure import (
     noise_figure_db,
     rollett_k,
 )
+from rasband.post import temperature_label
 from rasband.raw import RawError, read_plot
 from rasband.table import figures as log_figures
 from rasband.table import netlist_sources
@@ -537,11 +538,6 @@ class TemperaturePoint:
     noise_figure: dict[str, float]
     gain: dict[str, float]
     power: float
-
-
-def temperature_label(temperature: float) -> str:
-    text = f"{abs(temperature):g}"
-    return f"m{text}" if temperature < 0 else text
 
 
 def temperature_figures(run, signoff) -> dict[str, list[TemperaturePoint]]:
