@@ -5,7 +5,7 @@ vsrc srcp srcn dc 0 ac 1
 
 .control
 set num_threads=1
-save i(vsupply) v(vdd)
+save i(vsupply) v(vdd) l.xdut.xcoilp.l1#branch l.xdut.xcoiln.l1#branch
 set power_max = 0
 foreach mode 18 19 21 low
   strcmp is_low $mode low
@@ -25,6 +25,15 @@ foreach mode 18 19 21 low
   meas tran average avg supply from=20u to=30u
   let power_mode = average*1e3
   echo "power_{$name}_mw = $&power_mode"
+
+  * each coil carries exactly one side's drain current
+  strcmp is_2g1 $name "2g1"
+  if $is_2g1 = 0
+    let pair = abs(l.xdut.xcoilp.l1#branch) + abs(l.xdut.xcoiln.l1#branch)
+    meas tran pair_average avg pair from=20u to=30u
+    let pair_ma = pair_average*1e3
+    echo "pair_ma = $&pair_ma"
+  end
   if power_mode > $power_max
     set power_max = "$&power_mode"
   end
