@@ -243,58 +243,151 @@ def spec_section(args, lines):
     return values
 
 
+# pin, function, the figure that the levels bench follows and its tolerance
+CONTROL_PINS = (
+    ("band0", "tank code, low bit", "peak frequency", "0.5 %"),
+    ("band1", "tank code, high bit", "peak frequency", "0.5 %"),
+    ("lowgain", "low-gain mode when high", "gain at 2.1 GHz", "0.1 dB"),
+)
+
+
+@dataclass
+class Level:
+    """One side of a control pin at one corner, as the levels bench found it."""
+    volts: float | None
+    settled: bool
+
+    @property
+    def usable(self) -> bool:
+        return self.volts is not None and self.settled
+
+
+def pin_level(figures: dict[str, float], pin: str, side: str, where: Path) -> Level:
+    """The low or high level of a pin from one levels run; a run that gives neither a level nor its absence fails."""
+    key, rail = ("low_max", "0") if side == "low" else ("high_min", "vdd")
+    settled = figures.get(f"{pin}_settled_at_{rail}")
+    volts = figures.get(f"{pin}_{key}_v")
+    unresolved = figures.get(f"{pin}_{key}_unresolved")
+    if settled is None or (volts is None) == (unresolved is None):
+        raise DatasheetError(f"{where}: the levels run gives no {side} level of {pin} and no reason")
+    return Level(volts, settled == 1)
+
+
+def floor_to(value: float, step: float) -> float:
+    return np.floor(value / step + 1e-9) * step
+
+
+def ceil_to(value: float, step: float) -> float:
+    return np.ceil(value / step - 1e-9) * step
+
+
+def level_text(volts: float, supply: float, side: str) -> str:
+    """A level in volts and as a fraction of the supply, each rounded toward the side that holds."""
+    rounding = floor_to if side == "low" else ceil_to
+    return f"{rounding(volts, 0.01):.2f} V ({rounding(volts / supply, 0.01):.2f} vdd)"
+
+
+def unsettled_text(pin: str, side: str, supply: float, levels: dict[str, Level], quantity: str,
+                   tolerance: str) -> str:
+    """Why a pin has no settled level at one supply, from the corners where it has none."""
+    rail = "vss" if side == "low" else "the supply"
+    text = [f"At {supply:g} V the {pin} pin has no settled {side} level."]
+    returning = [name for name, level in levels.items() if level.volts is None]
+    if returning:
+        text.append(f"At {sentence_list(returning)} its {quantity} leaves the {tolerance} band around its value "
+                    f"with the pin at {rail} and comes back into it, so no single level divides the modes.")
+    moving = {name: level.volts for name, level in levels.items() if level.volts is not None}
+    if moving:
+        near, driven = ("below", "5 %") if side == "low" else ("above", "95 %")
+        volts = sentence_list([f"{value:.3f}" for value in moving.values()])
+        fractions = sentence_list([f"{value / supply:.3f}" for value in moving.values()])
+        subject = f"its {quantity}" if not returning else "it"
+        text.append(f"At {sentence_list(list(moving))} {subject} is within {tolerance} of its value with the pin "
+                    f"at {rail} only {near} {volts} V ({fractions} vdd), and with the pin driven to {driven} of the "
+                    f"supply it is still more than {tolerance} away, so the mode depends on how close to {rail} "
+                    "the pin is driven.")
+    text.append(f"Drive the pin to {rail} there.")
+    return " ".join(text)
+
+
 def pins_section(args, lines):
     levels_folder = args.views / "spec" / "levels"
+    corners = config_corners()
+    found = {}
+    for corner in corners:
+        folder = levels_folder / corner["name"]
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: no run of the levels bench at {corner['name']}; run {VIEWS_RUN}")
+        found[corner["name"]] = run_figures(folder)
+    supplies = {}
+    for corner in corners:
+        supplies.setdefault(float(corner["vdd"]), []).append(corner["name"])
+    supplies = dict(sorted(supplies.items()))
+
     lines += ["## Pins", ""]
     body = [
         ["inp, inn", "RF input", "biased inside through about 10 kohm from the bias mirror; AC-couple through the external match"],
         ["outp, outn", "RF output", "AC-coupled inside through the divider's series MIM and held at 0 V DC"],
-        ["vdd, vss", "supply", "1.62 to 1.98 V"],
+        ["vdd, vss", "supply", f"{min(supplies):g} to {max(supplies):g} V"],
     ]
-    found = {}
-    for corner in corner_names():
-        folder = levels_folder / corner
-        if not folder.is_dir():
-            raise DatasheetError(f"{folder}: no run of the levels bench at {corner}; run {VIEWS_RUN}")
-        found[corner] = run_figures(folder)
-    unresolved = []
-    for pin, function in (("band0", "tank code, low bit"), ("band1", "tank code, high bit"),
-                          ("lowgain", "low-gain mode when high")):
-        lows = [figures[f"{pin}_low_max_v"] for figures in found.values() if f"{pin}_low_max_v" in figures]
-        highs = [figures[f"{pin}_high_min_v"] for figures in found.values() if f"{pin}_high_min_v" in figures]
-        if not lows or not highs:
-            raise DatasheetError(f"{levels_folder}: no corner gives both levels of {pin}")
-        for corner, figures in found.items():
-            for key in ("low_max", "high_min"):
-                if f"{pin}_{key}_v" not in figures:
-                    unresolved.append((pin, key, corner))
-        current = max(figures[f"{pin}_current_ua"] for figures in found.values())
-        body.append([pin, function,
-                     f"low below {min(lows):.2f} V, high above {max(highs):.2f} V, {current:.1f} uA at the high level; "
-                     "open reads low"])
-    lines += table(["Pin", "Function", "Levels"], body)
+    for pin, function, _, _ in CONTROL_PINS:
+        currents = [figures.get(f"{pin}_current_ua") for figures in found.values()]
+        if None in currents:
+            raise DatasheetError(f"{levels_folder}: a levels run gives no current of {pin}")
+        body.append([pin, function, f"levels below; draws up to {max(currents):.1f} uA when high; open reads low"])
+    lines += table(["Pin", "Function", "Notes"], body)
     lines += [
         "",
-        "The control pins drive the switch gates through resistors, with no logic and no hysteresis. "
-        "The levels are the widest that hold at every corner run "
-        f"({', '.join(found)}), from the levels bench on the extracted core (`{VIEWS_RUN}`). "
-        "A lowgain pin held between the levels gives a gain between the two modes, "
-        f"{number(found['tt']['gain_mid_lowgain_db'])} dB at half the supply at tt, "
-        "so a control pin must be driven to a full level. The gain against the lowgain level is not "
-        "monotonic, with a step back of up to "
-        f"{max(figures['lowgain_reversal_db'] for figures in found.values()):.2f} dB between the two modes.",
+        "### Control levels",
+        "",
+        "The control pins drive the switch gates through resistors, with no logic and no hysteresis, so their "
+        "levels move with the supply. A pin reads low below its low level and high above its high level. Each level "
+        "below holds at every corner of its supply, in volts and as a fraction of that supply, and is rounded "
+        "toward the side that holds. The levels come from the levels bench on the extracted core at "
+        f"{sentence_list(list(found))} (`{VIEWS_RUN}`).",
         "",
     ]
-    for pin, key, corner in unresolved:
-        side = "low" if key == "low_max" else "high"
-        lines += [
-            f"At {corner} the {pin} pin gives no single {side} level, because the figure returns within its "
-            f"tolerance after leaving it. Drive the pin to {'vss' if side == 'low' else 'vdd'} there.",
-            "",
-        ]
+
+    body = []
+    notes = []
+    for pin, _, quantity, tolerance in CONTROL_PINS:
+        for supply, names in supplies.items():
+            cells = []
+            for side in ("low", "high"):
+                levels = {name: pin_level(found[name], pin, side, levels_folder / name) for name in names}
+                unsettled = [(name, level) for name, level in levels.items() if not level.usable]
+                if unsettled:
+                    cells.append("not settled")
+                    notes.append(unsettled_text(pin, side, supply, dict(unsettled), quantity, tolerance))
+                    continue
+                volts = [level.volts for level in levels.values()]
+                cells.append(level_text(min(volts) if side == "low" else max(volts), supply, side))
+            body.append([pin, f"{supply:g} V", ", ".join(names)] + cells)
+    lines += table(["Pin", "Supply", "Corners", "Low below", "High above"], body)
+    lines.append("")
+    for note in notes:
+        lines += [note, ""]
+
+    reversals = []
+    for supply, names in supplies.items():
+        steps = [found[name].get("lowgain_reversal_db") for name in names]
+        if None in steps:
+            raise DatasheetError(f"{levels_folder}: a levels run at {supply:g} V gives no lowgain_reversal_db")
+        if max(steps) > 0:
+            reversals.append(f"{max(steps):.2f} dB at {supply:g} V")
+    if reversals:
+        reversal = ("On the way between the modes the gain steps back against the direction of the change by up "
+                    f"to {sentence_list(reversals)}.")
+    else:
+        reversal = "The gain moves between the modes without stepping back."
     lines += [
-        "The criterion is 0.1 dB of the settled mode's gain at 2.1 GHz for lowgain, and 0.5 % of the settled "
-        "mode's peak frequency for band0 and band1.",
+        "A lowgain pin held between its levels gives a gain between the two modes, "
+        f"{number(found['tt']['gain_mid_lowgain_db'])} dB at half the supply at tt, so a control pin must be "
+        f"driven to a full level. {reversal}",
+        "",
+        "A level is settled where the figure stays within 0.1 dB of the mode's gain at 2.1 GHz for lowgain, "
+        "and within 0.5 % of the band's peak frequency for band0 and band1, the modes being those with the "
+        "pin at vss and at the supply.",
         "",
         "| band1 | band0 | Tank |",
         "| --- | --- | --- |",

@@ -271,3 +271,85 @@ def test_model_table_without_fast_hot_fails(tmp_path):
 
     with pytest.raises(datasheet.DatasheetError, match="fast_hot/rasband.params: no fit at fast_hot; run make model"):
         datasheet.model_section(args, [])
+
+
+# control levels
+
+LEVELS = {
+    # corner: band0 low, band0 high, lowgain low, lowgain high
+    "tt": (1.0608, 1.2959, 0.1797, 1.6297),
+    "slow_cold": (1.134, 1.312, 0.0853, 1.573),
+    "slow_hot": (0.9559, 1.2544, 0.1, 1.5839),
+    "fast_cold": (1.1722, 1.34, 0.3483, 1.5485),
+    "fast_hot": (0.9950, 1.2855, 0.3445, 1.7047),
+}
+
+
+def _levels_run(views_folder, levels=LEVELS, changes=None):
+    for corner, (band_low, band_high, gain_low, gain_high) in levels.items():
+        figures = {"gain_mid_lowgain_db": 16.0, "lowgain_reversal_db": 0.5}
+        for pin, low, high in (("band0", band_low, band_high), ("band1", band_low + 0.1, band_high),
+                               ("lowgain", gain_low, gain_high)):
+            figures |= {f"{pin}_low_max_v": low, f"{pin}_high_min_v": high, f"{pin}_current_ua": 8.5,
+                        f"{pin}_settled_at_0": 1, f"{pin}_settled_at_vdd": 1}
+        figures |= (changes or {}).get(corner, {})
+        folder = views_folder / "spec" / "levels" / corner
+        folder.mkdir(parents=True)
+        text = "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
+        (folder / "run.log").write_text(text)
+
+
+def _pins(tmp_path, **kwargs):
+    _levels_run(tmp_path / "views", **kwargs)
+    lines = []
+    datasheet.pins_section(_args(tmp_path), lines)
+    return lines
+
+
+def _level_row(lines, pin, supply):
+    row = next(line for line in lines if line.startswith(f"| {pin} | {supply} |"))
+    return [cell.strip() for cell in row.strip("|").split("|")]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_levels_hold_at_every_corner_of_a_supply(tmp_path, swap):
+    levels = dict(LEVELS)
+    if swap:
+        levels["slow_cold"], levels["slow_hot"] = levels["slow_hot"], levels["slow_cold"]
+
+    lines = _pins(tmp_path, levels=levels)
+
+    # the lower of the two lows and the higher of the two highs, each rounded toward the side that holds
+    assert _level_row(lines, "band0", "1.62 V") == ["band0", "1.62 V", "slow_cold, slow_hot",
+                                                    "0.95 V (0.59 vdd)", "1.32 V (0.81 vdd)"]
+    assert _level_row(lines, "lowgain", "1.8 V") == ["lowgain", "1.8 V", "tt", "0.17 V (0.09 vdd)",
+                                                     "1.63 V (0.91 vdd)"]
+    assert _level_row(lines, "lowgain", "1.98 V")[3:] == ["0.34 V (0.17 vdd)", "1.71 V (0.87 vdd)"]
+    assert "| vdd, vss | supply | 1.62 to 1.98 V |" in lines
+    assert not any("no settled" in line for line in lines)
+
+
+def test_a_level_that_moves_at_the_rail_is_not_settled(tmp_path):
+    lines = _pins(tmp_path, changes={"slow_cold": {"lowgain_settled_at_vdd": 0},
+                                     "slow_hot": {"lowgain_low_max_v": None, "lowgain_low_max_unresolved": 1}})
+
+    assert _level_row(lines, "lowgain", "1.62 V")[3:] == ["not settled", "not settled"]
+    assert _level_row(lines, "lowgain", "1.98 V")[3:] == ["0.34 V (0.17 vdd)", "1.71 V (0.87 vdd)"]
+    text = "\n".join(lines)
+    assert ("At 1.62 V the lowgain pin has no settled high level. At slow_cold its gain at 2.1 GHz is within "
+            "0.1 dB of its value with the pin at the supply only above 1.573 V (0.971 vdd)") in text
+    assert ("At 1.62 V the lowgain pin has no settled low level. At slow_hot its gain at 2.1 GHz leaves the "
+            "0.1 dB band") in text
+
+
+def test_levels_without_a_corner_fail(tmp_path):
+    levels = {corner: value for corner, value in LEVELS.items() if corner != "fast_hot"}
+
+    with pytest.raises(datasheet.DatasheetError, match="no run of the levels bench at fast_hot"):
+        _pins(tmp_path, levels=levels)
+
+
+def test_levels_run_without_a_level_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="gives no high level of band1 and no reason"):
+        _pins(tmp_path, changes={"fast_cold": {"band1_high_min_v": None}})
+
