@@ -102,6 +102,7 @@ datasheet: $(SETUP) layout
 	test -f build/signoff/rasband/spec/values.csv || signoff run $(CONFIG) || true
 	test -f build/model/run/spec/values.csv || $(MAKE) model
 	signoff sim $(CONFIG) curves sparams levels --out $(DATASHEET)/views
+	signoff sim $(CONFIG) p1db --out $(DATASHEET)/p1db
 	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold,fast_hot --out $(DATASHEET)/stress
 	rm -rf $(DATASHEET)/temperature
 	-signoff sim $(CONFIG) ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out $(DATASHEET)/temperature
@@ -111,7 +112,11 @@ datasheet: $(SETUP) layout
 		--curves slow_hot=$(DATASHEET)/views/spec/curves/slow_hot \
 		--curves fast_cold=$(DATASHEET)/views/spec/curves/fast_cold \
 		--curves fast_hot=$(DATASHEET)/views/spec/curves/fast_hot \
-		--p1db build/signoff/rasband/spec/p1db/tt \
+		--p1db tt=$(DATASHEET)/p1db/spec/p1db/tt \
+		--p1db slow_cold=$(DATASHEET)/p1db/spec/p1db/slow_cold \
+		--p1db slow_hot=$(DATASHEET)/p1db/spec/p1db/slow_hot \
+		--p1db fast_cold=$(DATASHEET)/p1db/spec/p1db/fast_cold \
+		--p1db fast_hot=$(DATASHEET)/p1db/spec/p1db/fast_hot \
 		--stability tt=build/signoff/rasband/spec/stability/tt \
 		--stability fast_cold=build/signoff/rasband/spec/stability/fast_cold \
 		--stability fast_hot=build/signoff/rasband/spec/stability/fast_hot \

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from PIL import Image
 
-from rasband import fit, twotone, views
+from rasband import fit, model, twotone, views
 from rasband.crossings import CrossingsError, load_config, number
 from rasband.measure import MeasureError
 from rasband.raw import RawError
@@ -23,6 +23,7 @@ CORE_RUN = "signoff run signoff/rasband_core.toml"
 MODEL_RUN = "signoff sim signoff/rasband.toml model --out build/model/run"
 VIEWS_RUN = "signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views"
 STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress"
+P1DB_RUN = "signoff sim signoff/rasband.toml p1db --out build/datasheet/p1db"
 TEMPERATURE_RUN = f"{views.TEMPERATURE_RUN} --out build/datasheet/temperature"
 TOUCHSTONE_CORNER = "tt"
 PLOTS = (
@@ -479,6 +480,58 @@ def stress_section(args, lines):
     ]
     lines += table(["Corner", "Largest input", "Mode", "Device", "Largest voltage at -20 dBm (V)"], body)
     lines.append("")
+    return least
+
+
+def compression_section(args, lines, largest_input: float):
+    settings = views.p1db_settings(CONFIG)
+    corners = config_corners()
+    points = {}
+    for corner in corners:
+        folder = args.p1db / "spec" / "p1db" / corner["name"]
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: no run of the p1db bench at {corner['name']}; run {P1DB_RUN}")
+        figures = run_figures(folder)
+        if "p1db_dbm" not in figures:
+            raise DatasheetError(f"{folder}: the run gives no p1db_dbm")
+        points[corner["name"]] = figures["p1db_dbm"]
+    netlists = {extracted(args.p1db / "spec" / "p1db" / name) for name in points}
+    if len(netlists) > 1:
+        raise DatasheetError(f"{args.p1db}: the p1db runs did not all simulate the same netlist")
+    netlist = "the schematic" if netlists == {None} else "the extracted core"
+    rows = [row for row in read_rows(CONFIG) if row.name == "p1db"]
+    if len(rows) != 1:
+        raise DatasheetError(f"{CONFIG}: no single row p1db")
+
+    body = [[corner["name"], f"{corner_conditions(corner)}, {corner['temp']:g} C", f"{points[corner['name']]:.1f}"]
+            for corner in corners]
+    powers = sentence_list([f"{power:g}" for power in sorted(settings.pin)])
+    least = min(points, key=points.get)
+    lines += [
+        "## Compression",
+        "",
+        f"The input 1 dB compression point at {settings.freq / 1e9:g} GHz, in the 2.1 GHz band at high gain, is "
+        f"given as the available power of the {settings.rsource:g} ohm source. The specification asks for "
+        f"{rows[0].limit} at tt, and the point is least at {least} ({points[least]:.1f} dBm).",
+        "",
+    ]
+    lines += table(["Corner", "Conditions", "Input 1 dB compression (dBm)"], body)
+    lines += [
+        "",
+        f"Each point comes from short transients at {powers} dBm on {netlist} (`{P1DB_RUN}`), the "
+        f"gain at {min(settings.pin):g} dBm being the small-signal reference. The point is interpolated between "
+        "the two steps that bracket it, with the loss of gain taken as linear in input power in mW, which is "
+        "exact for a cubic.",
+        "",
+    ]
+    above = [name for name, value in points.items() if value > largest_input]
+    if above:
+        which = "every point lies" if len(above) == len(points) else f"the point at {sentence_list(above)} lies"
+        lines += [
+            f"Note that {which} above {largest_input:.1f} dBm, the largest input that keeps every device within "
+            "1.98 V (Largest input).",
+            "",
+        ]
 
 
 def model_section(args, lines):
@@ -514,14 +567,19 @@ def model_section(args, lines):
         body.append([name, fit.UNITS[name]] + [f"{params[corner][name]:.3g}" for corner in corners])
     lines += table(["Parameter", "Unit"] + corners, body)
     lines += ["", "Model against transistors, each fitted at its own corner:", ""]
+    try:
+        steps = model.compression_powers()
+    except model.ModelError as error:
+        raise DatasheetError(str(error)) from None
+    weakest, strongest = min(steps), max(steps)
     rows = [
         ("Largest peak-gain error over the three bands (dB)", "gain_error_db", None),
         ("Low-gain peak error (dB)", "low_error_db", None),
         ("IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm)", "iip3_dbm", None),
         ("Noise figure at 2.1 GHz, transistors (dB)", "nf_2g1_db", None),
         ("Noise figure at 2.1 GHz, model (dB)", "model_nf_2g1_db", None),
-        ("Gain lost at -4 dBm against -30 dBm, transistors (dB)", "compression_db", None),
-        ("Gain lost at -4 dBm against -30 dBm, model (dB)", "model_compression_db", None),
+        (f"Gain lost at {strongest:g} dBm against {weakest:g} dBm, transistors (dB)", "compression_db", None),
+        (f"Gain lost at {strongest:g} dBm against {weakest:g} dBm, model (dB)", "model_compression_db", None),
     ]
     lines += table(["Figure"] + corners, [
         [label] + [number(figures[corner][key]) for corner in corners] for label, key, _ in rows])
@@ -666,13 +724,14 @@ def plots_section(args, lines):
         if not path.exists():
             raise DatasheetError(f"{path}: plot is missing; run python3 -m rasband.views plots")
     curves = plot_corners(args.plots / "gain.png")
+    compression = plot_corners(args.plots / "compression.png")
     stability = plot_corners(args.plots / "stability.png")
     lines += ["## Curves", ""]
     lines += [
         f"Gain, S11 and noise figure come from the curves bench on the extracted core at {sentence_list(curves)} "
-        f"(`{VIEWS_RUN}`). The compression curve and K come from the p1db and stability benches of the last "
-        f"sign-off run (`{MAIN_RUN}`), on the extracted core and with the mixer load. K is shown at "
-        f"{sentence_list(stability)}.",
+        f"(`{VIEWS_RUN}`). The compression curves come from the p1db bench at {sentence_list(compression)} "
+        f"(`{P1DB_RUN}`), and K from the stability bench of the last sign-off run (`{MAIN_RUN}`), both on the "
+        f"extracted core and with the mixer load. K is shown at {sentence_list(stability)}.",
         "",
     ]
     for name, caption in PLOTS:
@@ -724,7 +783,8 @@ def write(args) -> str:
     values = spec_section(args, lines)
     power_area_section(args, values, lines)
     temperature_section(args, lines)
-    stress_section(args, lines)
+    largest_input = stress_section(args, lines)
+    compression_section(args, lines, largest_input)
     plots_section(args, lines)
     sparams_section(args, lines)
     model_section(args, lines)
@@ -741,6 +801,7 @@ def main(argv=None) -> int:
     parser.add_argument("--model", type=Path, default=ROOT / "build" / "model" / "run", help="the model run")
     parser.add_argument("--views", type=Path, default=ROOT / "build" / "datasheet" / "views", help="curves, sparams and levels run")
     parser.add_argument("--stress", type=Path, default=ROOT / "build" / "datasheet" / "stress", help="stress run")
+    parser.add_argument("--p1db", type=Path, default=ROOT / "build" / "datasheet" / "p1db", help="p1db run at every corner")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots", help="folder of the PNG plots")
     parser.add_argument("--temperature", type=Path, default=ROOT / "build" / "datasheet" / "temperature",
                         help="ac and power run at -40, 27 and 85 C")

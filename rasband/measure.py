@@ -56,9 +56,12 @@ def compression_point(steps, drop_db=1.0):
     """Input power (dBm) at which the gain has fallen drop_db below its small-signal value.
 
     steps holds (available input power in dBm, fundamental output amplitude)
-    pairs in any order. The small-signal gain is taken at the lowest power,
-    and the crossing is interpolated linearly in dB between the two steps
-    that bracket it.
+    pairs in any order. The small-signal gain is taken at the lowest power.
+    Between the two steps that bracket the crossing, the fractional loss of
+    amplitude gain is interpolated linearly in input power in mW, not dBm.
+    That is exact for a cubic, whose loss grows in proportion to the input
+    power, whereas a straight line in dB reads low by up to 0.7 dB on the
+    LNA's clipping when the steps are 4 dB apart.
     """
     pairs = sorted((float(power), float(amplitude)) for power, amplitude in steps)
     if len(pairs) < 2:
@@ -83,8 +86,11 @@ def compression_point(steps, drop_db=1.0):
 
     upper = beyond[0]
     lower = upper - 1
-    fraction = (drop_db - drop[lower]) / (drop[upper] - drop[lower])
-    return float(powers[lower] + fraction * (powers[upper] - powers[lower]))
+    loss = 1.0 - 10.0 ** (-drop / 20.0)
+    target = 1.0 - 10.0 ** (-drop_db / 20.0)
+    milliwatts = 10.0 ** (powers / 10.0)
+    fraction = (target - loss[lower]) / (loss[upper] - loss[lower])
+    return float(10.0 * np.log10(milliwatts[lower] + fraction * (milliwatts[upper] - milliwatts[lower])))
 
 
 def fundamental_amplitude(time, signal, frequency, window, samples_per_period=64):

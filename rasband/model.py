@@ -16,7 +16,7 @@ from rasband.raw import RawError, read_plot
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 DECKS = ROOT / "benches" / "model"
-COMPRESSION_DECK = ROOT / "benches" / "p1db.spice"
+COMPRESSION_DECK = DECKS / "compression.spice"
 WRAPPER = ROOT / "model" / "rasband_fit.spice"
 SOURCE = ROOT / "model" / "rasband.va"
 COMMITTED = ROOT / "model"

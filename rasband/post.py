@@ -23,6 +23,8 @@ class PostError(Exception):
     pass
 
 
+SOURCE_TOLERANCE_DB = 0.05
+
 GAIN_REFERENCE = (
     "gain_small_db is 20 log10 of the fundamental output amplitude over the "
     "peak source EMF, sqrt(8 R P), at the lowest input power P. The EMF is "
@@ -215,11 +217,25 @@ def p1db(args, folder: Path) -> list[tuple[str, float]]:
     for step, power in enumerate(args.pin):
         path = folder / f"p1db_{step}.raw"
         plot = read_plot(path, "time")
+        time = plot.real("time")
         signal = _output(plot, args.node, path)
         try:
-            amplitude = fundamental_amplitude(plot.real("time"), signal, args.freq, args.window)
+            amplitude = fundamental_amplitude(time, signal, args.freq, args.window)
+            if args.source:
+                emf = fundamental_amplitude(time, _output(plot, args.source, path), args.freq, args.window)
         except MeasureError as error:
             raise PostError(f"{path}: {error}") from None
+
+        # the deck and the --pin list each name the powers, so a list that
+        # drifts from the deck is caught here
+        if args.source:
+            if not emf > 0:
+                raise PostError(f"{path}: the source {args.source} carries no {args.freq:g} Hz signal")
+            driven = 10.0 * np.log10(emf**2 / (8.0 * args.rsource) / 1e-3)
+            if abs(driven - power) > SOURCE_TOLERANCE_DB:
+                raise PostError(
+                    f"{path}: the source drives {driven:.2f} dBm, not the {power:g} dBm that --pin names"
+                )
         steps.append((power, amplitude))
 
     lowest_power, lowest_amplitude = min(steps)
@@ -297,13 +313,15 @@ def _parser() -> argparse.ArgumentParser:
         description=(
             "Takes the fundamental over the last --window seconds of each p1db_<k>.raw, "
             "where k counts the --pin list from 0, and prints p1db_dbm and "
-            "gain_small_db. " + GAIN_REFERENCE
+            "gain_small_db. With --source, each file's source must drive the power "
+            "that --pin names. " + GAIN_REFERENCE
         ),
     )
     sub.add_argument("--freq", type=float, required=True, help="fundamental in Hz")
     sub.add_argument("--pin", type=_numbers, required=True, help="available input powers in dBm, one per file")
     sub.add_argument("--window", type=float, required=True, help="analysis window in s, a whole number of periods")
     sub.add_argument("--node", default="v(outp,outn)", help="output vector (default v(outp,outn))")
+    sub.add_argument("--source", help="vector of the source EMF, whose power must match --pin within 0.05 dB")
     sub.add_argument("--rsource", type=float, default=200.0, help="source resistance in ohm (default 200)")
     return parser
 
@@ -333,9 +351,13 @@ def _join_values(argv: list[str], parser: argparse.ArgumentParser) -> list[str]:
     return joined
 
 
-def main(argv: list[str] | None = None) -> int:
+def parse_arguments(argv: list[str]) -> argparse.Namespace:
     parser = _parser()
-    args = parser.parse_args(_join_values(list(sys.argv[1:] if argv is None else argv), parser))
+    return parser.parse_args(_join_values(list(argv), parser))
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parse_arguments(sys.argv[1:] if argv is None else argv)
     kinds = {
         "noise": noise,
         "noise_temperature": noise_temperature,

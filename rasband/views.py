@@ -11,7 +11,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from rasband.crossings import CrossingsError
+from rasband.crossings import CrossingsError, load_config
 from rasband.crossings import read_values as read_value_table
 from rasband.measure import (
     MeasureError,
@@ -20,14 +20,14 @@ from rasband.measure import (
     noise_figure_db,
     rollett_k,
 )
-from rasband.post import temperature_label
+from rasband.post import parse_arguments, temperature_label
 from rasband.raw import RawError, read_plot
 from rasband.table import figures as log_figures
 from rasband.table import netlist_sources
 
 SCRIPT = "rasband/views.py"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "rasband.toml"
 STATES = ("000", "001", "010", "011", "100", "101", "110", "111")
-P1DB_POWERS = (-30.0, -15.0, -10.0, -7.0, -4.0)
 
 # band1 band0 code: short name, legend label, colour
 BANDS = {
@@ -465,62 +465,99 @@ def plot_stability(runs: dict, out, states=STATES) -> Path:
                         log_frequency=True, limit=1.0, bottom=0.0, top=5.0)
 
 
-def compression_steps(folder, powers=P1DB_POWERS, frequency=2.1e9, window=10e-9, node="vout"):
+def p1db_settings(config=CONFIG):
+    """Frequency, input powers, window and output vector of the p1db bench, from its post line."""
+    try:
+        benches = load_config(Path(config)).get("bench", [])
+    except CrossingsError as error:
+        raise ViewError(str(error)) from None
+    lines = [bench.get("post", "") for bench in benches if bench.get("name") == "p1db"]
+    if len(lines) != 1 or not lines[0]:
+        raise ViewError(f"{config}: bench p1db has no post line")
+    words = shlex.split(lines[0])
+    if words[:4] != ["python3", "-m", "rasband.post", "p1db"]:
+        raise ViewError(f"{config}: the post line of bench p1db is not python3 -m rasband.post p1db")
+
+    # argparse prints its own message and exits on a bad line
+    try:
+        return parse_arguments(words[3:])
+    except SystemExit:
+        raise ViewError(f"{config}: the post line of bench p1db does not parse") from None
+
+
+def compression_steps(folder, settings) -> list[tuple[float, float]]:
     """(input power in dBm, differential output amplitude in V) for each p1db_<k>.raw."""
     steps = []
-    for step, power in enumerate(powers):
-        plot = read_plot(Path(folder) / f"p1db_{step}.raw", "time", node)
-        time, signal = plot.real("time"), plot.real(node)
+    for step, power in enumerate(settings.pin):
+        plot = read_plot(Path(folder) / f"p1db_{step}.raw", "time", settings.node)
+        time, signal = plot.real("time"), plot.real(settings.node)
         try:
-            amplitude = fundamental_amplitude(time, signal, frequency, window)
+            amplitude = fundamental_amplitude(time, signal, settings.freq, settings.window)
         except MeasureError as error:
-            raise ViewError(f"{plot.path}: vector '{node}': {error}") from None
+            raise ViewError(f"{plot.path}: vector '{settings.node}': {error}") from None
         steps.append((float(power), amplitude))
     return steps
 
 
-def plot_compression(run, out, powers=P1DB_POWERS, frequency=2.1e9, window=10e-9,
-                     node="vout", load=4000.0) -> Path:
-    """Output power and gain change against available input power from one p1db run.
+def gain_change_curve(power_in, change, points=24):
+    """The gain change between steps, drawn with the rule of compression_point (loss linear in mW)."""
+    loss = 1.0 - 10.0 ** (np.asarray(change) / 20.0)
+    milliwatts = 10.0 ** (np.asarray(power_in) / 10.0)
+    fraction = np.linspace(0.0, 1.0, points)
+    dense_power, dense_change = [], []
+    for index in range(len(milliwatts) - 1):
+        between = milliwatts[index] + fraction * (milliwatts[index + 1] - milliwatts[index])
+        lost = loss[index] + fraction * (loss[index + 1] - loss[index])
+        dense_power.append(10.0 * np.log10(between))
+        dense_change.append(20.0 * np.log10(1.0 - lost))
+    return np.concatenate(dense_power), np.concatenate(dense_change)
 
-    load is the differential resistance across outp and outn (the testbench's
-    2 kohm on each side in series).
+
+def plot_compression(runs: dict, out, settings=None, load=4000.0) -> Path:
+    """Output power and gain change against available input power, one colour a corner.
+
+    runs maps each corner to its p1db run, and settings are those of the p1db
+    post line (by default the one in signoff/rasband.toml). load is the
+    differential resistance across outp and outn (the testbench's 2 kohm on
+    each side in series).
     """
-    folder = bench_folder(run, "p1db")
-    steps = compression_steps(folder, powers, frequency, window, node)
-    power_in = np.array([power for power, _ in steps])
-    amplitude = np.array([value for _, value in steps])
-    if np.any(amplitude <= 0):
-        raise ViewError(f"{folder}: an output amplitude is zero")
-    order = np.argsort(power_in)
-    power_in, amplitude = power_in[order], amplitude[order]
-
-    power_out = 10.0 * np.log10(amplitude**2 / (2.0 * load) / 1e-3)
-    change = power_out - power_in - (power_out[0] - power_in[0])
-    try:
-        p1db = compression_point(steps)
-    except MeasureError as error:
-        raise ViewError(f"{folder}: {error}") from None
-
+    settings = settings or p1db_settings()
+    folders = {corner: bench_folder(folder, "p1db") for corner, folder in runs.items()}
+    if not folders:
+        raise ViewError("no p1db run to plot")
     figure = _figure()
     axes = figure.subplots(1, 2)
-    axes[0].plot(power_in, power_out, marker="o", color="tab:blue", label="simulated")
-    axes[0].plot(power_in, power_out[0] + power_in - power_in[0], color="gray",
-                 linestyle="--", linewidth=1, label="small-signal line")
+    colours = [f"C{index}" for index in range(len(folders))]
+
+    for colour, (corner, folder) in zip(colours, folders.items()):
+        steps = compression_steps(folder, settings)
+        power_in = np.array([power for power, _ in steps])
+        amplitude = np.array([value for _, value in steps])
+        if np.any(amplitude <= 0):
+            raise ViewError(f"{folder}: an output amplitude is zero")
+        order = np.argsort(power_in)
+        power_in, amplitude = power_in[order], amplitude[order]
+        try:
+            p1db = compression_point(steps)
+        except MeasureError as error:
+            raise ViewError(f"{folder}: {error}") from None
+
+        power_out = 10.0 * np.log10(amplitude**2 / (2.0 * load) / 1e-3)
+        change = power_out - power_in - (power_out[0] - power_in[0])
+        label = f"{corner}, {p1db:.1f} dBm"
+        axes[0].plot(power_in, power_out, marker="o", markersize=3, color=colour, linewidth=1.4, label=label)
+        axes[1].plot(*gain_change_curve(power_in, change), color=colour, linewidth=1.4)
+        axes[1].plot(power_in, change, marker="o", markersize=3, color=colour, linestyle="none")
+        axes[1].plot([p1db], [-1.0], marker="x", markersize=7, color=colour)
+
     axes[0].set_ylabel(f"output power into {load / 1e3:g} kΩ differential (dBm)")
-    axes[0].legend(frameon=False, fontsize=9)
-
-    axes[1].plot(power_in, change, marker="o", color="tab:blue")
     axes[1].axhline(-1.0, color="gray", linestyle="--", linewidth=1)
-    axes[1].axvline(p1db, color="tab:red", linewidth=1)
-    axes[1].annotate(f"{p1db:.1f} dBm", (p1db, -1.0), xytext=(-8, -16), textcoords="offset points",
-                     ha="right", color="tab:red")
     axes[1].set_ylabel("gain change (dB)")
-
     for axis in axes:
-        axis.set_xlabel(f"available input power at {frequency / 1e9:g} GHz (dBm)")
+        axis.set_xlabel(f"available input power at {settings.freq / 1e9:g} GHz (dBm)")
         axis.grid(True, alpha=0.35)
-    return _save(figure, out, {"p1db": folder})
+    figure.legend(loc="outside lower center", ncol=min(len(folders), 3), frameon=False, fontsize=9)
+    return _save(figure, out, folders)
 
 
 # temperature
@@ -674,7 +711,7 @@ def _parser() -> argparse.ArgumentParser:
         help="gain, S11, noise figure, compression, K and temperature plots",
         description=(
             "Writes gain.png, s11.png and noise_figure.png from the curves runs, "
-            "compression.png from a p1db run, stability.png from the stability runs and "
+            "compression.png from the p1db runs, stability.png from the stability runs and "
             "temperature.png from an ac and power run at --at temp with the noise_temperature runs "
             "into OUT. Each run is the folder of the raw files or the --out folder of "
             "signoff sim, and the first corner named is drawn solid."
@@ -682,7 +719,7 @@ def _parser() -> argparse.ArgumentParser:
     )
     sub.add_argument("out", metavar="OUT")
     sub.add_argument("--curves", type=_pair, action="append", metavar="CORNER=FOLDER")
-    sub.add_argument("--p1db", metavar="FOLDER")
+    sub.add_argument("--p1db", type=_pair, action="append", metavar="CORNER=FOLDER")
     sub.add_argument("--stability", type=_pair, action="append", metavar="CORNER=FOLDER")
     sub.add_argument("--temperature", metavar="FOLDER", help="--out folder of the ac and power run at --at temp")
     sub.add_argument("--noise-temperature", metavar="FOLDER",
@@ -701,7 +738,8 @@ def main(argv: list[str] | None = None) -> int:
         else:
             curves = _runs(args.curves)
             stability = _runs(args.stability)
-            if not (curves or stability or args.p1db or args.temperature):
+            p1db = _runs(args.p1db)
+            if not (curves or stability or p1db or args.temperature):
                 raise ViewError("name at least one of --curves, --p1db, --stability and --temperature")
             if bool(args.temperature) != bool(args.noise_temperature):
                 raise ViewError("--temperature and --noise-temperature go together")
@@ -711,8 +749,8 @@ def main(argv: list[str] | None = None) -> int:
                 written.append(plot_gain(curves, out / "gain.png", args.states))
                 written.append(plot_s11(curves, out / "s11.png", args.states))
                 written.append(plot_noise_figure(curves, out / "noise_figure.png", args.states))
-            if args.p1db:
-                written.append(plot_compression(args.p1db, out / "compression.png"))
+            if p1db:
+                written.append(plot_compression(p1db, out / "compression.png"))
             if stability:
                 written.append(plot_stability(stability, out / "stability.png", args.states))
             if args.temperature:

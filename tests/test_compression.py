@@ -42,11 +42,23 @@ def test_order_does_not_matter():
 
 
 def test_interpolation_between_bracketing_steps():
-    # gain drops 0.5 dB at -10 dBm and 2.5 dB at -5 dBm, so 1 dB lies a quarter of the way
-    table = [(-20.0, 1.0), (-10.0, 10 ** ((10 - 0.5) / 20)), (-5.0, 10 ** ((15 - 2.5) / 20))]
+    # the loss of amplitude gain is half the 1 dB loss at -10 dBm (0.1 mW) and twice it at 0 dBm (1 mW),
+    # so the point lies a third of the way in mW, at 0.4 mW
+    loss = 1 - 10 ** (-1 / 20)
+    table = [(-20.0, 1.0), (-10.0, (1 - loss / 2) * 10 ** (10 / 20)), (0.0, (1 - 2 * loss) * 10 ** (20 / 20))]
 
-    assert compression_point(table) == pytest.approx(-8.75, abs=1e-9)
-    assert compression_point(table[::-1]) == pytest.approx(-8.75, abs=1e-9)
+    assert compression_point(table) == pytest.approx(10 * np.log10(0.4), abs=1e-9)
+    assert compression_point(table[::-1]) == pytest.approx(10 * np.log10(0.4), abs=1e-9)
+
+
+def test_cubic_between_the_last_two_wide_steps():
+    # the bench's spacing moved down by 14 dB, so the cubic limiter compresses only past -17 dBm
+    powers = [-44.0, -24.0, -20.0, -17.0, -14.0]
+    table = steps(powers)
+    gain = [20 * np.log10(amplitude) - power for power, amplitude in table]
+    assert gain[0] - gain[3] < 1.0 < gain[0] - gain[4]
+
+    assert compression_point(table) == pytest.approx(limiter_p1db(), abs=0.005)
 
 
 def test_range_without_1db_drop_fails():

@@ -353,3 +353,48 @@ def test_levels_run_without_a_level_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="gives no high level of band1 and no reason"):
         _pins(tmp_path, changes={"fast_cold": {"band1_high_min_v": None}})
 
+
+# compression
+
+P1DB = {"tt": -6.3261, "slow_cold": -5.73, "slow_hot": -8.58, "fast_cold": -3.47, "fast_hot": -5.12}
+
+
+def _p1db_run(folder, points=P1DB):
+    for corner, value in points.items():
+        run = folder / "spec" / "p1db" / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"p1db_dbm = {value}\ngain_small_db = 11.5\n")
+        (run / "cells.spice").write_text("* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n")
+
+
+def test_compression_at_every_corner(tmp_path):
+    args = _args(tmp_path, p1db=tmp_path / "p1db")
+    _p1db_run(args.p1db)
+    lines = []
+
+    datasheet.compression_section(args, lines, -17.6)
+
+    assert "| tt | tt, 1.8 V, nominal resistors and capacitors, 27 C | -6.3 |" in lines
+    assert "| fast_cold | ff, 1.98 V, low resistors and capacitors, -40 C | -3.5 |" in lines
+    assert sum(line.startswith("| ") for line in lines) == 2 + 5
+    text = "\n".join(lines)
+    assert "asks for at least -20 dBm at tt, and the point is least at slow_hot (-8.6 dBm)" in text
+    assert "short transients at -30, -10, -6, -3 and 0 dBm on the extracted core" in text
+    assert "Note that every point lies above -17.6 dBm" in text
+
+
+def test_compression_without_a_corner_fails(tmp_path):
+    args = _args(tmp_path, p1db=tmp_path / "p1db")
+    _p1db_run(args.p1db, {corner: value for corner, value in P1DB.items() if corner != "fast_cold"})
+
+    with pytest.raises(datasheet.DatasheetError, match="no run of the p1db bench at fast_cold"):
+        datasheet.compression_section(args, [], -17.6)
+
+
+def test_compression_run_without_its_figure_fails(tmp_path):
+    args = _args(tmp_path, p1db=tmp_path / "p1db")
+    _p1db_run(args.p1db)
+    (args.p1db / "spec" / "p1db" / "slow_hot" / "post.log").write_text("gain_small_db = 12.1\n")
+
+    with pytest.raises(datasheet.DatasheetError, match="slow_hot: the run gives no p1db_dbm"):
+        datasheet.compression_section(args, [], -17.6)

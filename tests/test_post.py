@@ -256,9 +256,11 @@ def test_p1db_of_cubic_limiter(limiter_run):
 
 
 def test_p1db_takes_difference_of_saved_nodes(tmp_path):
+    # half the 1 dB loss of gain at -20 dBm and twice it at -10 dBm put the point at 0.04 mW
+    loss = 1 - 10 ** (-1 / 20)
     time = np.linspace(0.0, 12e-9, 6001)
     for step, power in enumerate([-30.0, -20.0, -10.0]):
-        amplitude = {-30.0: 1.0, -20.0: 10 ** (9.5 / 20), -10.0: 10 ** (17.0 / 20)}[power] * 0.01
+        amplitude = {-30.0: 1.0, -20.0: (1 - loss / 2) * 10 ** (10 / 20), -10.0: (1 - 2 * loss) * 10}[power] * 0.01
         half = 0.5 * amplitude * np.sin(2 * np.pi * 2.1e9 * time)
         write_raw(tmp_path / f"p1db_{step}.raw", "Transient Analysis",
                   {"time": time, "v(outp)": 0.9 + half, "v(outn)": 0.9 - half})
@@ -268,8 +270,22 @@ def test_p1db_takes_difference_of_saved_nodes(tmp_path):
 
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["p1db_dbm"] == pytest.approx(-18.0, abs=1e-3)
+    assert values["p1db_dbm"] == pytest.approx(10 * np.log10(0.04), abs=1e-3)
     assert values["gain_small_db"] == pytest.approx(20 * np.log10(0.01 / emf_amplitude(-30.0)), abs=1e-3)
+
+
+def test_p1db_source_matches_the_powers(limiter_run):
+    result = run_post("p1db", "--freq", "2.1e9", "--pin", PIN, "--window", "10e-9", "--node", "vout",
+                      "--source", "vin", folder=limiter_run)
+
+    assert result.returncode == 0, result.stderr
+
+
+def test_p1db_powers_that_differ_from_the_deck_fail(limiter_run):
+    result = run_post("p1db", "--freq", "2.1e9", "--pin", "-30,-25,-20,-14,-10", "--window", "10e-9",
+                      "--node", "vout", "--source", "vin", folder=limiter_run)
+
+    assert_fails(result, "p1db_3.raw: the source drives -15.00 dBm, not the -14 dBm that --pin names")
 
 
 def test_p1db_without_compression_fails(limiter_run):

@@ -2,13 +2,14 @@ import shutil
 import struct
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 import skrf
 
 from conftest import CASES, ROOT, run_ngspice, write_raw
-from rasband.measure import rollett_k
+from rasband.measure import compression_point, rollett_k
 from rasband.raw import RawError, read_plot
 from rasband.views import (
     STATES,
@@ -16,7 +17,9 @@ from rasband.views import (
     ViewError,
     add_output_load,
     noise_figure,
+    gain_change_curve,
     output_loads,
+    p1db_settings,
     plot_compression,
     plot_gain,
     plot_noise_figure,
@@ -214,12 +217,41 @@ def test_frequency_plots(tmp_path):
 
 def test_stability_and_compression_plots(sp_run, limiter_run, tmp_path):
     stability = plot_stability({"tt": sp_run}, tmp_path / "stability.png", states=["000", "001"])
-    compression = plot_compression(limiter_run, tmp_path / "compression.png", powers=LIMITER_POWERS,
-                                   node="vout")
+    settings = SimpleNamespace(pin=LIMITER_POWERS, freq=2.1e9, window=10e-9, node="vout")
+    compression = plot_compression({"tt": limiter_run, "fast_cold": limiter_run}, tmp_path / "compression.png",
+                                   settings)
 
     for out in (stability, compression):
         assert out.stat().st_size > 0
         assert png_size(out) == (800, 500)
+
+
+def test_gain_change_curve_follows_the_compression_rule():
+    power_in = np.array([-30.0, -10.0, -6.0, -3.0, 0.0])
+    change = np.array([0.0, -0.2, -0.7, -2.4, -5.5])
+    steps = [(power, 10 ** ((gain + power) / 20)) for power, gain in zip(power_in, change)]
+
+    dense_power, dense_change = gain_change_curve(power_in, change)
+
+    assert np.allclose(np.interp(power_in, dense_power, dense_change), change, atol=1e-9)
+    crossing = np.interp(-1.0, dense_change[::-1], dense_power[::-1])
+    assert crossing == pytest.approx(compression_point(steps), abs=0.02)
+
+
+def test_p1db_settings_come_from_the_post_line():
+    settings = p1db_settings()
+
+    assert settings.pin == [-30.0, -10.0, -6.0, -3.0, 0.0]
+    assert (settings.freq, settings.window, settings.node, settings.source) == (2.1e9, 10e-9, "vout", "vin")
+
+
+def test_p1db_settings_from_a_garbled_post_line_fail(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "p1db"\ndeck = "p1db.spice"\n'
+                      'post = "python3 -m rasband.post p1db --freq 2.1e9 --pin -30,x --window 10e-9"\n')
+
+    with pytest.raises(ViewError, match="the post line of bench p1db does not parse"):
+        p1db_settings(config)
 
 
 def test_plot_with_missing_vector_fails(tmp_path):

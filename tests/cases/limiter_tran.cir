@@ -21,8 +21,10 @@ foreach power -30 -25 -20 -15 -10
   reset
   tran 2p 12n 0 2p
   let vout = v(outp) - v(outn)
+  * a bare copy of v(src) would be written as v(vin)
+  let vin = v(src) - 0
   set file = "p1db_{$&step}.raw"
-  write $file vout
+  write $file vout vin
   let step = step + 1
 end
 .endc

@@ -109,9 +109,10 @@ signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot`).
 The model rows come from `make model`, which fits the Verilog-A model to the
 extracted core at each corner and simulates the fitted model over the same
 sweeps. The datasheet, doc/datasheet.md, gives every row with its margin, the
-pins and their levels, the model's parameters at each corner, the noise
-figure, gain and supply power against temperature at tt, slow_hot and
-fast_hot, the two-tone record and the main curves.
+pins and their levels at each supply, the input compression point at every
+corner, the model's parameters at each corner, the noise figure, gain and
+supply power against temperature at tt, slow_hot and fast_hot, the two-tone
+record and the main curves.
 
 ## Bias servo
 
