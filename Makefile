@@ -93,9 +93,10 @@ model-tt:
 
 # sign-off runs are made only where none is left, because the datasheet quotes
 # the last ones; a run that ends open still leaves its figures, and the
-# datasheet gives its verdict. The run over temperature judges rows such as
-# power away from their own corners, so its status is dropped, and the datasheet
-# fails where a corner or temperature lacks its figures
+# datasheet gives its verdict. The runs over temperature and over the seeds at
+# fast_hot judge rows such as power away from their own corners, so their status
+# is dropped, and the datasheet fails where a corner, temperature or seed lacks
+# its figures
 DATASHEET := build/datasheet
 datasheet: $(SETUP) layout
 	test -f build/signoff/rasband_core/spec/values.csv || signoff run $(CORE_CONFIG) || true
@@ -106,6 +107,8 @@ datasheet: $(SETUP) layout
 	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold,fast_hot --out $(DATASHEET)/stress
 	rm -rf $(DATASHEET)/temperature
 	-signoff sim $(CONFIG) ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out $(DATASHEET)/temperature
+	rm -rf $(DATASHEET)/power_population
+	-signoff sim $(CONFIG) power --corner fast_hot --samples 30 --out $(DATASHEET)/power_population
 	$(PYTHON) -m rasband.views touchstone $(DATASHEET)/views/spec/sparams/tt build/touchstone
 	$(PYTHON) -m rasband.views plots doc/plots \
 		--curves tt=$(DATASHEET)/views/spec/curves/tt \

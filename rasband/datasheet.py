@@ -25,6 +25,8 @@ VIEWS_RUN = "signoff sim signoff/rasband.toml curves sparams levels --out build/
 STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress"
 P1DB_RUN = "signoff sim signoff/rasband.toml p1db --out build/datasheet/p1db"
 TEMPERATURE_RUN = f"{views.TEMPERATURE_RUN} --out build/datasheet/temperature"
+POWER_POPULATION_RUN = ("signoff sim signoff/rasband.toml power --corner fast_hot --samples 30 "
+                        "--out build/datasheet/power_population")
 TOUCHSTONE_CORNER = "tt"
 PLOTS = (
     ("gain.png", "High-gain and low-gain voltage gain of every band"),
@@ -50,6 +52,9 @@ class Row:
     about: str
     stretch: bool
     config: str
+    samples: int = 0
+    statistic: str = ""
+    corners: tuple[str, ...] = ()
 
     @property
     def limit(self) -> str:
@@ -121,29 +126,36 @@ def read_rows(path: Path) -> list[Row]:
         abouts.setdefault(entry["figure"], about)
         rows.append(Row(
             entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"), entry.get("max"),
-            about, bool(entry.get("stretch", False)), path.stem,
+            about, bool(entry.get("stretch", False)), path.stem, int(entry.get("samples", 0)),
+            entry.get("statistic", ""), tuple(entry.get("corners", ())),
         ))
     return rows
 
 
-def read_values(path: Path) -> dict[str, dict[str, list[float]]]:
-    """Row name to corner to values (one a sample for mismatch rows)."""
+def value_lines(path: Path):
+    """Each line of a values.csv as its line number, row, where and value."""
     try:
         lines = list(csv.reader(path.read_text().splitlines()))
     except FileNotFoundError:
         raise DatasheetError(f"{path}: file is missing; run {MAIN_RUN} first") from None
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path}: not a values.csv of signoff")
-    values = {}
     for line_number, fields in enumerate(lines[1:], start=2):
         if len(fields) != 5:
             raise DatasheetError(f"{path}: line {line_number} has {len(fields)} fields")
         row, where, value = fields[:3]
-        corner = where.split(" sample ")[0]
         try:
-            values.setdefault(row, {}).setdefault(corner, []).append(float(value))
+            yield line_number, row, where, float(value)
         except ValueError:
             raise DatasheetError(f"{path}: line {line_number}: {value!r} is not a number") from None
+
+
+def read_values(path: Path) -> dict[str, dict[str, list[float]]]:
+    """Row name to corner to values (one a sample for mismatch rows)."""
+    values = {}
+    for _, row, where, value in value_lines(path):
+        corner = where.split(" sample ")[0]
+        values.setdefault(row, {}).setdefault(corner, []).append(value)
     return values
 
 
@@ -448,6 +460,304 @@ def power_area_section(args, values, lines):
         "two coils are outside it.",
         "",
     ]
+
+
+# suffix of a figure's name and its unit, longest first
+FIGURE_UNITS = (("_dbm", "dBm"), ("_db", "dB"), ("_ua", "uA"), ("_ma", "mA"), ("_mw", "mW"), ("_us", "us"))
+SAMPLE_WHERE = re.compile(r"(\S+) sample (\d+)")
+STATISTIC_WHERE = re.compile(r"(\S+), (\S+) of (\d+) samples")
+
+
+def figure_unit(row: Row) -> str:
+    if row.unit:
+        return row.unit
+    name = row.figure.split(".", 1)[1]
+    return next((unit for suffix, unit in FIGURE_UNITS if name.endswith(suffix)), "")
+
+
+def statistic(values: list[float], kind: str, where: str) -> float:
+    """A statistic as signoff takes it, with the sample sigma (n - 1)."""
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    results = {"mean": mean, "sigma": sigma, "sigma/mean": sigma / mean, "3sigma": 3 * sigma}
+    if kind not in results:
+        raise DatasheetError(f"{where}: unknown statistic {kind!r}")
+    return results[kind]
+
+
+def read_population(path: Path, rows: list[Row]) -> tuple[dict, dict]:
+    """The values.csv lines of sampled rows: each seed's value, and each statistic, by row and corner."""
+    sampled = {row.name: row for row in rows if row.samples}
+    seeds, statistics = {}, {}
+    for line_number, name, where, value in value_lines(path):
+        row = sampled.get(name)
+        if row is None:
+            continue
+        if row.statistic:
+            match = STATISTIC_WHERE.fullmatch(where)
+            if not match or match[2] != row.statistic:
+                raise DatasheetError(f"{path}: line {line_number}: {where!r} is not the {row.statistic} of row {name}")
+            statistics.setdefault(name, {})[match[1]] = (int(match[3]), value)
+            continue
+        match = SAMPLE_WHERE.fullmatch(where)
+        if not match:
+            raise DatasheetError(f"{path}: line {line_number}: {where!r} names no sample of row {name}")
+        by_seed = seeds.setdefault(name, {}).setdefault(match[1], {})
+        if int(match[2]) in by_seed:
+            raise DatasheetError(f"{path}: line {line_number}: row {name} has sample {match[2]} twice")
+        by_seed[int(match[2])] = value
+    return seeds, statistics
+
+
+class SampleRuns:
+    """The sample folders of one spec folder, each log read once."""
+
+    def __init__(self, spec: Path):
+        self.spec = spec
+        self.texts = {}
+
+    def folder(self, bench: str, corner: str, seed: int) -> Path:
+        folder = self.spec / bench / f"{corner}_sample_{seed}"
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: sample folder is missing")
+        return folder
+
+    def lines(self, path: Path) -> list[str]:
+        if path not in self.texts:
+            self.texts[path] = path.read_text(errors="replace").splitlines()
+        return self.texts[path]
+
+    def figure(self, bench: str, corner: str, seed: int, name: str) -> float:
+        folder = self.folder(bench, corner, seed)
+        logs = [folder / log for log in ("run.log", "post.log") if (folder / log).exists()]
+        if not logs:
+            raise DatasheetError(f"{folder / 'run.log'}: file is missing")
+        pattern = re.compile(rf"{re.escape(name)}\s*=\s*(.*)")
+        value = None
+        for path in logs:
+            for line_number, line in enumerate(self.lines(path), start=1):
+                match = pattern.fullmatch(line.strip())
+                if not match:
+                    continue
+                try:
+                    value = float(match[1])
+                except ValueError:
+                    value = float("nan")
+                if not np.isfinite(value):
+                    raise DatasheetError(f"{path}: line {line_number}: {line.strip()!r} is not a figure")
+        if value is None:
+            raise DatasheetError(f"{' and '.join(str(path) for path in logs)}: no figure {name}")
+        return value
+
+    def netlist(self, bench: str, corner: str, seeds: range) -> str | None:
+        """Who extracted the core in every sample folder, or None where each ran without an extracted core."""
+        sources = set()
+        for seed in seeds:
+            cells = self.folder(bench, corner, seed) / "cells.spice"
+            if not cells.exists():
+                raise DatasheetError(f"{cells}: file is missing")
+            sources.add(extracted(cells.parent))
+        if len(sources) > 1:
+            raise DatasheetError(f"{self.spec / bench}: the samples at {corner} did not all simulate the same netlist")
+        return sources.pop()
+
+
+@dataclass
+class Spread:
+    """One sampled row at one corner."""
+    row: Row
+    corner: str
+    values: dict[int, float]
+    netlist: str | None
+    recorded: float | None = None
+
+    @property
+    def mean(self) -> float:
+        return float(np.mean(list(self.values.values())))
+
+    @property
+    def sigma(self) -> float:
+        return float(np.std(list(self.values.values()), ddof=1))
+
+    @property
+    def worst(self) -> int:
+        """The seed of least margin, or for a statistic row the seed furthest from the mean."""
+        if self.row.statistic:
+            return max(sorted(self.values), key=lambda seed: abs(self.values[seed] - self.mean))
+        return min(sorted(self.values), key=lambda seed: self.row.margin(self.values[seed]))
+
+    @property
+    def misses(self) -> list[int]:
+        return [seed for seed in sorted(self.values) if self.row.margin(self.values[seed]) < 0]
+
+
+def judged_corners(row: Row, recorded: dict, path: Path) -> list[str]:
+    corners = list(row.corners) or list(recorded)
+    missing = [corner for corner in corners if corner not in recorded]
+    if not corners or missing:
+        where = f" at {', '.join(missing)}" if missing else ""
+        raise DatasheetError(f"{path}: row {row.name} has no value{where}; run {MAIN_RUN}")
+    return corners
+
+
+def population(rows: list[Row], path: Path) -> list[Spread]:
+    """Every sampled row at each corner where it is judged, from its sample folders beside values.csv.
+
+    The folders are checked against values.csv seed by seed, or by the
+    statistic, so that a seed number always names the die that values.csv
+    judged.
+    """
+    seeds, statistics = read_population(path, rows)
+    runs = SampleRuns(path.parent)
+    spreads = []
+    for row in (row for row in rows if row.samples):
+        bench, name = row.figure.split(".", 1)
+        recorded = statistics.get(row.name, {}) if row.statistic else seeds.get(row.name, {})
+        numbers = range(1, row.samples + 1)
+        for corner in judged_corners(row, recorded, path):
+            values = {seed: runs.figure(bench, corner, seed, name) for seed in numbers}
+            where = f"{path}: row {row.name} at {corner}"
+            if row.statistic:
+                count, value = recorded[corner]
+                if count != row.samples:
+                    raise DatasheetError(f"{where} is the {row.statistic} of {count} samples, not {row.samples}")
+                found = statistic(list(values.values()), row.statistic, where)
+                if not np.isclose(found, value, rtol=1e-5, atol=0):
+                    raise DatasheetError(f"{where}: the sample folders give a {row.statistic} of {found:.6g}, "
+                                         f"values.csv {value:.6g}")
+            else:
+                value = None
+                missing = sorted(set(numbers) - set(recorded[corner]))
+                if missing:
+                    raise DatasheetError(f"{where}: values.csv lacks samples {', '.join(map(str, missing))}")
+                extra = sorted(set(recorded[corner]) - set(numbers))
+                if extra:
+                    raise DatasheetError(f"{where}: values.csv has samples beyond {row.samples} "
+                                         f"({', '.join(map(str, extra))})")
+                moved = [seed for seed in numbers
+                         if not np.isclose(values[seed], recorded[corner][seed], rtol=1e-5, atol=1e-9)]
+                if moved:
+                    raise DatasheetError(f"{where}: the sample folders differ from values.csv at seed "
+                                         f"{', '.join(map(str, moved))}")
+            spreads.append(Spread(row, corner, values, runs.netlist(bench, corner, numbers), value))
+    return spreads
+
+
+def with_unit(value: float, unit: str) -> str:
+    return f"{number(value)} {unit}" if unit else number(value)
+
+
+def netlist_label(source: str | None) -> str:
+    return "extracted" if source else "schematic"
+
+
+def population_section(args, lines, rows: list[Row] | None = None):
+    rows = read_rows(CONFIG) if rows is None else rows
+    spreads = population(rows, args.signoff / "rasband" / "spec" / "values.csv")
+    every = [spread for spread in spreads if not spread.row.statistic]
+    bounded = [spread for spread in spreads if spread.row.statistic]
+    counts = sorted({spread.row.samples for spread in spreads})
+
+    lines += [
+        "## Population",
+        "",
+        f"Every row below is judged over the same {' or '.join(map(str, counts))} mismatch seeds at each corner "
+        "named, and a seed is the same die at every corner. Each line gives the mean and the sigma of the figure "
+        "over the seeds at one corner, and its worst seed. Sigma is the sample standard deviation (n - 1), as "
+        "signoff takes it. The figures are read from the sample folders of the last sign-off run "
+        f"(`{MAIN_RUN}`) and checked against that run's values.csv, seed by seed where a row judges every seed "
+        "and by the statistic otherwise.",
+        "",
+    ]
+    sources = {spread.netlist for spread in spreads if spread.netlist}
+    if sources:
+        plain = sorted({spread.row.figure.split(".")[0] for spread in spreads if not spread.netlist})
+        sentence = (f"In the netlist column, \"extracted\" means the core's netlist extracted from its layout by "
+                    f"{sentence_list(sorted(sources))}, with the bias block as its schematic.")
+        if len(plain) == 1:
+            sentence += f" The {plain[0]} bench is marked \"schematic\" because it simulates no extracted netlist."
+        elif plain:
+            sentence += (f" The {sentence_list(plain)} benches are marked \"schematic\" because they simulate no "
+                         "extracted netlist.")
+        lines += [sentence, ""]
+
+    if every:
+        lines += ["The rows below must hold on every seed, and their worst seed is the one of least margin to the "
+                  "limit.", ""]
+        body = []
+        for spread in every:
+            unit = figure_unit(spread.row)
+            seed = spread.worst
+            misses = spread.misses
+            if misses:
+                held = (f"{len(misses)} of {len(spread.values)} miss{'es' if len(misses) == 1 else ''} "
+                        f"(seed {', '.join(map(str, misses))})")
+            else:
+                held = f"all {len(spread.values)} hold"
+            body.append([spread.row.name, spread.corner, with_unit(spread.mean, unit), with_unit(spread.sigma, unit),
+                         f"{with_unit(spread.values[seed], unit)}, seed {seed}", spread.row.limit, held,
+                         netlist_label(spread.netlist)])
+        lines += table(["Row", "Corner", "Mean", "Sigma", "Worst seed", "Limit", "Seeds", "Netlist"], body)
+        lines.append("")
+
+    if bounded:
+        lines += ["The rows below bound a statistic of the seeds rather than each seed. Their mean, sigma and worst "
+                  "seed are those of the figure itself, and the worst seed is the one furthest from the mean.", ""]
+        body = []
+        for spread in bounded:
+            unit = figure_unit(spread.row)
+            seed = spread.worst
+            held = "holds" if spread.row.margin(spread.recorded) >= 0 else "misses"
+            body.append([spread.row.name, spread.row.figure, spread.corner, with_unit(spread.mean, unit),
+                         with_unit(spread.sigma, unit), f"{with_unit(spread.values[seed], unit)}, seed {seed}",
+                         f"{spread.row.statistic} {spread.recorded:.3g}", spread.row.limit, held,
+                         netlist_label(spread.netlist)])
+        lines += table(["Row", "Figure", "Corner", "Mean", "Sigma", "Worst seed", "Statistic", "Bound", "Result",
+                        "Netlist"], body)
+        lines.append("")
+
+    power_population_section(args, rows, lines)
+
+
+def power_population_section(args, rows: list[Row], lines):
+    nominal = next((row for row in rows if row.name == "power_fast_hot"), None)
+    if nominal is None or len(nominal.corners) != 1:
+        raise DatasheetError(f"{CONFIG}: no row power_fast_hot at one corner")
+    sampled = [row.samples for row in rows if row.figure == nominal.figure and row.samples]
+    if not sampled:
+        raise DatasheetError(f"{CONFIG}: no sampled row of {nominal.figure}, so the number of seeds is unknown")
+    bench, name = nominal.figure.split(".", 1)
+    corner = nominal.corners[0]
+    spec = args.power_population / "spec"
+    if not (spec / bench).is_dir():
+        raise DatasheetError(f"{spec / bench}: no run of the {bench} bench over the seeds; run {POWER_POPULATION_RUN}")
+    runs = SampleRuns(spec)
+    numbers = range(1, sampled[0] + 1)
+    values = {seed: runs.figure(bench, corner, seed, name) for seed in numbers}
+    nominal_run = spec / bench / corner
+    figures = run_figures(nominal_run) if nominal_run.is_dir() else {}
+    if name not in figures:
+        raise DatasheetError(f"{nominal_run}: no {name} of the nominal die; run {POWER_POPULATION_RUN}")
+    spread = Spread(nominal, corner, values, runs.netlist(bench, corner, numbers))
+    unit = figure_unit(nominal)
+    seed = spread.worst
+    above = len(spread.misses)
+    if above:
+        verdict = f"Of the {len(values)} seeds, {above} draw more than the nominal die's limit."
+    else:
+        verdict = "No seed draws more than the nominal die's limit."
+
+    lines += [
+        f"### Supply power at {corner}",
+        "",
+        f"The {nominal.name} row holds the nominal die at {corner} to {nominal.limit}. The same {len(values)} seeds "
+        f"at {corner} give the supply power below, from the {bench} bench on the "
+        f"{'extracted core' if spread.netlist else 'schematic'} (`{POWER_POPULATION_RUN}`). {verdict}",
+        "",
+    ]
+    lines += table(["Corner", "Nominal die", "Mean", "Sigma", "Worst seed", "Limit on the nominal die"], [[
+        corner, with_unit(figures[name], unit), with_unit(spread.mean, unit), with_unit(spread.sigma, unit),
+        f"{with_unit(values[seed], unit)}, seed {seed}", nominal.limit]])
+    lines.append("")
 
 
 def stress_section(args, lines):
@@ -782,6 +1092,7 @@ def write(args) -> str:
     match_section(args, lines)
     values = spec_section(args, lines)
     power_area_section(args, values, lines)
+    population_section(args, lines)
     temperature_section(args, lines)
     largest_input = stress_section(args, lines)
     compression_section(args, lines, largest_input)
@@ -805,6 +1116,9 @@ def main(argv=None) -> int:
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots", help="folder of the PNG plots")
     parser.add_argument("--temperature", type=Path, default=ROOT / "build" / "datasheet" / "temperature",
                         help="ac and power run at -40, 27 and 85 C")
+    parser.add_argument("--power-population", type=Path,
+                        default=ROOT / "build" / "datasheet" / "power_population",
+                        help="power run over the seeds at fast_hot")
     parser.add_argument("--touchstone", type=Path, default=ROOT / "build" / "touchstone", help="Touchstone files")
     parser.add_argument("--twotone", type=Path, default=ROOT / "doc" / "twotone.md", help="two-tone record")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md", help="page to write")

@@ -398,3 +398,205 @@ def test_compression_run_without_its_figure_fails(tmp_path):
 
     with pytest.raises(datasheet.DatasheetError, match="slow_hot: the run gives no p1db_dbm"):
         datasheet.compression_section(args, [], -17.6)
+
+
+# population
+
+GAIN = datasheet.Row("gain_population", "ac.gain_1g8_db", "dB", 10.0, None, "", False, "rasband", 4,
+                     corners=("slow_cold", "fast_cold"))
+S11 = datasheet.Row("s11_population", "ac.s11_1g8_db", "dB", None, -7.0, "", False, "rasband", 4,
+                    corners=("slow_cold",))
+IREF = datasheet.Row("iref_level", "iref.iref_a_ua", "", None, 0.1, "", False, "rasband", 4, "sigma/mean", ("tt",))
+POWER = datasheet.Row("power_population", "power.power_mw", "mW", None, 16.0, "", False, "rasband", 4,
+                      corners=("tt",))
+POWER_FAST_HOT = datasheet.Row("power_fast_hot", "power.power_mw", "mW", None, 33.0, "", False, "rasband",
+                               corners=("fast_hot",))
+
+# row, corner, the four seeds' figures
+SEEDS = {
+    ("gain_population", "slow_cold"): [12.0, 11.0, 14.0, 13.0],
+    ("gain_population", "fast_cold"): [15.0, 16.5, 15.5, 14.5],
+    ("s11_population", "slow_cold"): [-9.0, -12.0, -8.0, -10.0],
+    ("iref_level", "tt"): [90.0, 100.0, 110.0, 96.0],
+    ("power_population", "tt"): [12.5, 13.1, 12.9, 12.2],
+}
+
+
+def _sample(spec, bench, corner, seed, text, log="run.log"):
+    folder = spec / bench / f"{corner}_sample_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text("* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n")
+    with open(folder / log, "a") as handle:
+        handle.write(text)
+
+
+def _population_run(signoff, rows=(GAIN, S11, IREF), seeds=SEEDS, reverse=False):
+    """A sign-off run of a few samples, each figure in its sample folder and in values.csv."""
+    spec = signoff / "rasband" / "spec"
+    lines = []
+    for row in rows:
+        bench, name = row.figure.split(".")
+        for corner in row.corners:
+            values = seeds[(row.name, corner)][::-1] if reverse else seeds[(row.name, corner)]
+            for seed, value in enumerate(values, start=1):
+                _sample(spec, bench, corner, seed, f"Doing analysis at TEMP = 27\n{name} = {value}\n")
+                if not row.statistic:
+                    lines.append(f"{row.name},{corner} sample {seed},{value},{row.unit},schematic")
+            if row.statistic:
+                ratio = np.std(values, ddof=1) / np.mean(values)
+                lines.append(f'{row.name},"{corner}, {row.statistic} of {len(values)} samples",{ratio},,schematic')
+    _values(spec, lines)
+    return spec
+
+
+def _spread(spreads, name, corner):
+    return next(spread for spread in spreads if (spread.row.name, spread.corner) == (name, corner))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_population_known_answer(tmp_path, reverse):
+    spec = _population_run(tmp_path / "signoff", reverse=reverse)
+
+    spreads = datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+    # the worst of a min row is its smallest, of a max row its largest
+    gain = _spread(spreads, "gain_population", "slow_cold")
+    assert gain.mean == pytest.approx(12.5)
+    assert gain.sigma == pytest.approx((5 / 3) ** 0.5)
+    assert (gain.values[gain.worst], gain.worst) == (11.0, 3 if reverse else 2)
+    fast = _spread(spreads, "gain_population", "fast_cold")
+    assert (fast.values[fast.worst], fast.worst) == (14.5, 1 if reverse else 4)
+    s11 = _spread(spreads, "s11_population", "slow_cold")
+    assert s11.mean == pytest.approx(-9.75)
+    assert (s11.values[s11.worst], s11.worst) == (-8.0, 2 if reverse else 3)
+    assert not s11.misses
+
+    # a statistic row's worst seed is the one furthest from the mean
+    iref = _spread(spreads, "iref_level", "tt")
+    assert iref.mean == pytest.approx(99.0)
+    assert iref.sigma == pytest.approx((212 / 3) ** 0.5)
+    assert iref.recorded == pytest.approx((212 / 3) ** 0.5 / 99)
+    assert (iref.values[iref.worst], iref.worst) == (110.0, 2 if reverse else 3)
+    assert [spread.netlist for spread in spreads] == ["the project"] * 4
+
+
+def test_population_tables(tmp_path):
+    seeds = SEEDS | {("gain_population", "fast_cold"): [15.0, 9.5, 15.5, 9.8]}
+    spec = _population_run(tmp_path / "signoff", rows=(GAIN, S11, IREF, POWER), seeds=seeds)
+    power = tmp_path / "power_population" / "spec"
+    _power_run(power)
+    args = _args(tmp_path, signoff=tmp_path / "signoff", power_population=tmp_path / "power_population")
+    lines = []
+
+    datasheet.population_section(args, lines, [GAIN, S11, IREF, POWER_FAST_HOT, POWER])
+
+    assert "| power_population | tt | 12.68 mW | 0.403 mW | 13.10 mW, seed 2 | at most 16 mW | all 4 hold " \
+           "| extracted |" in lines
+    assert ("| gain_population | slow_cold | 12.50 dB | 1.291 dB | 11.00 dB, seed 2 | at least 10 dB | all 4 hold "
+            "| extracted |") in lines
+    assert "| gain_population | fast_cold | 12.45 dB | 3.242 dB | 9.500 dB, seed 2 | at least 10 dB | " \
+           "2 of 4 miss (seed 2, 4) | extracted |" in lines
+    assert ("| iref_level | iref.iref_a_ua | tt | 99.00 uA | 8.406 uA | 110.00 uA, seed 3 | sigma/mean 0.0849 "
+            "| at most 0.1 | holds | extracted |") in lines
+    assert "| fast_hot | 32.70 mW | 32.35 mW | 1.063 mW | 33.60 mW, seed 3 | at most 33 mW |" in lines
+    assert "Of the 4 seeds, 1 draw more than the nominal die's limit." in "\n".join(lines)
+
+
+def _power_run(spec, values=(31.2, 32.8, 33.6, 31.8), nominal=32.7):
+    for seed, value in enumerate(values, start=1):
+        _sample(spec, "power", "fast_hot", seed, f"power_mw = {value}\n")
+    (spec / "power" / "fast_hot").mkdir(parents=True)
+    (spec / "power" / "fast_hot" / "run.log").write_text(f"power_mw = {nominal}\n")
+
+
+def test_population_without_a_sample_folder_fails(tmp_path):
+    spec = _population_run(tmp_path / "signoff")
+    shutil.rmtree(spec / "iref" / "tt_sample_3")
+
+    with pytest.raises(datasheet.DatasheetError, match="iref/tt_sample_3: sample folder is missing"):
+        datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+
+def test_population_without_a_figure_fails(tmp_path):
+    spec = _population_run(tmp_path / "signoff")
+    (spec / "ac" / "fast_cold_sample_2" / "run.log").write_text("gain_1g9_db = 15.2\n")
+
+    with pytest.raises(datasheet.DatasheetError, match="fast_cold_sample_2/run.log: no figure gain_1g8_db"):
+        datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+
+def test_population_with_an_unparsed_figure_fails(tmp_path):
+    spec = _population_run(tmp_path / "signoff")
+    _sample(spec, "iref", "tt", 4, "iref_a_ua = 9O.1\n", log="post.log")
+
+    with pytest.raises(datasheet.DatasheetError, match=r"tt_sample_4/post.log: line 1: 'iref_a_ua = 9O.1' is not a "
+                                                       "figure"):
+        datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+
+def test_population_with_an_unparsed_sample_fails(tmp_path):
+    spec = _population_run(tmp_path / "signoff")
+    text = (spec / "values.csv").read_text().replace("slow_cold sample 3", "slow_cold samp 3")
+    (spec / "values.csv").write_text(text)
+
+    with pytest.raises(datasheet.DatasheetError, match=r"values.csv: line 4: 'slow_cold samp 3' names no sample of "
+                                                       "row gain_population"):
+        datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+
+def test_population_without_a_seed_in_values_fails(tmp_path):
+    spec = _population_run(tmp_path / "signoff")
+    text = (spec / "values.csv").read_text().replace("s11_population,slow_cold sample 4,-10.0,dB,schematic\n", "")
+    (spec / "values.csv").write_text(text)
+
+    with pytest.raises(datasheet.DatasheetError, match="values.csv: row s11_population at slow_cold: values.csv "
+                                                       "lacks samples 4"):
+        datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+
+def test_population_without_a_corner_fails(tmp_path):
+    spec = _population_run(tmp_path / "signoff", rows=(S11, IREF))
+
+    with pytest.raises(datasheet.DatasheetError, match="row gain_population has no value at slow_cold, fast_cold"):
+        datasheet.population([GAIN, S11, IREF], spec / "values.csv")
+
+
+def test_population_folders_of_another_run_fail(tmp_path):
+    spec = _population_run(tmp_path / "signoff")
+    (spec / "iref" / "tt_sample_1" / "run.log").write_text("iref_a_ua = 91.0\n")
+    (spec / "ac" / "slow_cold_sample_2" / "run.log").write_text("gain_1g8_db = 11.5\n")
+
+    with pytest.raises(datasheet.DatasheetError, match="gain_population at slow_cold: the sample folders differ "
+                                                       "from values.csv at seed 2"):
+        datasheet.population([GAIN, S11], spec / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="iref_level at tt: the sample folders give a sigma/mean of "
+                                                       "0.0811797, values.csv 0.0849126"):
+        datasheet.population([IREF], spec / "values.csv")
+
+
+def test_power_population_without_its_run_fails(tmp_path):
+    args = _args(tmp_path, power_population=tmp_path / "power_population")
+
+    with pytest.raises(datasheet.DatasheetError, match="power_population/spec/power: no run of the power bench over "
+                                                       "the seeds; run signoff sim signoff/rasband.toml power "
+                                                       "--corner fast_hot --samples 30"):
+        datasheet.power_population_section(args, [POWER_FAST_HOT, POWER], [])
+
+
+def test_power_population_without_a_seed_fails(tmp_path):
+    spec = tmp_path / "power_population" / "spec"
+    _power_run(spec, values=(31.2, 32.8, 33.6))
+    args = _args(tmp_path, power_population=tmp_path / "power_population")
+
+    with pytest.raises(datasheet.DatasheetError, match="power/fast_hot_sample_4: sample folder is missing"):
+        datasheet.power_population_section(args, [POWER_FAST_HOT, POWER], [])
+
+
+def test_population_rows_of_the_configuration():
+    rows = {row.name: row for row in datasheet.read_rows(datasheet.CONFIG)}
+
+    assert rows["iref_level"].statistic == "sigma/mean"
+    assert rows["iref_level"].corners == ("tt", "slow_cold", "fast_hot")
+    assert rows["nf_flat_population"].samples == 30
+    assert datasheet.figure_unit(rows["iref_level"]) == "uA"
+    assert datasheet.figure_unit(rows["iref_ratio"]) == ""
