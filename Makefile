@@ -19,13 +19,15 @@ typ: $(SETUP) layout
 # the power rows name their own corners, so power runs by a second call at every
 # corner of the configuration. That call misses the tt-only power row elsewhere, so
 # its status is dropped, and the table fails where a corner lacks a figure. Old
-# runs are removed first, because a call refused before it starts leaves them
+# runs are removed first, because a call refused before it starts leaves them.
+# The second call takes the nominal die alone, because the population rows would
+# otherwise sample the power bench at every corner
 corners: $(SETUP) layout
 	rm -rf build/corners build/corners_power
 	corners=$$($(PYTHON) -m rasband.table --corners-of $(CONFIG)) || exit 1; \
 	signoff sim $(CONFIG) ac noise stability startup mismatch --out build/corners; \
 	status=$$?; \
-	signoff sim $(CONFIG) power --corner $$corners --out build/corners_power; \
+	signoff sim $(CONFIG) power --corner $$corners --samples 0 --out build/corners_power; \
 	$(PYTHON) -m rasband.table build/corners/spec build/corners_power/spec && exit $$status
 
 test: $(SETUP)
@@ -96,17 +98,19 @@ model-tt:
 # datasheet gives its verdict. The runs over temperature and over the seeds at
 # fast_hot judge rows such as power away from their own corners, so their status
 # is dropped, and the datasheet fails where a corner, temperature or seed lacks
-# its figures
+# its figures. The run over temperature takes the nominal die alone, because the
+# population rows would otherwise sample every temperature
 DATASHEET := build/datasheet
 datasheet: $(SETUP) layout
 	test -f build/signoff/rasband_core/spec/values.csv || signoff run $(CORE_CONFIG) || true
 	test -f build/signoff/rasband/spec/values.csv || signoff run $(CONFIG) || true
 	test -f build/model/run/spec/values.csv || $(MAKE) model
 	signoff sim $(CONFIG) curves sparams levels --out $(DATASHEET)/views
-	signoff sim $(CONFIG) p1db --out $(DATASHEET)/p1db
+	corners=$$($(PYTHON) -m rasband.table --corners-of $(CONFIG)) && \
+	signoff sim $(CONFIG) p1db --corner $$corners --out $(DATASHEET)/p1db
 	signoff sim $(CONFIG) stress --schematic --corner tt,fast_cold,fast_hot --out $(DATASHEET)/stress
 	rm -rf $(DATASHEET)/temperature
-	-signoff sim $(CONFIG) ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out $(DATASHEET)/temperature
+	-signoff sim $(CONFIG) ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --samples 0 --out $(DATASHEET)/temperature
 	rm -rf $(DATASHEET)/power_population
 	-signoff sim $(CONFIG) power --corner fast_hot --samples 30 --out $(DATASHEET)/power_population
 	$(PYTHON) -m rasband.views touchstone $(DATASHEET)/views/spec/sparams/tt build/touchstone

@@ -16,7 +16,12 @@ over temperature and as a new user meets it (cases N1 to N6), and the plan
 for the bias servo, the fifth corner and the derived extraction was read
 (cases T1 to T5). Cases N1 to T5 give the figures of the core extracted with
 the derived deck and the servo, from ``signoff run`` of both configurations
-at all five corners, unless another run is named.
+at all five corners, unless another run is named. The design with the servo
+was then run over 30 mismatch seeds (cases P1 to P8), and the plan for the
+population, the resized servo, the drawn bias and the model was read again
+(cases Q1 to Q5). Cases P1 to Q5 give the figures of the resized servo, with
+the core extracted with the derived deck and the bias as its schematic, from
+``signoff run signoff/rasband.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +326,102 @@ at all five corners, unless another run is named.
        planted slip (option before reset) is caught by the bench's own run
        at tt. tests/test_post.py runs a 3 dB pad at the three temperatures
        and the slip.
+   * - P1
+     - The servo multiplied mismatch sixfold: iref_a spread 61 to 117 uA
+       over 30 seeds at tt (sigma 13 % of its mean).
+     - blocks every population row
+     - The law is set across a 55 mV share of the reference's gate voltage,
+       the second stage's gain is cut to about one, every compared group is
+       eight 25 um2 units, the output mirror runs in strong inversion, and
+       the beta-multiplier's diode, K units and r1 have four times their
+       area.
+     - iref_level: sigma/mean 0.0193, 0.0217 and 0.0201 at tt, slow_cold
+       and fast_hot. The sensitivity bench (``signoff sim
+       signoff/rasband.toml sensitivity --corner tt``) gives 1.55 % by root
+       sum of the device groups, the largest being m14 (0.69 %) and m4
+       (0.61 %).
+   * - P2
+     - One seed in 30 missed the main row and S11 at slow_cold (9.93 dB,
+       -6.73 dB at 2.1 GHz).
+     - binding rows
+     - The servo's resizing (P1).
+     - main_population, gain and S11 population rows at slow_cold and
+       fast_cold: least gain 12.05 dB and worst S11 -8.67 dB, both seed 12
+       at slow_cold.
+   * - P3
+     - The supply power missed 16 mW on one seed in 30 at tt.
+     - binding row
+     - The servo's resizing (P1), with the 27 C level at 90 uA.
+     - power_population: 14.52 mW at worst (seed 5), 12.62 mW nominal. The
+       datasheet gives the 30 seeds at fast_hot.
+   * - P4
+     - nf_flat missed 0.2 dB on 9 seeds in 30 at fast_hot.
+     - binding row
+     - The second stage steepens the law at ff, where the constant-gm
+       current is largest, so the nominal die reads 0.156 dB at fast_hot.
+     - nf_flat_population: 0.112 dB at tt and 0.185 dB at slow_hot on the
+       worst seed, but 0.2105 dB on seed 5 at fast_hot, which stands unmet
+       in signoff/pending. The seeds' spread follows the pair current that
+       the replica sets (Q1), and three laws left the worst seed at 0.21 dB.
+   * - P5
+     - The two-tone record described an earlier design.
+     - views
+     - The record is run again after the servo's resizing and names the
+       netlists it ran on.
+     - ``make twotone``, doc/twotone.md.
+   * - P6
+     - The model's cubic is fitted where the pair clips, so its intercept
+       sits 2.6 dB below the transistors'.
+     - model
+     - Not yet done. It belongs to the model's later work with Q5.
+     - None yet.
+   * - P7
+     - The compression bench gave no figure at fast_cold, whose gain fell
+       only 0.68 dB by -4 dBm.
+     - views
+     - The five steps reach 0 dBm (-30, -10, -6, -3 and 0 dBm), and the
+       point is interpolated with the gain loss taken as linear in input
+       power.
+     - p1db at every corner in the datasheet run. tests/test_compression.py
+       holds a cubic that compresses only between the last two steps.
+   * - P8
+     - The lowgain pin had to sit within 50 mV of a 1.62 V supply, and the
+       datasheet asked for 1.70 V.
+     - pins
+     - The datasheet gives each pin's levels at each supply, in volts and as
+       a fraction of it, and says where a level does not settle. The
+       switch itself belongs to the later modes work.
+     - levels bench at all five corners in the datasheet run.
+   * - Q1
+     - A pair-current budget of 4 % cannot hold beside the fast_hot power
+       row, because the replica alone gives 5.3 %.
+     - budgets
+     - The budget is the root sum, 6.5 %.
+     - pair_current: sigma/mean 0.0577 at tt.
+   * - Q2
+     - nf_flat on every seed has no margin at fast_hot, and no budget
+       bounded the law's slope.
+     - budgets
+     - A budget of 1 % sigma on the ratio of iref_a at 85 C to -40 C.
+     - iref_ratio: 0.0061 at tt and 0.0059 at fast_hot. The ratio holds,
+       but the replica's share leaves nf_flat_population open (P4).
+   * - Q3
+     - Area alone meets the iref_a budget only at about 50 times the
+       servo's area.
+     - budgets, layout
+     - The law is set across a share of a gate voltage, the groups are
+       sized from the sensitivity bench, and the servo has about 1,500 um2
+       of gate area. The centroid test of the drawn bias belongs to its layout.
+     - iref_level (P1) and the sensitivity bench.
+   * - Q4
+     - The population as first planned does not fit in CI.
+     - budgets
+     - The iref figures come from a one-copy deck at three temperatures and
+       the pair current from the power bench.
+     - The clean-clone CI time in the closing note of this work.
+   * - Q5
+     - The model's intercept row could not fail, and its input resistance
+       could not be fitted.
+     - model
+     - Not yet done. It belongs to the model's later work.
+     - None yet.

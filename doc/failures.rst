@@ -234,3 +234,61 @@ to 72 um, which cuts the cold current more than it adds hot, and m18 sets
 the 27 C level 5 % under the constant-gm bias. The same bench then gave
 0.089, 0.119 and 0.179 dB, with 13.2 mW at tt and 32.7 mW at fast_hot (power
 bench).
+
+Servo that multiplied mismatch
+------------------------------
+
+Over 30 seeds at tt the first servo spread iref_a from 61 to 117 uA (sigma
+13 % of its mean), against 2.1 % for the constant-gm bias, and one seed in
+30 missed the main row, S11 and the supply power. Its first stage set the law
+across a share of only 5 mV, and the second stage turned that into the gate
+offset of the output by a gain of about seven, so every millivolt of offset
+between the 20 um2 units moved iref_a by about 20 %. Its output diode also
+ran in weak inversion at a few microamps. The share is now 10 % of the
+reference's gate voltage (about 55 mV), which sets most of the law alone,
+the second stage adds only the part whose slope must differ between ss and
+ff, every compared group is eight 25 um2 units, the output mirror runs at
+0.3 V of overdrive, and the beta-multiplier's diode, K = 4 units and r1 have
+four times their area. The iref bench over 30 seeds then gave sigma 1.9 %,
+2.1 % and 2.0 % at tt, slow_cold and fast_hot (schematic of the bias).
+
+A law that was steeper at ss than at ff
+---------------------------------------
+
+A one-stage servo with its law set by a share of a gate voltage met the
+mismatch budget, but the share and the weak-inversion slope both come out
+larger at ss, so the ratio of iref_a at 85 C to -40 C was 3.08 at ss and
+2.85 at ff. With fast_hot at its power limit, nf_flat read 0.235 dB at
+fast_hot, while ss already lost 0.45 dB of gain at slow_cold. The second
+stage was kept for the part of the slope that must grow with the
+constant-gm current, and its resistor r4 was cut from 72 to 12.5 um, so it
+adds about a third of the slope and multiplies mismatch by about one.
+
+Null units of another length
+----------------------------
+
+Drawing the second stage's null units at l = 2 um for four times the area,
+beside l = 1 um reference units, moved their weak-inversion current by far
+more than the mismatch they saved, and iref_a fell from 88 to 44 uA at tt.
+Every group that is compared with another now has the same unit length.
+
+Ringing that read as an unsettled current
+-----------------------------------------
+
+The iref deck first flagged iref_a as unsettled by 0.2 % at every
+temperature, with a 20 ns period. The same deck with a 1 ns step, or with
+gear integration at 10 ns, settled within 0.01 %, so the ringing was
+trapezoidal integration on the servo's high-impedance nodes. The deck uses
+gear integration.
+
+nf_flat on every seed at fast_hot
+---------------------------------
+
+Over 30 seeds, nf_flat at fast_hot reached 0.2105 dB on seed 5 against
+0.2 dB, with the nominal die at 0.156 dB. The seeds' spread follows the pair
+current (correlation 0.96 with the pair current at tt), and seed 5 has the
+most pair current (7.62 against 6.60 mA), which the replica's mismatch in
+the drawn core sets, not the servo, whose ratio of iref_a varies by 0.6 %. A
+steeper law (0.119 dB nominal) widened the seeds' spread and left the worst
+at 0.213 dB, and 0.7 % more current at fast_hot left it at 0.211 dB while
+drawing 33.001 mW. The row stands unmet in signoff/pending.

@@ -23,7 +23,7 @@ CORE_RUN = "signoff run signoff/rasband_core.toml"
 MODEL_RUN = "signoff sim signoff/rasband.toml model --out build/model/run"
 VIEWS_RUN = "signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views"
 STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress"
-P1DB_RUN = "signoff sim signoff/rasband.toml p1db --out build/datasheet/p1db"
+P1DB_RUN = "signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db"
 TEMPERATURE_RUN = f"{views.TEMPERATURE_RUN} --out build/datasheet/temperature"
 POWER_POPULATION_RUN = ("signoff sim signoff/rasband.toml power --corner fast_hot --samples 30 "
                         "--out build/datasheet/power_population")

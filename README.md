@@ -11,8 +11,8 @@ moves over corners, and a switched capacitive divider at the outputs gives a
 low-gain mode about 10 dB down. A beta-multiplier with a start-up leg sets the
 bias, and a replica with its own cascode mirrors it into the pair at 35 times
 its current. A servo beside the beta-multiplier raises the pair's current
-with temperature, from 3.79 mA at -40 C to 10.48 mA at 85 C at tt, so that the
-noise figure stays within 0.2 dB over the temperature range. The IP works
+with temperature, so that the noise figure stays within 0.2 dB over the
+temperature range. The IP works
 from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
@@ -45,25 +45,26 @@ schematic alone peaks a few percent high.
 
 | Figure | Value | Bench |
 | --- | --- | --- |
-| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.5 / 17.0 / 17.8 | ac |
-| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -18.4 / -20.2 / -22.3 | ac |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.33 / 2.33 / 2.35 | noise |
-| Noise figure spread over -40, 27 and 85 C (dB) | 0.09 | noise_temperature |
+| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.2 / 16.7 / 17.5 | ac |
+| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -18.2 / -20.1 / -22.8 | ac |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.38 / 2.38 / 2.40 | noise |
+| Noise figure spread over -40, 27 and 85 C (dB) | 0.03 | noise_temperature |
 | -3 dB span, 1.8 GHz band (GHz) | 1.63 to 2.14 | ac |
 | -3 dB span, 1.9 GHz band (GHz) | 1.70 to 2.22 | ac |
 | -3 dB span, 2.1 GHz band (GHz) | 1.84 to 2.41 | ac |
 | Gain step at 2.1 GHz (dB) | 9.62 | ac |
-| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.28 | stability |
-| Input 1 dB compression at 2.1 GHz (dBm) | -6.4 | p1db |
-| Supply power (mW) | 13.2 | power |
-| Pair current after a 1 ms supply ramp (mA) | 6.92 | startup |
-| iref_a after a ramp at 85 C over the same at -40 C | 2.82 | servo |
-| Worst gain imbalance of 30 mismatch samples (dB) | 0.19 | mismatch |
+| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.29 | stability |
+| Input 1 dB compression at 2.1 GHz (dBm) | -6.1 | p1db |
+| Supply power (mW) | 12.6 | power |
+| Pair current after a 1 ms supply ramp (mA) | 6.57 | startup |
+| iref_a after a ramp at 85 C over the same at -40 C | 2.97 | servo |
+| Worst gain imbalance of 30 mismatch samples (dB) | 0.20 | mismatch |
+| Spread of iref_a over 30 samples, sigma over mean | 1.9 % | iref |
 
 The drawn core measures 165.0 by 149.2 um (24,623 um², from `signoff run
 signoff/rasband_core.toml`), which passes DRC in the kit's KLayout deck and
 in Magic's rules, matches its schematic in LVS, and meets core_gain at every
-corner (least 13.72 dB at slow_cold).
+corner (least 13.22 dB at slow_cold).
 
 ![rasband_core layout](doc/rasband_core_layout.png)
 
@@ -77,32 +78,52 @@ most 33 mW of supply power at fast_hot.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 13.72 / 13.91 / 14.29 dB | slow_cold |
-| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.79 / -11.33 / -10.87 dB | fast_cold, slow_cold, slow_cold |
+| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 13.22 / 13.40 / 13.78 dB | slow_cold |
+| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.81 / -10.61 / -10.16 dB | fast_cold, slow_cold, slow_cold |
 | Span of the 1.8 GHz band | contains 1.8 GHz | 1.737 GHz low edge, 1.978 GHz high edge | fast_cold, slow_cold |
 | Span of the 1.9 GHz band | contains 1.9 GHz | 1.801 GHz low edge, 2.064 GHz high edge | fast_cold, slow_cold |
 | Span of the 2.1 GHz band | contains 2.1 GHz | 1.936 GHz low edge, 2.248 GHz high edge | fast_cold, slow_cold |
 | Gain step at 2.1 GHz | 8 to 12 dB | 9.33 to 9.76 dB | slow_hot, slow_cold |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.73 / 2.73 / 2.76 dB | slow_hot |
-| Noise figure spread over temperature (nf_flat) | at most 0.2 dB | 0.087 / 0.118 / 0.180 dB | tt, slow_hot, fast_hot |
-| Gain imbalance, 30 samples | at most 0.5 dB | 0.19 dB at tt, 0.24 dB over the corners | fast_hot |
-| Input 1 dB compression | at least -20 dBm | -6.4 dBm | tt only |
-| Supply power | at most 16 mW | 13.2 mW | tt only |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.77 / 2.78 / 2.80 dB | slow_hot |
+| Noise figure spread over temperature (nf_flat) | at most 0.2 dB | 0.029 / 0.059 / 0.156 dB | tt, slow_hot, fast_hot |
+| Gain imbalance, 30 samples | at most 0.5 dB | 0.20 dB at tt, 0.23 dB over the corners | fast_hot |
+| Input 1 dB compression | at least -20 dBm | -6.1 dBm | tt only |
+| Supply power | at most 16 mW | 12.6 mW | tt only |
 | Supply power at fast_hot | at most 33 mW | 32.7 mW | fast_hot |
 | Rollett K | at least 1 | 1.24 | fast_hot |
-| Pair current after start-up | at least 2 mA | 2.93 mA | slow_cold |
-| Servo ramp ratio (servo_ramp) | at least 2.2 | 2.67 | slow_cold, slow_hot |
-| Servo settling after a supply step (servo_settle) | at most 10 us | 0.09 us | slow_cold |
-| Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
-| core_gain, core alone | at least 10 dB | 13.72 dB | slow_cold |
-| Model against transistors, peak high-gain gain | at most 1 dB | 0.181 dB | slow_cold |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.24 dBm | slow_hot |
+| Pair current after start-up | at least 2 mA | 2.73 mA | slow_cold |
+| Servo ramp ratio (servo_ramp) | at least 2.2 | 2.75 | slow_cold, slow_hot |
+| Servo settling after a supply step (servo_settle) | at most 10 us | 0 us (iref_a stays within 1 %) | every corner |
+| Open control pins against band 00 | at most 0.1 dB | 0.0001 dB | tt |
+| core_gain, core alone | at least 10 dB | 13.22 dB | slow_cold |
+| Model against transistors, peak high-gain gain | at most 1 dB | 0.236 dB | slow_cold |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.36 dBm | slow_hot |
+
+The population rows hold over the same 30 mismatch seeds at the corners
+where each margin is least, on the extracted core with the bias as its
+schematic, from the same run. Every seed must hold unless the row bounds a
+statistic.
+
+| Row | Limit | Worst seed, or statistic | Corner |
+| --- | --- | --- | --- |
+| Gain, each band and the lowest (main) | at least 10 dB | 12.05 dB (seed 12) | slow_cold |
+| S11, each band | at most -7 dB | -8.67 dB (seed 12, 2.1 GHz) | slow_cold |
+| Supply power | at most 16 mW | 14.52 mW (seed 5) | tt |
+| nf_flat | at most 0.2 dB | 0.112 / 0.185 / 0.2105 dB (seed 5) | tt, slow_hot, fast_hot |
+| iref_a, sigma over mean | at most 0.03 | 0.0193 / 0.0217 / 0.0201 | tt, slow_cold, fast_hot |
+| iref_a at 85 C over -40 C, sigma over mean | at most 0.01 | 0.0061 / 0.0059 | tt, fast_hot |
+| Pair current, sigma over mean | at most 0.065 | 0.0577 | tt |
+
+nf_flat misses on one seed of 30 at fast_hot and stands in signoff/pending.
+The seeds' spread of the noise figure over temperature follows the pair
+current, which the replica's mismatch in the drawn core sets, and three servo
+laws left that seed at 0.21 dB (doc/failures.rst).
 
 At -20 dBm, the least input compression point allowed, the largest
-drain-source, gate-source or gate-drain voltage of any device is 1.72 V at
-tt, 1.89 V at fast_cold and 1.76 V at fast_hot (cascodes), against 1.98 V,
-and every device stays within 1.98 V up to -14.8 dBm at tt, -17.6 dBm at
-fast_cold and -15.7 dBm at fast_hot. These come from the stress bench on the
+drain-source, gate-source or gate-drain voltage of any device is 1.71 V at
+tt, 1.88 V at fast_cold and 1.74 V at fast_hot (cascodes), against 1.98 V,
+and every device stays within 1.98 V up to -14.6 dBm at tt, -17.6 dBm at
+fast_cold and -15.4 dBm at fast_hot. These come from the stress bench on the
 schematic, which drives each mode at its own gain peak (`signoff sim
 signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot`).
 
@@ -118,33 +139,44 @@ record and the main curves.
 
 The constant-gm beta-multiplier holds the pair's gm nearly constant over
 temperature, while every noise source sits at die temperature, so the noise
-figure rose by 0.75 dB from -40 to 85 C at tt. The servo takes a 5 uA copy of
-the constant-gm current into weak-inversion units and offsets the gate of its
-output units by a voltage that grows with temperature faster than kT/q, so
-iref_a, and with it the pair, follows a steeper law than the constant-gm
-bias while keeping each process's own current. iref_b, which sets vcas,
+figure rose by 0.75 dB from -40 to 85 C at tt. The servo takes a 20 uA copy
+of the constant-gm current into a group of weak-inversion units, and holds
+the gate of a second group 10 % of that gate voltage lower. The share is
+about 55 mV and does not grow with kT/q, so the second group's current rises
+by a factor of two from -40 to 85 C on top of the constant-gm law. A second
+stage passes the difference between that current and its 27 C value through
+r4 to the output units' gate. Its drop scales with the constant-gm current,
+so it adds slope at ff, where the larger gm leaves Rf, the coil and the match
+a larger share of the noise, and little at ss. iref_b, which sets vcas,
 keeps the constant-gm law, so vcas is never lower at cold than before. The
 servo is a feed-forward stage, not a loop, so it has no loop gain to
 stabilise.
 
+Every device group that the law compares is eight units of 25 um² each, and
+the sizes come from the sensitivity bench (`signoff sim signoff/rasband.toml
+sensitivity --corner tt`), which offsets each group by one unit's spread and
+reports its part of the spread of iref_a. At tt it gives 1.55 % for the
+level and 0.66 % for the ratio of iref_a at 85 C to -40 C, and the iref bench
+over 30 seeds gives 1.9 % and 0.61 %. The kit's mismatch also moves each
+device's mobility, which the sensitivity bench leaves out.
+
 | Process, supply | iref_a at -40 / 27 / 85 C (uA) | Noise figure spread (dB) | Supply power at -40 / 27 / 85 C (mW) |
 | --- | --- | --- | --- |
-| tt, 1.8 V | 51.3 / 95.0 / 144.8 | 0.087 | 7.40 / 13.23 / 19.80 |
-| ss, 1.62 V (slow_hot) | 40.7 / 72.9 / 108.7 | 0.118 | 5.17 / 8.99 / 13.21 |
-| ff, 1.98 V (fast_hot) | 68.0 / 131.9 / 208.6 | 0.180 | 11.25 / 21.14 / 32.65 |
+| tt, 1.8 V | 49.1 / 90.1 / 146.0 | 0.029 | 7.11 / 12.62 / 20.02 |
+| ss, 1.62 V (slow_hot) | 37.8 / 68.6 / 104.1 | 0.059 | 4.84 / 8.52 / 12.72 |
+| ff, 1.98 V (fast_hot) | 66.8 / 124.7 / 208.1 | 0.156 | 11.09 / 20.10 / 32.72 |
 
-The currents are from the servo bench on the bias block alone (schematic).
-The spreads are from the noise_temperature bench in `signoff run
-signoff/rasband.toml`, and the powers from the power bench run at each
-temperature for the datasheet (`signoff sim signoff/rasband.toml ac power
---corner tt,slow_hot,fast_hot --at temp=-40,27,85`), both on the extracted
-core. doc/datasheet.md gives the noise figure and gain at each temperature
-and their plot. The pair draws 3.79, 6.92 and
-10.48 mA at -40, 27 and 85 C at tt (startup bench, `--at temp=-40,85`).
-The slope is steeper than (T / 300 K)^2.3 at ff, where the larger gm leaves Rf, the coil
-and the match a larger share of the noise, and the 27 C level sits 5 % under
-the constant-gm bias, so that fast_hot stays under 33 mW.
-
+The currents are from the servo bench on the bias block alone (schematic),
+after a 1 ms ramp at each temperature. The spreads are from the
+noise_temperature bench in `signoff run signoff/rasband.toml`, and the powers
+from the power bench run at each temperature for the datasheet (`signoff sim
+signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at
+temp=-40,27,85 --samples 0`), both on the extracted core. doc/datasheet.md
+gives the noise figure and gain at each temperature and their plot, and the
+population of every sampled row. The pair draws 3.62, 6.57 and 10.56 mA at
+-40, 27 and 85 C at tt (startup bench, `--at temp=-40,85`). The 27 C level
+sits about 10 % under the constant-gm bias, so that fast_hot stays under
+33 mW.
 ## Layout and extraction
 
 `make layout` draws the core in batch Magic, then writes into build/layout/ a
@@ -206,8 +238,8 @@ every row not yet met and every part not yet built, with its reason.
 | --- | --- |
 | spice/ | one hand-written subcircuit a cell: rasband_bias, rasband_lna, rasband_tank, rasband_atten, rasband_core, rasband_coil, rasband |
 | layout/ | rasband_core.tcl, the Magic script that draws the core from the kit's device generators, derive_deck.py and extract_core.tcl for the derived extraction, and plot.py for the picture |
-| benches/ | ngspice testbenches, all built on benches/fixture.spice; stress and operating are design benches run with `--schematic` |
-| rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page, the model fit and its command bench, the datasheet and its plots and Touchstone files, the two-tone record |
+| benches/ | ngspice testbenches, most built on benches/fixture.spice, and the bias block's own servo, bias and iref decks; stress and operating are design benches run with `--schematic` |
+| rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page, the model fit and its command bench, the bias sensitivity bench, the datasheet and its plots and Touchstone files, the two-tone record |
 | tests/ | pytest suite, with its own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, kept outside signoff/ because CI runs every configuration there |

@@ -24,20 +24,38 @@ No trim is applied. Every figure is that of the design as drawn, with the same m
 
 ## Pins
 
-| Pin | Function | Levels |
+| Pin | Function | Notes |
 | --- | --- | --- |
 | inp, inn | RF input | biased inside through about 10 kohm from the bias mirror; AC-couple through the external match |
 | outp, outn | RF output | AC-coupled inside through the divider's series MIM and held at 0 V DC |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| band0 | tank code, low bit | low below 0.96 V, high above 1.34 V, 11.1 uA at the high level; open reads low |
-| band1 | tank code, high bit | low below 1.10 V, high above 1.33 V, 11.1 uA at the high level; open reads low |
-| lowgain | low-gain mode when high | low below 0.09 V, high above 1.70 V, 11.1 uA at the high level; open reads low |
+| band0 | tank code, low bit | levels below; draws up to 11.1 uA when high; open reads low |
+| band1 | tank code, high bit | levels below; draws up to 11.1 uA when high; open reads low |
+| lowgain | low-gain mode when high | levels below; draws up to 11.1 uA when high; open reads low |
 
-The control pins drive the switch gates through resistors, with no logic and no hysteresis. The levels are the widest that hold at every corner run (tt, slow_cold, slow_hot, fast_cold, fast_hot), from the levels bench on the extracted core (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). A lowgain pin held between the levels gives a gain between the two modes, 16.00 dB at half the supply at tt, so a control pin must be driven to a full level. The gain against the lowgain level is not monotonic, with a step back of up to 1.13 dB between the two modes.
+### Control levels
 
-At slow_hot the lowgain pin gives no single low level, because the figure returns within its tolerance after leaving it. Drive the pin to vss there.
+The control pins drive the switch gates through resistors, with no logic and no hysteresis, so their levels move with the supply. A pin reads low below its low level and high above its high level. Each level below holds at every corner of its supply, in volts and as a fraction of that supply, and is rounded toward the side that holds. The levels come from the levels bench on the extracted core at tt, slow_cold, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`).
 
-The criterion is 0.1 dB of the settled mode's gain at 2.1 GHz for lowgain, and 0.5 % of the settled mode's peak frequency for band0 and band1.
+| Pin | Supply | Corners | Low below | High above |
+| --- | --- | --- | --- | --- |
+| band0 | 1.62 V | slow_cold, slow_hot | 0.95 V (0.59 vdd) | 1.32 V (0.81 vdd) |
+| band0 | 1.8 V | tt | 1.06 V (0.58 vdd) | 1.30 V (0.72 vdd) |
+| band0 | 1.98 V | fast_cold, fast_hot | 0.99 V (0.50 vdd) | 1.34 V (0.68 vdd) |
+| band1 | 1.62 V | slow_cold, slow_hot | 1.10 V (0.68 vdd) | 1.31 V (0.81 vdd) |
+| band1 | 1.8 V | tt | 1.16 V (0.64 vdd) | 1.29 V (0.72 vdd) |
+| band1 | 1.98 V | fast_cold, fast_hot | 1.14 V (0.57 vdd) | 1.34 V (0.68 vdd) |
+| lowgain | 1.62 V | slow_cold, slow_hot | not settled | not settled |
+| lowgain | 1.8 V | tt | 0.17 V (0.09 vdd) | 1.63 V (0.91 vdd) |
+| lowgain | 1.98 V | fast_cold, fast_hot | 0.34 V (0.17 vdd) | 1.71 V (0.87 vdd) |
+
+At 1.62 V the lowgain pin has no settled low level. At slow_hot its gain at 2.1 GHz leaves the 0.1 dB band around its value with the pin at vss and comes back into it, so no single level divides the modes. Drive the pin to vss there.
+
+At 1.62 V the lowgain pin has no settled high level. At slow_cold and slow_hot its gain at 2.1 GHz is within 0.1 dB of its value with the pin at the supply only above 1.573 and 1.584 V (0.971 and 0.978 vdd), and with the pin driven to 95 % of the supply it is still more than 0.1 dB away, so the mode depends on how close to the supply the pin is driven. Drive the pin to the supply there.
+
+A lowgain pin held between its levels gives a gain between the two modes, 15.70 dB at half the supply at tt, so a control pin must be driven to a full level. On the way between the modes the gain steps back against the direction of the change by up to 1.13 dB at 1.62 V, 0.91 dB at 1.8 V and 0.61 dB at 1.98 V.
+
+A level is settled where the figure stays within 0.1 dB of the mode's gain at 2.1 GHz for lowgain, and within 0.5 % of the band's peak frequency for band0 and band1, the modes being those with the pin at vss and at the supply.
 
 | band1 | band0 | Tank |
 | --- | --- | --- |
@@ -66,54 +84,120 @@ The netlist column gives what was simulated. "Extracted" is the core's netlist e
 
 | Row | What | Limit | tt | Worst | Corner | Margin | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| main_typ | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.50 | 16.50 | tt | 6.501 | extracted |
-| main | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.50 | 13.72 | slow_cold | 3.722 | extracted |
-| gain_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, differential output over differential voltage at the match input | at least 10 dB | 16.50 | 13.72 | slow_cold | 3.722 | extracted |
-| gain_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at least 10 dB | 17.03 | 13.91 | slow_cold | 3.906 | extracted |
-| gain_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at least 10 dB | 17.82 | 14.29 | slow_cold | 4.288 | extracted |
-| s11_1g8 | differential S11 at the match input, 200 ohm reference, high gain, 1.8 GHz band, at 1.8 GHz | at most -7 dB | -18.38 | -10.79 | fast_cold | 3.786 | extracted |
-| s11_1g9 | differential S11, high gain, 1.9 GHz band, at 1.9 GHz | at most -7 dB | -20.22 | -11.33 | slow_cold | 4.330 | extracted |
-| s11_2g1 | differential S11, high gain, 2.1 GHz band, at 2.1 GHz | at most -7 dB | -22.30 | -10.87 | slow_cold | 3.869 | extracted |
+| main_typ | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.20 | 16.20 | tt | 6.203 | extracted |
+| main | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.20 | 13.22 | slow_cold | 3.218 | extracted |
+| gain_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, differential output over differential voltage at the match input | at least 10 dB | 16.20 | 13.22 | slow_cold | 3.218 | extracted |
+| gain_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at least 10 dB | 16.73 | 13.40 | slow_cold | 3.400 | extracted |
+| gain_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at least 10 dB | 17.53 | 13.78 | slow_cold | 3.780 | extracted |
+| s11_1g8 | differential S11 at the match input, 200 ohm reference, high gain, 1.8 GHz band, at 1.8 GHz | at most -7 dB | -18.18 | -10.81 | fast_cold | 3.808 | extracted |
+| s11_1g9 | differential S11, high gain, 1.9 GHz band, at 1.9 GHz | at most -7 dB | -20.15 | -10.61 | slow_cold | 3.612 | extracted |
+| s11_2g1 | differential S11, high gain, 2.1 GHz band, at 2.1 GHz | at most -7 dB | -22.75 | -10.16 | slow_cold | 3.159 | extracted |
 | span_1g8_lo | lower edge of the 1.8 GHz band's -3 dB gain span, high gain | at most 1.8 GHz | 1.632 | 1.737 | fast_cold | 0.063 | extracted |
-| span_1g8_hi | upper edge of the 1.8 GHz band's -3 dB gain span, high gain | at least 1.8 GHz | 2.135 | 1.978 | slow_cold | 0.178 | extracted |
+| span_1g8_hi | upper edge of the 1.8 GHz band's -3 dB gain span, high gain | at least 1.8 GHz | 2.134 | 1.978 | slow_cold | 0.178 | extracted |
 | span_1g9_lo | lower edge of the 1.9 GHz band's -3 dB gain span, high gain | at most 1.9 GHz | 1.698 | 1.801 | fast_cold | 0.099 | extracted |
 | span_1g9_hi | upper edge of the 1.9 GHz band's -3 dB gain span, high gain | at least 1.9 GHz | 2.221 | 2.064 | slow_cold | 0.164 | extracted |
 | span_2g1_lo | lower edge of the 2.1 GHz band's -3 dB gain span, high gain | at most 2.1 GHz | 1.839 | 1.936 | fast_cold | 0.164 | extracted |
-| span_2g1_hi | upper edge of the 2.1 GHz band's -3 dB gain span, high gain | at least 2.1 GHz | 2.406 | 2.248 | slow_cold | 0.148 | extracted |
+| span_2g1_hi | upper edge of the 2.1 GHz band's -3 dB gain span, high gain | at least 2.1 GHz | 2.405 | 2.247 | slow_cold | 0.147 | extracted |
 | step_2g1 | high-gain minus low-gain voltage gain at 2.1 GHz, 2.1 GHz band | 8 to 12 dB | 9.619 | 9.328 | slow_hot | 1.328 | extracted |
-| nf_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise | at most 4.5 dB | 2.326 | 2.727 | slow_hot | 1.773 | extracted |
-| nf_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at most 4.5 dB | 2.327 | 2.730 | slow_hot | 1.770 | extracted |
-| nf_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at most 4.5 dB | 2.348 | 2.757 | slow_hot | 1.743 | extracted |
-| nf_typ_1g8 (stretch) | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise, at tt | at most 3 dB | 2.326 | 2.326 | tt | 0.674 | extracted |
-| nf_typ_1g9 (stretch) | high gain, 1.9 GHz band, at 1.9 GHz, at tt | at most 3 dB | 2.327 | 2.327 | tt | 0.673 | extracted |
-| nf_typ_2g1 (stretch) | high gain, 2.1 GHz band, at 2.1 GHz, at tt | at most 3 dB | 2.348 | 2.348 | tt | 0.652 | extracted |
-| imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.191 | 0.191 | tt | 0.309 | extracted |
-| p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -6.429 | -6.429 | tt | 13.57 | extracted |
-| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 2.431 | 0.238 | slow_hot | 10.24 | model |
-| power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 13.23 | 13.23 | tt | 2.771 | extracted |
-| stability | lowest Rollett K of the differential two-port from 0.1 to 10 GHz over every state of band0, band1 and lowgain | at least 1 | 1.281 | 1.244 | fast_hot | 0.244 | extracted |
-| startup | current of the input pair at the end of a 1 ms supply ramp from 0 V | at least 2 mA | 6.922 | 2.930 | slow_cold | 0.930 | extracted |
-| nf_flat | largest over the three band centres of the high-gain noise figure's spread over -40, 27 and 85 C, at the corner's process, supply, resistors and capacitors | at most 0.2 dB | 0.087 | 0.180 | fast_hot | 0.020 | extracted |
-| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.117 | 0.181 | slow_cold | 0.819 | model |
+| nf_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise | at most 4.5 dB | 2.377 | 2.772 | slow_hot | 1.728 | extracted |
+| nf_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at most 4.5 dB | 2.378 | 2.775 | slow_hot | 1.725 | extracted |
+| nf_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at most 4.5 dB | 2.400 | 2.804 | slow_hot | 1.696 | extracted |
+| nf_typ_1g8 (stretch) | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise, at tt | at most 3 dB | 2.377 | 2.377 | tt | 0.623 | extracted |
+| nf_typ_1g9 (stretch) | high gain, 1.9 GHz band, at 1.9 GHz, at tt | at most 3 dB | 2.378 | 2.378 | tt | 0.622 | extracted |
+| nf_typ_2g1 (stretch) | high gain, 2.1 GHz band, at 2.1 GHz, at tt | at most 3 dB | 2.400 | 2.400 | tt | 0.600 | extracted |
+| imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.201 | 0.201 | tt | 0.299 | extracted |
+| p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -6.112 | -6.112 | tt | 13.89 | extracted |
+| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 2.633 | 0.364 | slow_hot | 10.36 | model |
+| power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 12.62 | 12.62 | tt | 3.381 | extracted |
+| stability | lowest Rollett K of the differential two-port from 0.1 to 10 GHz over every state of band0, band1 and lowgain | at least 1 | 1.289 | 1.244 | fast_hot | 0.244 | extracted |
+| startup | current of the input pair at the end of a 1 ms supply ramp from 0 V | at least 2 mA | 6.571 | 2.726 | slow_cold | 0.726 | extracted |
+| nf_flat | largest over the three band centres of the high-gain noise figure's spread over -40, 27 and 85 C, at the corner's process, supply, resistors and capacitors | at most 0.2 dB | 0.029 | 0.156 | fast_hot | 0.044 | extracted |
+| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.104 | 0.236 | slow_cold | 0.764 | model |
 | open_pins | change of gain plus change of S11 at 2.1 GHz when the three control pins are left open, against band 00 in high gain | at most 0.1 dB | 0.000 | 0.000 | tt | 0.100 | extracted |
-| imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.191 | 0.238 | fast_hot | 0.262 | extracted |
-| servo_ramp | iref_a at the end of a 1 ms supply ramp from 0 V at 85 C over the same at -40 C, both in one run | at least 2.2 | 2.821 | 2.670 | slow_cold | 0.470 | extracted |
-| servo_settle | longest time for iref_a to come back within 1 % after the supply steps 1.62 to 1.98 to 1.62 V with 1 us edges | at most 10 us | 0.030 | 0.090 | slow_cold | 9.910 | extracted |
-| power_fast_hot | supply power of the whole IP at idle, taken from a transient, at fast_hot | at most 33 mW | not run | 32.65 | fast_hot | 0.349 | extracted |
-| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.50 | 13.72 | slow_cold | 3.722 | extracted |
+| imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.201 | 0.234 | fast_hot | 0.266 | extracted |
+| servo_ramp | iref_a at the end of a 1 ms supply ramp from 0 V at 85 C over the same at -40 C, both in one run | at least 2.2 | 2.972 | 2.752 | slow_cold | 0.552 | extracted |
+| servo_settle | longest time for iref_a to come back within 1 % after the supply steps 1.62 to 1.98 to 1.62 V with 1 us edges | at most 10 us | 0.000 | 0.000 | tt | 10.00 | extracted |
+| power_fast_hot | supply power of the whole IP at idle, taken from a transient, at fast_hot | at most 33 mW | not run | 32.72 | fast_hot | 0.285 | extracted |
+| main_population | lowest high-gain voltage gain of the three bands, every one of 30 mismatch samples | at least 10 dB | not run | 12.05 | slow_cold | 2.053 | extracted |
+| gain_1g8_population | high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.05 | slow_cold | 2.053 | extracted |
+| gain_1g9_population | high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.23 | slow_cold | 2.233 | extracted |
+| gain_2g1_population | high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.61 | slow_cold | 2.607 | extracted |
+| s11_1g8_population | differential S11, high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.420 | slow_cold | 2.420 | extracted |
+| s11_1g9_population | differential S11, high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.104 | slow_cold | 2.104 | extracted |
+| s11_2g1_population | differential S11, high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -8.666 | slow_cold | 1.666 | extracted |
+| power_population | supply power of the whole IP at idle, every one of 30 mismatch samples | at most 16 mW | 14.52 | 14.52 | tt | 1.482 | extracted |
+| nf_flat_population | largest spread of the high-gain noise figure over -40, 27 and 85 C, every one of 30 mismatch samples | at most 0.2 dB | 0.112 | 0.211 | fast_hot | -0.011 (unmet) | extracted |
+| iref_level | sigma over mean of iref_a at the corner's temperature, one bias copy at a fixed supply, 30 mismatch samples | at most 0.03 | not run | 0.022 | slow_cold, sigma/mean of 30 samples | 0.008 | extracted |
+| iref_ratio | sigma over mean of iref_a at 85 C over iref_a at -40 C, one bias copy at a fixed supply, 30 mismatch samples | at most 0.01 | not run | 0.006 | tt, sigma/mean of 30 samples | 0.004 | extracted |
+| pair_current | sigma over mean of the input pair's current from the coils' branch currents, 2.1 GHz band in high gain, 30 mismatch samples | at most 0.065 | not run | 0.058 | tt, sigma/mean of 30 samples | 0.007 | extracted |
+| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.20 | 13.22 | slow_cold | 3.218 | extracted |
 
-The last `signoff run signoff/rasband.toml` ended with the verdict PASS.
+The last `signoff run signoff/rasband.toml` ended with the verdict OPEN.
 
 ## Supply power and area
 
 | Mode | Power at tt (mW) | Power at fast_hot (mW) |
 | --- | --- | --- |
-| 1.8 GHz band, high gain | 13.23 | 32.65 |
-| 1.9 GHz band, high gain | 13.23 | 32.65 |
-| 2.1 GHz band, high gain | 13.23 | 32.65 |
-| 2.1 GHz band, low gain | 13.23 | 32.65 |
+| 1.8 GHz band, high gain | 12.62 | 32.72 |
+| 1.9 GHz band, high gain | 12.62 | 32.72 |
+| 2.1 GHz band, high gain | 12.62 | 32.72 |
+| 2.1 GHz band, low gain | 12.62 | 32.72 |
 
 Power is taken from a transient at tt (1.8 V, 27 C) and fast_hot (1.98 V, 85 C) (power bench, extracted core, `signoff run signoff/rasband.toml`). The drawn core measures 24,623 um² (`signoff run signoff/rasband_core.toml`). The bias block and the two coils are outside it.
+
+## Population
+
+Every row below is judged over the same 30 mismatch seeds at each corner named, and a seed is the same die at every corner. Each line gives the mean and the sigma of the figure over the seeds at one corner, and its worst seed. Sigma is the sample standard deviation (n - 1), as signoff takes it. The figures are read from the sample folders of the last sign-off run (`signoff run signoff/rasband.toml`) and checked against that run's values.csv, seed by seed where a row judges every seed and by the statistic otherwise.
+
+In the netlist column, "extracted" means the core's netlist extracted from its layout by the project, with the bias block as its schematic. The iref bench is marked "schematic" because it simulates no extracted netlist.
+
+The rows below must hold on every seed, and their worst seed is the one of least margin to the limit.
+
+| Row | Corner | Mean | Sigma | Worst seed | Limit | Seeds | Netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| imbalance | tt | 0.097 dB | 0.043 dB | 0.201 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | tt | 0.097 dB | 0.043 dB | 0.201 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | slow_cold | 0.103 dB | 0.049 dB | 0.222 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | slow_hot | 0.103 dB | 0.044 dB | 0.213 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | fast_cold | 0.096 dB | 0.043 dB | 0.206 dB, seed 20 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | fast_hot | 0.099 dB | 0.049 dB | 0.234 dB, seed 20 | at most 0.5 dB | all 30 hold | extracted |
+| main_population | slow_cold | 13.23 dB | 0.581 dB | 12.05 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| main_population | fast_cold | 14.92 dB | 0.385 dB | 14.14 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| gain_1g8_population | slow_cold | 13.23 dB | 0.581 dB | 12.05 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| gain_1g8_population | fast_cold | 14.92 dB | 0.385 dB | 14.14 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| gain_1g9_population | slow_cold | 13.41 dB | 0.582 dB | 12.23 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| gain_1g9_population | fast_cold | 15.70 dB | 0.384 dB | 14.91 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| gain_2g1_population | slow_cold | 13.79 dB | 0.585 dB | 12.61 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| gain_2g1_population | fast_cold | 16.83 dB | 0.382 dB | 16.05 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
+| s11_1g8_population | slow_cold | -11.06 dB | 0.844 dB | -9.420 dB, seed 12 | at most -7 dB | all 30 hold | extracted |
+| s11_1g8_population | fast_cold | -10.79 dB | 0.089 dB | -10.50 dB, seed 5 | at most -7 dB | all 30 hold | extracted |
+| s11_1g9_population | slow_cold | -10.69 dB | 0.816 dB | -9.104 dB, seed 12 | at most -7 dB | all 30 hold | extracted |
+| s11_1g9_population | fast_cold | -11.38 dB | 0.160 dB | -10.90 dB, seed 5 | at most -7 dB | all 30 hold | extracted |
+| s11_2g1_population | slow_cold | -10.24 dB | 0.806 dB | -8.666 dB, seed 12 | at most -7 dB | all 30 hold | extracted |
+| s11_2g1_population | fast_cold | -12.11 dB | 0.293 dB | -11.32 dB, seed 5 | at most -7 dB | all 30 hold | extracted |
+| power_population | tt | 12.67 mW | 0.688 mW | 14.52 mW, seed 5 | at most 16 mW | all 30 hold | extracted |
+| nf_flat_population | tt | 0.044 dB | 0.024 dB | 0.112 dB, seed 5 | at most 0.2 dB | all 30 hold | extracted |
+| nf_flat_population | slow_hot | 0.076 dB | 0.037 dB | 0.185 dB, seed 5 | at most 0.2 dB | all 30 hold | extracted |
+| nf_flat_population | fast_hot | 0.154 dB | 0.027 dB | 0.211 dB, seed 5 | at most 0.2 dB | 1 of 30 misses (seed 5) | extracted |
+
+The rows below bound a statistic of the seeds rather than each seed. Their mean, sigma and worst seed are those of the figure itself, and the worst seed is the one furthest from the mean.
+
+| Row | Figure | Corner | Mean | Sigma | Worst seed | Statistic | Bound | Result | Netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| iref_level | iref.iref_a_ua | tt | 89.81 uA | 1.736 uA | 94.35 uA, seed 23 | sigma/mean 0.0193 | at most 0.03 | holds | schematic |
+| iref_level | iref.iref_a_ua | slow_cold | 37.67 uA | 0.817 uA | 39.64 uA, seed 23 | sigma/mean 0.0217 | at most 0.03 | holds | schematic |
+| iref_level | iref.iref_a_ua | fast_hot | 207.56 uA | 4.172 uA | 218.71 uA, seed 23 | sigma/mean 0.0201 | at most 0.03 | holds | schematic |
+| iref_ratio | iref.iref_a_ratio | tt | 2.977 | 0.018 | 2.945, seed 17 | sigma/mean 0.00609 | at most 0.01 | holds | schematic |
+| iref_ratio | iref.iref_a_ratio | fast_hot | 3.119 | 0.018 | 3.082, seed 3 | sigma/mean 0.00587 | at most 0.01 | holds | schematic |
+| pair_current | power.pair_ma | tt | 6.601 mA | 0.381 mA | 7.624 mA, seed 5 | sigma/mean 0.0577 | at most 0.065 | holds | extracted |
+
+### Supply power at fast_hot
+
+The power_fast_hot row holds the nominal die at fast_hot to at most 33 mW. The same 30 seeds at fast_hot give the supply power below, from the power bench on the extracted core (`signoff sim signoff/rasband.toml power --corner fast_hot --samples 30 --out build/datasheet/power_population`). Of the 30 seeds, 11 draw more than the nominal die's limit.
+
+| Corner | Nominal die | Mean | Sigma | Worst seed | Limit on the nominal die |
+| --- | --- | --- | --- | --- | --- |
+| fast_hot | 32.72 mW | 32.76 mW | 1.238 mW | 36.21 mW, seed 5 | at most 33 mW |
 
 ## Temperature
 
@@ -121,15 +205,15 @@ The bias servo raises the pair's current with temperature so that the noise figu
 
 | Corner | Temperature (C) | Noise figure 1.8 / 1.9 / 2.1 GHz (dB) | Gain 1.8 / 1.9 / 2.1 GHz (dB) | Supply power (mW) |
 | --- | --- | --- | --- | --- |
-| tt | -40 | 2.296 / 2.298 / 2.321 | 14.82 / 15.35 / 16.05 | 7.400 |
-| tt | 27 | 2.326 / 2.327 / 2.348 | 16.50 / 17.03 / 17.82 | 13.23 |
-| tt | 85 | 2.383 / 2.384 / 2.405 | 17.27 / 17.81 / 18.66 | 19.80 |
-| slow_hot | -40 | 2.609 / 2.614 / 2.645 | 13.72 / 13.91 / 14.29 | 5.170 |
-| slow_hot | 27 | 2.651 / 2.654 / 2.683 | 15.22 / 15.52 / 16.09 | 8.991 |
-| slow_hot | 85 | 2.727 / 2.730 / 2.757 | 15.87 / 16.22 / 16.91 | 13.21 |
-| fast_hot | -40 | 1.932 / 1.930 / 1.942 | 15.03 / 15.80 / 16.93 | 11.25 |
-| fast_hot | 27 | 2.026 / 2.024 / 2.037 | 16.74 / 17.45 / 18.53 | 21.14 |
-| fast_hot | 85 | 2.109 / 2.108 / 2.122 | 17.44 / 18.10 / 19.13 | 32.65 |
+| tt | -40 | 2.348 / 2.350 / 2.373 | 14.53 / 15.06 / 15.76 | 7.113 |
+| tt | 27 | 2.377 / 2.378 / 2.400 | 16.20 / 16.73 / 17.53 | 12.62 |
+| tt | 85 | 2.372 / 2.373 / 2.393 | 17.32 / 17.86 / 18.71 | 20.02 |
+| slow_hot | -40 | 2.713 / 2.718 / 2.751 | 13.22 / 13.40 / 13.78 | 4.839 |
+| slow_hot | 27 | 2.725 / 2.729 / 2.758 | 14.86 / 15.15 / 15.72 | 8.516 |
+| slow_hot | 85 | 2.772 / 2.775 / 2.804 | 15.64 / 16.00 / 16.69 | 12.72 |
+| fast_hot | -40 | 1.946 / 1.944 / 1.956 | 14.93 / 15.70 / 16.84 | 11.09 |
+| fast_hot | 27 | 2.059 / 2.057 / 2.070 | 16.49 / 17.20 / 18.28 | 20.10 |
+| fast_hot | 85 | 2.100 / 2.099 / 2.112 | 17.47 / 18.13 / 19.16 | 32.72 |
 
 ![Noise figure, gain and supply power against temperature](plots/temperature.png)
 
@@ -141,13 +225,29 @@ Every device keeps its drain-source, gate-source and gate-drain voltage within 1
 
 | Corner | Largest input | Mode | Device | Largest voltage at -20 dBm (V) |
 | --- | --- | --- | --- | --- |
-| tt | -14.8 dBm | high_2g1 | cascode_n | 1.719 |
-| fast_cold | -17.6 dBm | low_2g1 | cascode_n | 1.886 |
-| fast_hot | -15.7 dBm | low_2g1 | cascode_n | 1.760 |
+| tt | -14.6 dBm | high_2g1 | cascode_n | 1.709 |
+| fast_cold | -17.6 dBm | low_2g1 | cascode_n | 1.885 |
+| fast_hot | -15.4 dBm | low_2g1 | cascode_n | 1.740 |
+
+## Compression
+
+The input 1 dB compression point at 2.1 GHz, in the 2.1 GHz band at high gain, is given as the available power of the 200 ohm source. The specification asks for at least -20 dBm at tt, and the point is least at slow_hot (-8.5 dBm).
+
+| Corner | Conditions | Input 1 dB compression (dBm) |
+| --- | --- | --- |
+| tt | tt, 1.8 V, nominal resistors and capacitors, 27 C | -6.1 |
+| slow_cold | ss, 1.62 V, high resistors and capacitors, -40 C | -5.3 |
+| slow_hot | ss, 1.62 V, high resistors and capacitors, 85 C | -8.5 |
+| fast_cold | ff, 1.98 V, low resistors and capacitors, -40 C | -3.4 |
+| fast_hot | ff, 1.98 V, low resistors and capacitors, 85 C | -5.1 |
+
+Each point comes from short transients at -30, -10, -6, -3 and 0 dBm on the extracted core (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), the gain at -30 dBm being the small-signal reference. The point is interpolated between the two steps that bracket it, with the loss of gain taken as linear in input power in mW, which is exact for a cubic.
+
+Note that every point lies above -17.6 dBm, the largest input that keeps every device within 1.98 V (Largest input).
 
 ## Curves
 
-Gain, S11 and noise figure come from the curves bench on the extracted core at tt, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). The compression curve and K come from the p1db and stability benches of the last sign-off run (`signoff run signoff/rasband.toml`), on the extracted core and with the mixer load. K is shown at tt, fast_cold and fast_hot.
+Gain, S11 and noise figure come from the curves bench on the extracted core at tt, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). The compression curves come from the p1db bench at tt, slow_cold, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), and K from the stability bench of the last sign-off run (`signoff run signoff/rasband.toml`), both on the extracted core and with the mixer load. K is shown at tt, fast_cold and fast_hot.
 
 ![High-gain and low-gain voltage gain of every band](plots/gain.png)
 
@@ -181,14 +281,14 @@ Every other figure of this datasheet holds with the mixer load of the benches (1
 
 | Pin state (band1 band0 lowgain) | File | Load in the file | Lowest K, file | Lowest K, mixer load | Centre (GHz) | S11 at the centre, file (dB) | S11 at the centre, mixer load added (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 2.1 GHz band, high gain (000) | rasband_2g1_high_tt.s2p | none | 1.186 | 1.281 | 2.1 | -10.96 | -11.56 |
-| 2.1 GHz band, low gain (001) | rasband_2g1_low_tt.s2p | none | 2.228 | 2.296 | 2.1 | -22.90 | -24.18 |
-| 1.9 GHz band, high gain (010) | rasband_1g9_high_tt.s2p | none | 1.197 | 1.316 | 1.9 | -11.86 | -12.50 |
-| 1.9 GHz band, low gain (011) | rasband_1g9_low_tt.s2p | none | 2.388 | 2.469 | 1.9 | -20.95 | -21.75 |
-| spare band (1.97 GHz), high gain (100) | rasband_spare_high_tt.s2p | none | 1.192 | 1.300 | 1.97 | -11.73 | -12.41 |
-| spare band (1.97 GHz), low gain (101) | rasband_spare_low_tt.s2p | none | 2.317 | 2.393 | 1.97 | -20.83 | -21.67 |
-| 1.8 GHz band, high gain (110) | rasband_1g8_high_tt.s2p | none | 1.203 | 1.336 | 1.8 | -12.38 | -13.07 |
-| 1.8 GHz band, low gain (111) | rasband_1g8_low_tt.s2p | none | 2.474 | 2.569 | 1.8 | -19.10 | -19.65 |
+| 2.1 GHz band, high gain (000) | rasband_2g1_high_tt.s2p | none | 1.193 | 1.289 | 2.1 | -10.54 | -11.10 |
+| 2.1 GHz band, low gain (001) | rasband_2g1_low_tt.s2p | none | 2.236 | 2.304 | 2.1 | -21.79 | -22.85 |
+| 1.9 GHz band, high gain (010) | rasband_1g9_high_tt.s2p | none | 1.204 | 1.325 | 1.9 | -11.40 | -12.00 |
+| 1.9 GHz band, low gain (011) | rasband_1g9_low_tt.s2p | none | 2.397 | 2.478 | 1.9 | -20.13 | -20.85 |
+| spare band (1.97 GHz), high gain (100) | rasband_spare_high_tt.s2p | none | 1.199 | 1.309 | 1.97 | -11.27 | -11.91 |
+| spare band (1.97 GHz), low gain (101) | rasband_spare_low_tt.s2p | none | 2.326 | 2.403 | 1.97 | -20.13 | -20.92 |
+| 1.8 GHz band, high gain (110) | rasband_1g8_high_tt.s2p | none | 1.210 | 1.346 | 1.8 | -11.90 | -12.54 |
+| 1.8 GHz band, low gain (111) | rasband_1g8_low_tt.s2p | none | 2.484 | 2.579 | 1.8 | -18.46 | -18.98 |
 
 ## Model
 
@@ -198,35 +298,35 @@ The model is fitted at every corner to the transistors (extracted core) by least
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| rin | ohm | 119 | 183 | 155 | 98.4 | 84.2 |
-| cin | F | 3.98e-13 | 4.04e-13 | 3.99e-13 | 3.98e-13 | 4.04e-13 |
-| gm | S | 0.0388 | 0.0242 | 0.0387 | 0.0357 | 0.0578 |
-| g3 | A/V^3 | 0.252 | 0.0981 | 0.331 | 0.082 | 0.354 |
+| rin | ohm | 123 | 192 | 158 | 99.4 | 83.9 |
+| cin | F | 3.98e-13 | 4.04e-13 | 3.99e-13 | 3.99e-13 | 4.04e-13 |
+| gm | S | 0.0375 | 0.0229 | 0.0377 | 0.0353 | 0.058 |
+| g3 | A/V^3 | 0.226 | 0.0775 | 0.309 | 0.0769 | 0.355 |
 | rcoil | ohm | 18.7 | 15.1 | 19.5 | 18.3 | 20.3 |
-| c_2g1 | F | 9.77e-13 | 1.09e-12 | 1.07e-12 | 8.85e-13 | 8.93e-13 |
-| g_2g1 | S | 0.000283 | 0.000219 | 0.000207 | 0.000354 | 0.000916 |
-| c_1g9 | F | 1.13e-12 | 1.28e-12 | 1.25e-12 | 1.02e-12 | 1.03e-12 |
-| g_1g9 | S | 8.13e-05 | 1.87e-05 | 4.04e-05 | 0.000124 | 0.000757 |
-| c_1g8 | F | 1.22e-12 | 1.38e-12 | 1.36e-12 | 1.09e-12 | 1.1e-12 |
-| g_1g8 | S | 0 | 0 | 0 | 0 | 0.000665 |
-| c_spare | F | 1.07e-12 | 1.2e-12 | 1.17e-12 | 9.6e-13 | 9.68e-13 |
-| g_spare | S | 0.000166 | 0.000103 | 0.000108 | 0.000222 | 0.000823 |
+| c_2g1 | F | 9.78e-13 | 1.09e-12 | 1.07e-12 | 8.85e-13 | 8.94e-13 |
+| g_2g1 | S | 0.000278 | 0.000209 | 0.000203 | 0.000353 | 0.000915 |
+| c_1g9 | F | 1.14e-12 | 1.28e-12 | 1.25e-12 | 1.02e-12 | 1.03e-12 |
+| g_1g9 | S | 7.63e-05 | 8.57e-06 | 3.6e-05 | 0.000122 | 0.000756 |
+| c_1g8 | F | 1.22e-12 | 1.39e-12 | 1.36e-12 | 1.09e-12 | 1.1e-12 |
+| g_1g8 | S | 0 | 0 | 0 | 0 | 0.000664 |
+| c_spare | F | 1.07e-12 | 1.2e-12 | 1.17e-12 | 9.6e-13 | 9.69e-13 |
+| g_spare | S | 0.00016 | 9.34e-05 | 0.000104 | 0.000221 | 0.000822 |
 | ratio_high |  | 0.667 | 0.691 | 0.69 | 0.641 | 0.641 |
-| ratio_low |  | 0.222 | 0.227 | 0.24 | 0.217 | 0.219 |
-| vnoise | V/sqrt(Hz) | 9.3e-10 | 1.04e-09 | 1.05e-09 | 8.11e-10 | 8.31e-10 |
-| inoise | A/sqrt(Hz) | 3.09e-12 | 1.69e-12 | 2.69e-12 | 3.27e-12 | 4.09e-12 |
+| ratio_low |  | 0.222 | 0.226 | 0.24 | 0.217 | 0.219 |
+| vnoise | V/sqrt(Hz) | 9.46e-10 | 1.07e-09 | 1.06e-09 | 8.16e-10 | 8.28e-10 |
+| inoise | A/sqrt(Hz) | 3.05e-12 | 1.54e-12 | 2.64e-12 | 3.26e-12 | 4.1e-12 |
 
 Model against transistors, each fitted at its own corner:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
-| Largest peak-gain error over the three bands (dB) | 0.117 | 0.181 | 0.115 | 0.068 | 0.080 |
-| Low-gain peak error (dB) | 0.160 | 0.327 | 0.354 | 0.056 | 0.133 |
-| IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm) | 2.431 | 3.020 | 0.238 | 7.771 | 4.179 |
-| Noise figure at 2.1 GHz, transistors (dB) | 2.348 | 2.645 | 2.757 | 1.942 | 2.122 |
-| Noise figure at 2.1 GHz, model (dB) | 2.274 | 2.553 | 2.662 | 1.887 | 2.065 |
-| Gain lost at -4 dBm against -30 dBm, transistors (dB) | 2.430 | 2.262 | 3.992 | 0.679 | 1.561 |
-| Gain lost at -4 dBm against -30 dBm, model (dB) | 2.197 | 1.888 | 3.961 | 0.593 | 1.414 |
+| Largest peak-gain error over the three bands (dB) | 0.104 | 0.236 | 0.121 | 0.073 | 0.079 |
+| Low-gain peak error (dB) | 0.168 | 0.344 | 0.360 | 0.060 | 0.133 |
+| IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm) | 2.633 | 3.673 | 0.364 | 7.959 | 4.198 |
+| Noise figure at 2.1 GHz, transistors (dB) | 2.400 | 2.751 | 2.804 | 1.956 | 2.112 |
+| Noise figure at 2.1 GHz, model (dB) | 2.325 | 2.654 | 2.694 | 1.903 | 2.057 |
+| Gain lost at -4 dBm against -30 dBm, transistors (dB) | 2.324 | 2.011 | 3.880 | 0.652 | 1.550 |
+| Gain lost at -4 dBm against -30 dBm, model (dB) | 2.086 | 1.601 | 3.822 | 0.567 | 1.407 |
 
 The cubic term is fitted to the compression steps, where the transistors clip harder than a cubic, so the model's IIP3 is an estimate of the strong-signal behaviour. The two-tone record below gives the transistors' own intercept at small signals.
 
@@ -248,4 +348,4 @@ The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/two
 
 IIP3 is 5.05 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 42.0 dB above the largest level in the bins of the 9th to 15th order products (-167.1 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 2.43 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.62 dB below the transistors.
+The fitted model gives an IIP3 of 2.63 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.42 dB below the transistors.
