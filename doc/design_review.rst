@@ -418,7 +418,9 @@ the core extracted with the derived deck and the bias as its schematic, from
      - budgets
      - The iref figures come from a one-copy deck at three temperatures and
        the pair current from the power bench.
-     - The clean-clone CI time in the closing note of this work.
+     - .ci/run on a clean clone with an empty HOME: 8 min 11 s on 8 cores,
+       of which the population's 30 seeds took ac 40 s (60 runs), iref 22 s
+       (90), noise_temperature 64 s (90) and power 100 s (30) of wall time.
    * - Q5
      - The model's intercept row could not fail, and its input resistance
        could not be fitted.
