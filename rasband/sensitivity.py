@@ -137,12 +137,12 @@ def currents(log: str, count: int, where: Path) -> dict[tuple[int, int], float]:
 
 def shares(found: list[Group], current: dict[tuple[int, int], float]) -> list[tuple[str, float, float, float]]:
     """Each group's part of the spread of iref_a at 27 C and -40 C and of its 85 over -40 C ratio, in percent."""
+    nominal_ratio = current[(85, 0)] / current[(-40, 0)]
     result = []
     for k, group in enumerate(found, start=1):
         weight = group.unit_sigma() * math.sqrt(group.units)
         room = 100 * (current[(27, k)] / current[(27, 0)] - 1) * weight
         cold = 100 * (current[(-40, k)] / current[(-40, 0)] - 1) * weight
-        nominal_ratio = current[(85, 0)] / current[(-40, 0)]
         ratio = 100 * ((current[(85, k)] / current[(-40, k)]) / nominal_ratio - 1) * weight
         result.append((group.name, room, cold, ratio))
     return result
