@@ -8,6 +8,9 @@ MAGICRC := $(KIT_MAGIC)/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CORE_GDS := build/layout/rasband_core.gds
 CORE_NETLIST := build/layout/rasband_core.spice
+BIAS_GDS := build/layout/rasband_bias.gds
+BIAS_NETLIST := build/layout/rasband_bias.spice
+BIAS_CONFIG := signoff/rasband_bias.toml
 MIM_TECH := build/layout/sky130A_mim.tech
 
 .PHONY: typ corners test check layout layout-png extract crossings model model-tt datasheet twotone FORCE
@@ -30,47 +33,50 @@ corners: $(SETUP) layout
 	signoff sim $(CONFIG) power --corner $$corners --samples 0 --out build/corners_power; \
 	$(PYTHON) -m rasband.table build/corners/spec build/corners_power/spec && exit $$status
 
-test: $(SETUP)
+test: $(SETUP) layout
 	$(PYTHON) -m pytest -q tests
 
 # the tt fit is made first, because the rebuilt check compares it
 check: test model-tt
 	signoff run $(CORE_CONFIG)
+	signoff run $(BIAS_CONFIG)
 	signoff run $(CONFIG)
 
-# the core is redrawn on every call, and its netlist extracted again with the
-# derived deck, so a patched layout never meets an old netlist
-layout: $(CORE_NETLIST)
+# both drawn cells are redrawn on every call, and their netlists extracted again
+# with the derived deck, so a patched layout never meets an old netlist
+layout: $(CORE_NETLIST) $(BIAS_NETLIST)
 
 # Magic exits 0 when the kit's generators are missing, so the draft GDS is the
 # only sign that the script ran to its end
-$(CORE_GDS): FORCE
+$(CORE_GDS) $(BIAS_GDS): build/layout/%.gds: FORCE
 	@test -f $(MAGICRC) || { echo "make layout: no sky130A kit at $(PDK_ROOT)/sky130A (looked for $(MAGICRC)); set PDK_ROOT" >&2; exit 1; }
 	mkdir -p $(@D)
-	rm -f $(@D)/rasband_core.draft.gds
-	$(MAGIC) layout/rasband_core.tcl < /dev/null
-	@test -s $(@D)/rasband_core.draft.gds || { rm -f $@ $(CORE_NETLIST); echo "make layout: Magic wrote no GDS of rasband_core with the kit at $(PDK_ROOT)/sky130A (rc file $(MAGICRC))" >&2; exit 1; }
-	mv -f $(@D)/rasband_core.draft.gds $@
+	rm -f $(@D)/$*.draft.gds
+	$(MAGIC) layout/$*.tcl < /dev/null
+	@test -s $(@D)/$*.draft.gds || { rm -f $@ $(@D)/$*.spice; echo "make layout: Magic wrote no GDS of $* with the kit at $(PDK_ROOT)/sky130A (rc file $(MAGICRC))" >&2; exit 1; }
+	mv -f $(@D)/$*.draft.gds $@
 
 # the kit's deck with only the MIM plane moved between metal3 and metal4
 $(MIM_TECH): $(KIT_MAGIC)/sky130A.tech layout/derive_deck.py
 	mkdir -p $(@D)
 	$(PYTHON) layout/derive_deck.py $< $@
 
-$(CORE_NETLIST): $(CORE_GDS) $(MIM_TECH) layout/extract_core.tcl spice/rasband_core.spice
-	rm -f $(@D)/rasband_core.draft.spice
-	$(MAGIC) layout/extract_core.tcl < /dev/null
-	@test -s $(@D)/rasband_core.draft.spice || { rm -f $@; echo "make layout: Magic extracted no netlist of rasband_core with the kit at $(PDK_ROOT)/sky130A" >&2; exit 1; }
-	mv -f $(@D)/rasband_core.draft.spice $@
+$(CORE_NETLIST) $(BIAS_NETLIST): build/layout/%.spice: build/layout/%.gds $(MIM_TECH) layout/extract.tcl spice/%.spice
+	rm -f $(@D)/$*.draft.spice
+	CELL=$* $(MAGIC) layout/extract.tcl < /dev/null
+	@test -s $(@D)/$*.draft.spice || { rm -f $@; echo "make layout: Magic extracted no netlist of $* with the kit at $(PDK_ROOT)/sky130A" >&2; exit 1; }
+	mv -f $(@D)/$*.draft.spice $@
 
 FORCE:
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/rasband_core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BIAS_GDS) doc/rasband_bias_layout.png
 
-# ac and noise at tt on the extracted core
+# ac and noise at tt on both extracted blocks
 extract: $(SETUP) layout
 	signoff extract $(CORE_CONFIG) rasband_core
+	signoff extract $(BIAS_CONFIG) rasband_bias
 	signoff sim $(CONFIG) ac noise --corner tt --out build/extract
 
 # signoff sim exits non-zero on a missed row, so the page is written first and

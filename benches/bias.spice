@@ -2,6 +2,8 @@ rasband_bias block bench: outputs into stand-ins for the lna loads, fixed supply
 
 * every figure is an average over the last 50 us of one transient, because an
 * operating point can leave the loop in its zero-current state
+* the 1 us step limit follows the bias loop, as in the startup bench. At 10 ns
+* the extracted block took nine minutes a corner and gave the same figures
 
 * copy 1: fixed supply
 vs1 vdd1 0 dc {vdd}
@@ -33,7 +35,7 @@ vb3 ob3 0 dc {vdd-0.3}
 .control
 set num_threads=1
 save i(vm1) i(va1) i(vb1) v(vc1) v(ob1) v(xb1.st) i(vm2) i(va2) i(vb2) v(xb2.st) i(va3) i(vb3)
-tran 10n 1.2m 0 10n
+tran 1u 1.2m 0 1u
 meas tran m_ia1 avg i(va1) from=1.15m to=1.2m
 meas tran m_ib1 avg i(vb1) from=1.15m to=1.2m
 meas tran m_is1 avg i(vm1) from=1.15m to=1.2m

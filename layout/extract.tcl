@@ -1,8 +1,10 @@
-set work_dir [file normalize build/layout/extract]
+# the cell comes from the environment, because Magic passes a script no arguments
+set cell $env(CELL)
+set work_dir [file normalize build/layout/extract_$cell]
 set tech_file [file normalize build/layout/sky130A_mim.tech]
-set gds_file [file normalize build/layout/rasband_core.gds]
-set netlist [file normalize build/layout/rasband_core.draft.spice]
-set schematic [file normalize spice/rasband_core.spice]
+set gds_file [file normalize build/layout/$cell.gds]
+set netlist [file normalize build/layout/$cell.draft.spice]
+set schematic [file normalize spice/$cell.spice]
 
 # the derived deck replaces the kit's one that the rc file loaded
 tech load $tech_file
@@ -17,14 +19,14 @@ drc off
 
 # flat, as the sign-off extracts it, under the schematic's name
 gds read $gds_file
-if {[cellname list exists rasband_core] eq 0} {
-    error "$gds_file holds no rasband_core"
+if {[cellname list exists $cell] eq 0} {
+    error "$gds_file holds no $cell"
 }
-cellname rename rasband_core rasband_drawn
-load rasband_drawn
+cellname rename $cell ${cell}_drawn
+load ${cell}_drawn
 select top cell
-flatten rasband_core
-load rasband_core
+flatten $cell
+load $cell
 select top cell
 
 # capacitance only
@@ -40,14 +42,14 @@ ext2spice hierarchy off
 ext2spice scale off
 ext2spice cthresh 0
 ext2spice subcircuit top on
-ext2spice -o rasband_core.spice
+ext2spice -o $cell.spice
 
 # ports in the schematic's order
-proc subckt_ports {lines} {
+proc subckt_ports {cell lines} {
     set words {}
     set inside 0
     foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+rasband_core\s} $line]} {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
             set inside 1
             set words [lrange $line 2 end]
         } elseif {$inside && [string match +* $line]} {
@@ -60,12 +62,12 @@ proc subckt_ports {lines} {
 }
 
 set handle [open $schematic]
-set order [subckt_ports [split [read $handle] \n]]
+set order [subckt_ports $cell [split [read $handle] \n]]
 close $handle
-set handle [open rasband_core.spice]
+set handle [open $cell.spice]
 set lines [split [read $handle] \n]
 close $handle
-set found [subckt_ports $lines]
+set found [subckt_ports $cell $lines]
 if {[lsort $found] ne [lsort $order]} {
     error "extracted ports ($found) are not the schematic's ($order)"
 }
@@ -73,9 +75,9 @@ if {[lsort $found] ne [lsort $order]} {
 set text {}
 set inside 0
 foreach line $lines {
-    if {[regexp -nocase {^\.subckt\s+rasband_core\s} $line]} {
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
         set inside 1
-        lappend text ".subckt rasband_core $order"
+        lappend text ".subckt $cell $order"
     } elseif {$inside && [string match +* $line]} {
         continue
     } else {

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -64,3 +65,89 @@ def test_kit_without_generators_is_named(tree, tmp_path):
     assert f"{kit}/sky130A" in result.stderr
     assert not (tree / "build/layout/rasband_core.gds").exists()
     assert not (tree / "build/layout/rasband_core.spice").exists()
+
+
+# matched groups of each drawn cell, a group being the transistors of one model
+# with one gate net and one pair of source and drain nets
+MATCHED = {
+    "rasband_core": [
+        [
+            ("nfet", "inp", {"vss", "*"}),
+            ("nfet", "inn", {"vss", "*"}),
+            ("nfet", "iref_a", {"vss", "*"}),
+        ],
+    ],
+    "rasband_bias": [
+        [("nfet", "vn", {"vn", "vss"}), ("nfet", "vn", {"vp", "ns"})],
+        [
+            ("pfet", "vp", {"vdd", "vn"}),
+            ("pfet", "vp", {"vdd", "vp"}),
+            ("pfet", "vp", {"vdd", "iref_b"}),
+            ("pfet", "vp", {"vdd", "g"}),
+        ],
+        [
+            ("nfet", "g", {"vss", "g"}),
+            ("nfet", "g1", {"vss", "d1c"}),
+            ("nfet", "g2", {"vss", "doc"}),
+            ("nfet", "g", {"vss", "g2c"}),
+        ],
+        [("pfet", "d1", {"vdd", "d1"}), ("pfet", "d1", {"vdd", "g2"})],
+        [("pfet", "do", {"vdd", "do"}), ("pfet", "do", {"vdd", "iref_a"})],
+    ],
+}
+
+DEVICE = re.compile(r'^device msubckt sky130_fd_pr__(nfet|pfet)_01v8 (-?\d+) (-?\d+) -?\d+ -?\d+ (.*)$')
+
+
+def transistors(cell):
+    """Every transistor of the cell's derived extraction: model, gate, other nets, centre, area."""
+    path = ROOT / "build/layout" / f"extract_{cell}" / f"{cell}.ext"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make layout writes it")
+    found = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("device msubckt"):
+            continue
+        match = DEVICE.match(line)
+        sizes = dict(re.findall(r"\b([lw])=(\d+)", line))
+        nets = re.findall(r'"([^"]*)"', line)
+        if match is None or set(sizes) != {"l", "w"} or len(nets) != 4:
+            pytest.fail(f"{path}: unread device line: {line}")
+        model, x, y = match[1], int(match[2]), int(match[3])
+        length, width = int(sizes["l"]), int(sizes["w"])
+        # the record's point is the channel's lower left corner, fingers running north
+        centre = (x + length / 2.0, y + width / 2.0)
+        found.append((model, nets[1], frozenset(nets[2:]), centre, length * width))
+    return found
+
+
+def member(device, group):
+    model, gate, others, _, _ = device
+    group_model, group_gate, group_others = group
+    if model != group_model or gate != group_gate:
+        return False
+    wanted = set(group_others)
+    if "*" in wanted:
+        return (wanted - {"*"}) <= others and len(others) == 2
+    return others == wanted
+
+
+@pytest.mark.parametrize("cell", sorted(MATCHED))
+def test_matched_groups_share_a_centroid(cell):
+    devices = transistors(cell)
+    for groups in MATCHED[cell]:
+        centroids = []
+        for group in groups:
+            members = [device for device in devices if member(device, group)]
+            assert members, f"{cell}: no transistor of group {group}"
+            area = sum(device[4] for device in members)
+            centroids.append(tuple(
+                sum(device[3][axis] * device[4] for device in members) / area for axis in (0, 1)
+            ))
+        # one extraction unit of 5 nm, the layout grid
+        reference = centroids[0]
+        for group, centroid in zip(groups, centroids):
+            assert abs(centroid[0] - reference[0]) <= 1 and abs(centroid[1] - reference[1]) <= 1, (
+                f"{cell}: group {group} is centred at {centroid}, its partner {groups[0]} at {reference} "
+                "(units of 5 nm)"
+            )
