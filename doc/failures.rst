@@ -292,3 +292,36 @@ the drawn core sets, not the servo, whose ratio of iref_a varies by 0.6 %. A
 steeper law (0.119 dB nominal) widened the seeds' spread and left the worst
 at 0.213 dB, and 0.7 % more current at fast_hot left it at 0.211 dB while
 drawing 33.001 mW. The row stands unmet in signoff/pending.
+
+A MIM plate strip that carries metal4
+-------------------------------------
+
+The first drawing of rasband_bias ran the top plate of xc1 east on metal4
+across the bottom plate's contact strip, which the kit's MIM generator
+covers with metal4 too. LVS found vp shorted to vdd, with the MIM's plates
+on one net. The top plate now leaves to the north, clear of the strip.
+
+A dummy's gate carried across the row
+-------------------------------------
+
+A dummy unit in the middle of the pfet output row had its gate bar joined to
+the nearest side of the tap ring, and that bar crossed the gate bars of the
+m12, m13 and m5 units, so LVS found d1 and do on vdd. The output row keeps
+dummies at its ends only.
+
+Rows too long for the latch-up rules
+------------------------------------
+
+With a tap ring around each cluster alone, the middle units of the servo
+array and of the pfet mirror lay more than 15 um from a tap, and Magic's
+rules LU.2 and LU.3 failed at 85 places. Every cluster now has a tap line
+between each pair of rows.
+
+A 10 ns step on the extracted bias
+----------------------------------
+
+The bias bench's 1 ms ramp at a 10 ns step took nine minutes a corner on
+the extracted bias, against two on its schematic, because the block grew
+from about 75 devices to 218 fingers and 220 capacitors. A 1 us step, which
+the startup bench already uses for the same loop, gave the same figures to
+six digits in 15 s.

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "rasband.toml"
 MAIN_RUN = "signoff run signoff/rasband.toml"
 CORE_RUN = "signoff run signoff/rasband_core.toml"
+BIAS_RUN = "signoff run signoff/rasband_bias.toml"
 MODEL_RUN = "signoff sim signoff/rasband.toml model --out build/model/run"
 VIEWS_RUN = "signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views"
 STRESS_RUN = "signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress"
@@ -166,12 +167,20 @@ def run_figures(folder: Path) -> dict[str, float]:
     return found
 
 
+# the blocks that are drawn; the coils alone stay lumped models
+DRAWN = ("rasband_core", "rasband_bias")
+
+
 def extracted(folder: Path) -> str | None:
-    """Who extracted the core of a run, or None where it ran as its schematic."""
+    """Who extracted the drawn blocks of a run, or None where any of them ran as its schematic."""
     cells = folder / "cells.spice"
     if not cells.exists():
         return None
-    return netlist_sources(cells.read_text(errors="replace")).get("rasband_core")
+    sources = netlist_sources(cells.read_text(errors="replace"))
+    found = {sources[cell] for cell in DRAWN if cell in sources}
+    if not found or None in found:
+        return None
+    return " and ".join(sorted(found))
 
 
 def pending_rows(path: Path) -> dict[str, str]:
@@ -210,7 +219,7 @@ def spec_section(args, lines):
         values.update(read_values(core_values))
     model_values = read_values(args.model / "spec" / "values.csv")
     pending = pending_rows(ROOT / "signoff" / "pending")
-    core_extracted = extracted(args.signoff / "rasband" / "spec" / "ac" / "tt")
+    blocks_extracted = extracted(args.signoff / "rasband" / "spec" / "ac" / "tt")
 
     lines += [
         "## Specification",
@@ -222,18 +231,18 @@ def spec_section(args, lines):
         f"(`{MODEL_RUN}`). Stretch rows are marked, and gate nothing.",
         "",
     ]
-    if core_extracted:
+    if blocks_extracted:
         lines += [
-            "The netlist column gives what was simulated. \"Extracted\" is the core's netlist extracted from "
-            f"its layout by {core_extracted}, with the bias block as its schematic, because the bias block is not "
-            "drawn. signoff's own table labels such rows \"schematic\" for that reason.",
+            "The netlist column gives what was simulated. \"Extracted\" means that both drawn blocks, "
+            f"rasband_core and rasband_bias, were simulated as extracted from their layouts by {blocks_extracted}, "
+            "with the coils as lumped models.",
             "",
         ]
     body = []
     for row in rows:
         source = values if row.name in values else model_values
         by_corner = source.get(row.name)
-        label = "model" if row.figure.startswith("model.") else ("extracted" if core_extracted else "schematic")
+        label = "model" if row.figure.startswith("model.") else ("extracted" if blocks_extracted else "schematic")
         name = row.name + (" (stretch)" if row.stretch else "")
         if not by_corner:
             reason = pending.get(row.name, "no value in the last runs")
@@ -356,7 +365,7 @@ def pins_section(args, lines):
         "The control pins drive the switch gates through resistors, with no logic and no hysteresis, so their "
         "levels move with the supply. A pin reads low below its low level and high above its high level. Each level "
         "below holds at every corner of its supply, in volts and as a fraction of that supply, and is rounded "
-        "toward the side that holds. The levels come from the levels bench on the extracted core at "
+        "toward the side that holds. The levels come from the levels bench on the extracted blocks at "
         f"{sentence_list(list(found))} (`{VIEWS_RUN}`).",
         "",
     ]
@@ -448,18 +457,26 @@ def power_area_section(args, values, lines):
         ("1.8 GHz band, high gain", "1g8"), ("1.9 GHz band, high gain", "1g9"),
         ("2.1 GHz band, high gain", "2g1"), ("2.1 GHz band, low gain", "low"))]
     lines += table(["Mode"] + [f"Power at {name} (mW)" for name in power], body)
-    report = args.signoff / "rasband_core" / "report.json"
-    area = json.loads(report.read_text()).get("figures", {}).get("rasband_core.area_um2") if report.exists() else None
-    if area is None:
-        raise DatasheetError(f"{report}: no core area; run {CORE_RUN}")
+    areas = {}
+    for cell, run in (("rasband_core", CORE_RUN), ("rasband_bias", BIAS_RUN)):
+        report = args.signoff / cell / "report.json"
+        area = json.loads(report.read_text()).get("figures", {}).get(f"{cell}.area_um2") if report.exists() else None
+        if area is None:
+            raise DatasheetError(f"{report}: no area of {cell}; run {run}")
+        areas[cell] = area
     conditions = [f"{name} ({corners[name]['vdd']:g} V, {corners[name]['temp']:g} C)" for name in power]
     lines += [
         "",
-        f"Power is taken from a transient at {sentence_list(conditions)} (power bench, extracted core, "
-        f"`{MAIN_RUN}`). The drawn core measures {area:,.0f} um² (`{CORE_RUN}`). The bias block and the "
-        "two coils are outside it.",
+        f"Power is taken from a transient at {sentence_list(conditions)} (power bench, extracted blocks, "
+        f"`{MAIN_RUN}`).",
         "",
     ]
+    lines += table(["Drawn block", "Area (um²)", "Run"], [
+        ["rasband_core", f"{areas['rasband_core']:,.0f}", f"`{CORE_RUN}`"],
+        ["rasband_bias", f"{areas['rasband_bias']:,.0f}", f"`{BIAS_RUN}`"],
+        ["Both", f"{areas['rasband_core'] + areas['rasband_bias']:,.0f}", ""],
+    ])
+    lines += ["", "The two coils and the routing between the blocks and to the pins are not drawn.", ""]
 
 
 # suffix of a figure's name and its unit, longest first
@@ -549,7 +566,7 @@ class SampleRuns:
         return value
 
     def netlist(self, bench: str, corner: str, seeds: range) -> str | None:
-        """Who extracted the core in every sample folder, or None where each ran without an extracted core."""
+        """Who extracted the drawn blocks in every sample folder, or None where each ran without them."""
         sources = set()
         for seed in seeds:
             cells = self.folder(bench, corner, seed) / "cells.spice"
@@ -671,8 +688,8 @@ def population_section(args, lines, rows: list[Row] | None = None):
     sources = {spread.netlist for spread in spreads if spread.netlist}
     if sources:
         plain = sorted({spread.row.figure.split(".")[0] for spread in spreads if not spread.netlist})
-        sentence = (f"In the netlist column, \"extracted\" means the core's netlist extracted from its layout by "
-                    f"{sentence_list(sorted(sources))}, with the bias block as its schematic.")
+        sentence = (f"In the netlist column, \"extracted\" means that both drawn blocks were simulated as "
+                    f"extracted from their layouts by {sentence_list(sorted(sources))}.")
         if len(plain) == 1:
             sentence += f" The {plain[0]} bench is marked \"schematic\" because it simulates no extracted netlist."
         elif plain:
@@ -751,7 +768,7 @@ def power_population_section(args, rows: list[Row], lines):
         "",
         f"The {nominal.name} row holds the nominal die at {corner} to {nominal.limit}. The same {len(values)} seeds "
         f"at {corner} give the supply power below, from the {bench} bench on the "
-        f"{'extracted core' if spread.netlist else 'schematic'} (`{POWER_POPULATION_RUN}`). {verdict}",
+        f"{'extracted blocks' if spread.netlist else 'schematic'} (`{POWER_POPULATION_RUN}`). {verdict}",
         "",
     ]
     lines += table(["Corner", "Nominal die", "Mean", "Sigma", "Worst seed", "Limit on the nominal die"], [[
@@ -808,7 +825,7 @@ def compression_section(args, lines, largest_input: float):
     netlists = {extracted(args.p1db / "spec" / "p1db" / name) for name in points}
     if len(netlists) > 1:
         raise DatasheetError(f"{args.p1db}: the p1db runs did not all simulate the same netlist")
-    netlist = "the schematic" if netlists == {None} else "the extracted core"
+    netlist = "the schematic" if netlists == {None} else "the extracted blocks"
     rows = [row for row in read_rows(CONFIG) if row.name == "p1db"]
     if len(rows) != 1:
         raise DatasheetError(f"{CONFIG}: no single row p1db")
@@ -866,7 +883,7 @@ def model_section(args, lines):
         "capacitive divider given as a ratio for each gain, and white input-referred noise. The output is "
         "ideal, so the model holds for the load above.",
         "",
-        "The model is fitted at every corner to the transistors (extracted core) by least squares on the ac "
+        "The model is fitted at every corner to the transistors (extracted blocks) by least squares on the ac "
         "sweeps of every band in high gain and of low gain, .noise at the band centres from a 200 and an "
         "800 ohm source, and the five compression steps at 2.1 GHz. The fitted model is then simulated "
         f"over the same sweeps (`{MODEL_RUN}`).",
@@ -968,7 +985,7 @@ def sparams_section(args, lines):
         "## S-parameters",
         "",
         f"`make datasheet` writes Touchstone files of every pin state at {corner} into {shown(args.touchstone)}/, one "
-        f"rasband_<band>_<gain>_{corner}.s2p a state (sparams bench on the extracted core, `{VIEWS_RUN}`). "
+        f"rasband_<band>_<gain>_{corner}.s2p a state (sparams bench on the extracted blocks, `{VIEWS_RUN}`). "
         "Port 1 is the differential match input and port 2 the differential output pins, both referred to "
         "200 ohm. Each file names the load on its outputs in a comment line that starts with 'output load', "
         "and the table below repeats it. The files are not kept in the repository.",
@@ -1019,7 +1036,7 @@ def temperature_section(args, lines):
         "-40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run "
         f"(`{MAIN_RUN}`), which checks in the run's log that every analysis ran at its temperature. Gain and "
         f"supply power come from the ac and power benches run at each temperature (`{TEMPERATURE_RUN}`). "
-        "Both are on the extracted core, and the supply power is that of the mode that draws most.",
+        "Both are on the extracted blocks, and the supply power is that of the mode that draws most.",
         "",
     ]
     lines += table(["Corner", "Temperature (C)", "Noise figure 1.8 / 1.9 / 2.1 GHz (dB)",
@@ -1038,18 +1055,21 @@ def plots_section(args, lines):
     stability = plot_corners(args.plots / "stability.png")
     lines += ["## Curves", ""]
     lines += [
-        f"Gain, S11 and noise figure come from the curves bench on the extracted core at {sentence_list(curves)} "
+        f"Gain, S11 and noise figure come from the curves bench on the extracted blocks at {sentence_list(curves)} "
         f"(`{VIEWS_RUN}`). The compression curves come from the p1db bench at {sentence_list(compression)} "
         f"(`{P1DB_RUN}`), and K from the stability bench of the last sign-off run (`{MAIN_RUN}`), both on the "
-        f"extracted core and with the mixer load. K is shown at {sentence_list(stability)}.",
+        f"extracted blocks and with the mixer load. K is shown at {sentence_list(stability)}.",
         "",
     ]
     for name, caption in PLOTS:
         path = args.plots / name
         lines += [f"![{caption}]({path.relative_to(args.out.parent)})", "", f"{caption}.", ""]
-    layout = ROOT / "doc" / "rasband_core_layout.png"
-    lines += [f"![The drawn core]({layout.relative_to(args.out.parent)})", "",
-              "The drawn core, from its GDS (`make layout-png`).", ""]
+    for cell, caption in (("rasband_core", "The drawn core"), ("rasband_bias", "The drawn bias block")):
+        layout = ROOT / "doc" / f"{cell}_layout.png"
+        if not layout.exists():
+            raise DatasheetError(f"{layout}: picture is missing; run make layout-png")
+        lines += [f"![{caption}]({layout.relative_to(args.out.parent)})", "",
+                  f"{caption}, {cell}, from its GDS (`make layout-png`).", ""]
 
 
 def write(args) -> str:

@@ -161,6 +161,10 @@ def figures(parts: list[tuple[str, float, float, float]]) -> list[tuple[str, flo
 
 def run(folder: Path, header: Path, netlist: Path) -> list[tuple[str, float]]:
     ports, devices = subcircuit(netlist.read_text(), "rasband_bias")
+    # Magic renames every device of an extraction, which leaves no group to offset
+    if any(re.fullmatch(r"X\d+", line.split()[0]) for line in devices):
+        raise SensitivityError(f"{netlist} is the extracted block, whose devices lost their names; "
+                               "run the bench with --schematic")
     found = groups(devices)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sensitivity.spice"

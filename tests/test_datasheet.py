@@ -12,6 +12,12 @@ from test_views import differential_run, synthetic_curves  # noqa: F401
 
 TEMPERATURE = CASES / "temperature"
 
+# a run whose cells.spice holds both drawn blocks as extracted
+BOTH_EXTRACTED = (
+    "* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n"
+    "* rasband_bias, extracted by the project\n.subckt rasband_bias a\n.ends\n"
+)
+
 
 def _values(tmp_path, lines):
     path = tmp_path / "values.csv"
@@ -364,7 +370,7 @@ def _p1db_run(folder, points=P1DB):
         run = folder / "spec" / "p1db" / corner
         run.mkdir(parents=True)
         (run / "post.log").write_text(f"p1db_dbm = {value}\ngain_small_db = 11.5\n")
-        (run / "cells.spice").write_text("* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n")
+        (run / "cells.spice").write_text(BOTH_EXTRACTED)
 
 
 def test_compression_at_every_corner(tmp_path):
@@ -379,7 +385,7 @@ def test_compression_at_every_corner(tmp_path):
     assert sum(line.startswith("| ") for line in lines) == 2 + 5
     text = "\n".join(lines)
     assert "asks for at least -20 dBm at tt, and the point is least at slow_hot (-8.6 dBm)" in text
-    assert "short transients at -30, -10, -6, -3 and 0 dBm on the extracted core" in text
+    assert "short transients at -30, -10, -6, -3 and 0 dBm on the extracted blocks" in text
     assert "Note that every point lies above -17.6 dBm" in text
 
 
@@ -425,7 +431,7 @@ SEEDS = {
 def _sample(spec, bench, corner, seed, text, log="run.log"):
     folder = spec / bench / f"{corner}_sample_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text("* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n")
+    (folder / "cells.spice").write_text(BOTH_EXTRACTED)
     with open(folder / log, "a") as handle:
         handle.write(text)
 
@@ -600,3 +606,13 @@ def test_population_rows_of_the_configuration():
     assert rows["nf_flat_population"].samples == 30
     assert datasheet.figure_unit(rows["iref_level"]) == "uA"
     assert datasheet.figure_unit(rows["iref_ratio"]) == ""
+
+
+def test_a_run_with_one_block_as_its_schematic_is_not_extracted(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n"
+        "* rasband_bias\n.subckt rasband_bias a\n.ends\n"
+    )
+    assert datasheet.extracted(tmp_path) is None
+    (tmp_path / "cells.spice").write_text(BOTH_EXTRACTED)
+    assert datasheet.extracted(tmp_path) == "the project"

@@ -89,3 +89,14 @@ def test_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sensitivity.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_extracted_block_is_refused(tmp_path):
+    netlist = tmp_path / "rasband_bias.spice"
+    netlist.write_text(
+        ".subckt rasband_bias vdd vss iref_a iref_b\n"
+        "X0 g g vss vss sky130_fd_pr__nfet_01v8 ad=1.81 pd=12.79 as=3.63 ps=25.58 w=12.5 l=1\n"
+        ".ends\n"
+    )
+    with pytest.raises(SensitivityError, match="--schematic"):
+        sensitivity.run(tmp_path / "run", tmp_path / "header.spice", netlist)
