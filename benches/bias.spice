@@ -10,7 +10,7 @@ vs1 vdd1 0 dc {vdd}
 vm1 vdd1 vc1 0
 xb1 vc1 0 oa1 ob1 rasband_bias
 va1 oa1 la1 0
-xla1 la1 la1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xla1 la1 la1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vb1 ob1 lr1 0
 xrb1 lr1 lb1 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 xlb1 lb1 lb1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -20,7 +20,7 @@ vs2 vdd2 0 dc 0 pwl(0 0 1m {vdd})
 vm2 vdd2 vc2 0
 xb2 vc2 0 oa2 ob2 rasband_bias
 va2 oa2 la2 0
-xla2 la2 la2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xla2 la2 la2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vb2 ob2 lr2 0
 xrb2 lr2 lb2 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 xlb2 lb2 lb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -29,7 +29,7 @@ xlb2 lb2 lb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8
 vs3 vdd3 0 dc {vdd}
 xb3 vdd3 0 oa3 ob3 rasband_bias
 va3 oa3 la3 0
-xla3 la3 la3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xla3 la3 la3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vb3 ob3 0 dc {vdd-0.3}
 
 .control

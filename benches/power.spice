@@ -20,7 +20,10 @@ foreach mode 18 19 21 low
     alterparam band = $mode
   end
   reset
-  tran 10n 30u 0 10n
+
+  * idle power is a settled level, so the step follows the bias loop, not the
+  * 2 GHz tanks. 10 ns gave the same figures to six digits at five times the time
+  tran 100n 30u 0 100n
   let supply = -v(vdd)*i(vsupply)
   meas tran average avg supply from=20u to=30u
   let power_mode = average*1e3

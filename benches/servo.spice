@@ -8,7 +8,7 @@ rasband servo: iref_a over temperature after a slow ramp, and its settling after
 vs vdd 0 dc 0 pwl(0 0 {tr} {va} {ts} {va} {ts+1u} {vb} {ts+40u} {vb} {ts+41u} {va})
 xb vdd 0 oa ob rasband_bias
 va oa la 0
-xla la la 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xla la la 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vb ob lr 0
 xrb lr lb 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 xlb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -45,7 +45,7 @@ set unit_table {
     m12   {p 8    8  1 d1  {vdd d1}}
     m13   {p 8    8  1 d1  {vdd g2}}
     m18   {p 5.18 4  1 do  {vdd do}}
-    m5    {p 6    4  1 do  {vdd iref_a}}
+    m5    {p 6    4  2 do  {vdd iref_a vdd}}
     do    {p 6    4  1 -   {vdd vdd}}
     ms1   {p 0.42 10 1 vn  {vdd st}}
 }
@@ -77,7 +77,8 @@ set cascode_rows {
 set mirror_row {dm m3 m4 m6 m3 m7 m4 m6 m3 m4 m6 m3 m4 m7 m6 m3 m4 m6 dm}
 set pfet_rows [list \
     below {ms1} \
-    over {do m12 m13 m13 m12 m5 m5 m5 m5 m18 m5 m5 m5 m5 do} \
+    over {do m12 m13 m13 m12 do} \
+    over {do m5 m5 m5 m5 m18 m5 m5 m5 m5 do} \
     over $mirror_row \
     over [lreverse $mirror_row]]
 
@@ -191,6 +192,7 @@ proc unit_row {mode sequence x0 y} {
 
     set x $x0
     set dummy_bars {}
+    set position 0
     foreach type $sequence {
         lassign [dict get $unit_table $type] kind w l nf gate strips
         set width [unit $type $x $yc $below]
@@ -212,13 +214,15 @@ proc unit_row {mode sequence x0 y} {
         set bar_half [expr {($nf - 1) / 2.0 * $pitch + $l / 2.0 - 0.02}]
         rect m1 [expr {$cx - $bar_half}] [expr {$yc + $inner}] [expr {$cx + $bar_half}] [expr {$yc + $inner + 0.23}]
         if {$gate eq "-"} {
-            lappend dummy_bars [list [expr {$cx - $bar_half}] [expr {$cx + $bar_half}] [expr {$yc + $inner}]]
+            set side [expr {$position == 0 ? -1 : 1}]
+            lappend dummy_bars [list [expr {$cx - $bar_half}] [expr {$cx + $bar_half}] [expr {$yc + $inner}] $side]
         } else {
             set gy [dict get $gate_bands $gate]
             rect m1 [expr {$cx - 0.13}] [expr {$yc + $inner}] [expr {$cx + 0.13}] $gy
             via via1 $cx $gy
         }
         set x [expr {$x + $width + $gap}]
+        incr position
     }
     set x_end [expr {$x - $gap}]
 
@@ -278,12 +282,12 @@ proc cluster {rows kind y} {
         rect nwell [expr {$ring_x1 - 0.4}] [expr {$y - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
     }
 
-    # dummies' gates to the ring, and the ring to its supply band
+    # dummies' gates to the ring on their own end of the row, and the ring to its supply band
     set supply [dict get {p vss n vdd} $kind]
     foreach result $results {
         foreach bar [dict get $result dummy_bars] {
-            lassign $bar bx1 bx2 by
-            if {$bx1 - $ring_x1 < $ring_x2 - $bx2} {
+            lassign $bar bx1 bx2 by side
+            if {$side < 0} {
                 rect m1 [expr {$ring_x1 + 0.3}] $by $bx1 [expr {$by + 0.23}]
             } else {
                 rect m1 $bx2 $by [expr {$ring_x2 - 0.3}] [expr {$by + 0.23}]

@@ -65,7 +65,7 @@ set resistor_table {
 set finger_table {
     xcascodep    35
     xcascoden    35
-    xcascoder    1
+    xcascoder    2
     xmcas        1
     xswitch0     38
     xswitch1     24
@@ -75,11 +75,13 @@ set finger_table {
 
 # input pair and replica, one row with a dummy finger at each end
 # each unit is two fingers around its own drain, written as gate side then drain side
-# p is inp into dp, n is inn into dn, r is the replica, iref_a into rd
+# p is inp into dp, n is inn into dn, r is the replica, iref_a into rd, d a dummy
+# the two replica units sit 3.5 units either side of a dummy unit at the centre,
+# because 35 units of each input can share a centre only with an odd unit count
 set pair_units {
-    pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn
-    rr
-    pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn
+    pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp rr pp nn nn
+    dd
+    pp pp nn rr nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn nn pp pp nn
 }
 
 proc fingers {name} {
@@ -193,8 +195,8 @@ proc gate_stub {x side net} {
 }
 
 # input pair and replica
-array set gate_net {p inp n inn r iref_a}
-array set drain_net {p dp n dn r rd}
+array set gate_net {p inp n inn r iref_a d vss}
+array set drain_net {p dp n dn r rd d vss}
 
 set pair_y 11.5
 set iref_bus_y 3.8
@@ -225,15 +227,19 @@ set band_y(vss) [expr {$pair_y - 1.4}]
 set band_y(dp) $pair_y
 set band_y(dn) [expr {$pair_y + 1.4}]
 set ring_x 38.0
-set replica_strip [expr {[lsearch $pair_units rr] * 2 + 2}]
-set replica_x [strip_x 0 $pair_nf $replica_strip]
+set replica_strips [lmap k [lsearch -all $pair_units rr] {expr {$k * 2 + 2}}]
+set replica_xs [lmap j $replica_strips {strip_x 0 $pair_nf $j}]
 foreach net {dp dn} {
     rect m2 [expr {-$pair_half}] [expr {$band_y($net) - 0.5}] $pair_half [expr {$band_y($net) + 0.5}]
 }
-set vss_gap_left [expr {$replica_x - $finger_pitch + 0.16}]
-set vss_gap_right [expr {$replica_x + $finger_pitch - 0.16}]
-rect m2 [expr {-$ring_x + 0.1}] [expr {$band_y(vss) - 0.5}] $vss_gap_left [expr {$band_y(vss) + 0.5}]
-rect m2 $vss_gap_right [expr {$band_y(vss) - 0.5}] [expr {$ring_x - 0.1}] [expr {$band_y(vss) + 0.5}]
+
+# the vss band in pieces, with a gap at each replica drain
+set band_start [expr {-$ring_x + 0.1}]
+foreach x $replica_xs {
+    rect m2 $band_start [expr {$band_y(vss) - 0.5}] [expr {$x - $finger_pitch + 0.16}] [expr {$band_y(vss) + 0.5}]
+    set band_start [expr {$x + $finger_pitch - 0.16}]
+}
+rect m2 $band_start [expr {$band_y(vss) - 0.5}] [expr {$ring_x - 0.1}] [expr {$band_y(vss) + 0.5}]
 
 for {set j 0} {$j <= $pair_nf} {incr j} {
     set x [strip_x 0 $pair_nf $j]
@@ -253,7 +259,7 @@ for {set j 0} {$j <= $pair_nf} {incr j} {
 
 for {set k 0} {$k < [llength $pair_units]} {incr k} {
     set net $gate_net([string index [lindex $pair_units $k] 0])
-    if {$net eq "iref_a"} continue
+    if {$net eq "iref_a" || $net eq "vss"} continue
     gate_stub [finger_x 0 $pair_nf [expr {2 * $k + 1}]] 1 $net
     gate_stub [finger_x 0 $pair_nf [expr {2 * $k + 2}]] -1 $net
 }
@@ -274,36 +280,46 @@ tap_ring -$ring_x $ring_bottom $ring_x $ring_top
 foreach x [list [expr {-$ring_x + 0.25}] [expr {$ring_x - 0.25}]] {
     via via1 $x $band_y(vss) 0.26 0.6
 }
-foreach x {-33 -27 -21 -15 -9 -3 3 9 15 21 27 33} {
+foreach x {-33 -27 -21 -15 -9 -2.2 2.2 9 15 21 27 33} {
     via via2 $x $band_y(vss) 0.28 0.6
     rect m3 [expr {$x - 0.3}] [expr {$ring_bottom + 0.1}] [expr {$x + 0.3}] $band_y(vss)
     via via2 $x [expr {$ring_bottom + 0.25}] 0.28 0.28
     via via1 $x [expr {$ring_bottom + 0.25}] 0.26 0.26
 }
 
-# dummy fingers at the row ends, gate to vss through the ring
-foreach {i side} [list 0 -1 [expr {$pair_nf - 1}] 1] {
+# dummy fingers at the row ends and the centre unit, gate to vss through the ring
+set dummy_fingers [list 0 -1 [expr {$pair_nf - 1}] 1]
+foreach k [lsearch -all $pair_units dd] {
+    lappend dummy_fingers [expr {2 * $k + 1}] 1 [expr {2 * $k + 2}] -1
+}
+foreach {i side} $dummy_fingers {
     set x [finger_x 0 $pair_nf $i]
     rect m1 [expr {$x - 0.13}] [expr {$pair_y + $side * $pad_inner}] \
         [expr {$x + 0.13}] [expr {$pair_y + $side * ($ring_half - 0.2)}]
 }
 
-# replica: rd and iref_a leave the row on metal3
-set replica_gate_top [finger_x 0 $pair_nf [expr {$replica_strip - 1}]]
-set replica_gate_bottom [finger_x 0 $pair_nf $replica_strip]
-rect m2 [expr {$replica_x - 0.14}] [expr {$band_y(vss) - 0.5}] [expr {$replica_x + 0.14}] [expr {$band_y(vss) + 0.5}]
-rect via2 [expr {$replica_x - 0.14}] [expr {$band_y(vss) - 0.14}] [expr {$replica_x + 0.14}] [expr {$band_y(vss) + 0.14}]
-rect m3 [expr {$replica_x - 0.18}] [expr {$band_y(vss) - 0.3}] [expr {$replica_x + 0.18}] [expr {$band_y(vss) + 0.3}]
-set rd_x $replica_x
-set iref_up_x [expr {$replica_x - 1.0}]
-set iref_down_x [expr {$replica_x + 1.0}]
-foreach {x side escape_x} [list $replica_gate_top 1 $iref_up_x $replica_gate_bottom -1 $iref_down_x] {
-    set y [expr {$pair_y + $side * $escape_y}]
-    rect m1 [expr {$x - 0.13}] [expr {$pair_y + $side * $pad_inner}] [expr {$x + 0.13}] [expr {$y + $side * 0.19}]
-    via via1 $x $y
-    wire m2 0.26 $x $y $escape_x $y
-    via via2 $escape_x $y
+# replica: rd and iref_a leave the row on metal3, and the two drains meet on
+# metal4 over the centre, where rd rises to its cascode
+set rd_x 0
+set iref_up_x -1.0
+set iref_down_x 1.0
+foreach replica_x $replica_xs replica_strip $replica_strips {
+    rect m2 [expr {$replica_x - 0.14}] [expr {$band_y(vss) - 0.5}] [expr {$replica_x + 0.14}] [expr {$band_y(vss) + 0.5}]
+    rect via2 [expr {$replica_x - 0.14}] [expr {$band_y(vss) - 0.14}] [expr {$replica_x + 0.14}] [expr {$band_y(vss) + 0.14}]
+    rect m3 [expr {$replica_x - 0.18}] [expr {$band_y(vss) - 0.3}] [expr {$replica_x + 0.18}] $pair_y
+    via via3 $replica_x $pair_y
+    set gate_top [finger_x 0 $pair_nf [expr {$replica_strip - 1}]]
+    set gate_bottom [finger_x 0 $pair_nf $replica_strip]
+    foreach {x side escape_x} [list $gate_top 1 $iref_up_x $gate_bottom -1 $iref_down_x] {
+        set y [expr {$pair_y + $side * $escape_y}]
+        rect m1 [expr {$x - 0.13}] [expr {$pair_y + $side * $pad_inner}] [expr {$x + 0.13}] [expr {$y + $side * 0.19}]
+        via via1 $x $y
+        wire m2 0.26 $x $y $escape_x $y
+        via via2 $escape_x $y
+    }
 }
+wire m4 0.5 [lindex $replica_xs 0] $pair_y [lindex $replica_xs end] $pair_y
+via via3 $rd_x $pair_y
 
 # cascodes over the pair, each side mirrored, and the replica cascode between them
 set cascode_y [expr {$pair_y + $ring_half + 3.2}]
@@ -356,21 +372,26 @@ foreach {side source drain} {-1 dp tankp 1 dn tankn} {
     }
 }
 
+# the replica cascode: iref_a on the outer strips, rd on the middle one
 nfet xcascoder [fingers xcascoder] 0 $cascode_y
-set iref_strip [strip_x 0 1 0]
-set rd_strip [strip_x 0 1 1]
-strip_via $iref_strip [expr {$cascode_y + 1.0}]
-wire m2 0.26 $iref_strip [expr {$cascode_y + 1.0}] $iref_up_x [expr {$cascode_y + 1.0}]
+set iref_strips [list [strip_x 0 2 0] [strip_x 0 2 2]]
+set rd_strip [strip_x 0 2 1]
+foreach x $iref_strips {
+    strip_via $x [expr {$cascode_y + 1.0}]
+}
+wire m2 0.26 [lindex $iref_strips end] [expr {$cascode_y + 1.0}] $iref_up_x [expr {$cascode_y + 1.0}]
 via via2 $iref_up_x [expr {$cascode_y + 1.0}]
 wire m3 0.4 $iref_up_x $iref_bus_y $iref_up_x [expr {$cascode_y + 1.0}]
 strip_via $rd_strip [expr {$cascode_y - 1.0}]
 rect m2 [expr {$rd_x - 0.19}] [expr {$cascode_y - 1.13}] [expr {$rd_strip + 0.16}] [expr {$cascode_y - 0.87}]
 rect m2 [expr {$rd_x - 0.19}] [expr {$cascode_y - 1.19}] [expr {$rd_x + 0.19}] [expr {$cascode_y - 0.81}]
 rect via2 [expr {$rd_x - 0.14}] [expr {$cascode_y - 1.14}] [expr {$rd_x + 0.14}] [expr {$cascode_y - 0.86}]
-rect m3 [expr {$rd_x - 0.18}] $band_y(vss) [expr {$rd_x + 0.18}] [expr {$cascode_y - 0.8}]
-rect m1 -0.13 [expr {$cascode_y + $pad_inner}] 0.13 [expr {$vcas_y + 0.19}]
-rect m1 -0.145 [expr {$cascode_y - $pad_outer - 0.2}] 0.145 [expr {$cascode_y - $pad_inner}]
-via via1 0 $vcas_y
+rect m3 [expr {$rd_x - 0.18}] $pair_y [expr {$rd_x + 0.18}] [expr {$cascode_y - 0.8}]
+lassign [gate_ring 0 $cascode_y [fingers xcascoder]] left right
+foreach x [list $left $right] {
+    rect m1 [expr {$x - 0.15}] $cascode_y [expr {$x + 0.15}] [expr {$vcas_y + 0.19}]
+    via via1 $x $vcas_y
+}
 rect m2 [expr {-$cascode_x - 9.2}] [expr {$vcas_y - 0.2}] [expr {$cascode_x + 9.2}] [expr {$vcas_y + 0.2}]
 
 set cascode_ring_top [expr {$cascode_y + 4.1}]

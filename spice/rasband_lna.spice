@@ -17,9 +17,11 @@ xcbp fbp inp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrfn tankn fbn vss sky130_fd_pr__res_high_po w=1.41 l=3.96
 xcbn fbn inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* replica, 1/35 of each device, at the pair's drain voltage
-xm1r rd iref_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm2r iref_a vcas rd vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica, 1/17.5 of each device, at the pair's drain voltage
+* two units of 8 um hold the pair current's spread near 4 % over the seeds,
+* where one unit alone gave 5.3 % and left no margin to 6.5 %
+xm1r rd iref_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm2r iref_a vcas rd vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58
 xcbias iref_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate bias, about 10 kohm
