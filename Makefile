@@ -107,8 +107,9 @@ model-tt:
 # its figures. The run over temperature takes the nominal die alone, because the
 # population rows would otherwise sample every temperature
 DATASHEET := build/datasheet
-datasheet: $(SETUP) layout
+datasheet: $(SETUP) layout layout-png
 	test -f build/signoff/rasband_core/spec/values.csv || signoff run $(CORE_CONFIG) || true
+	test -f build/signoff/rasband_bias/spec/values.csv || signoff run $(BIAS_CONFIG) || true
 	test -f build/signoff/rasband/spec/values.csv || signoff run $(CONFIG) || true
 	test -f build/model/run/spec/values.csv || $(MAKE) model
 	signoff sim $(CONFIG) curves sparams levels --out $(DATASHEET)/views

@@ -304,10 +304,11 @@ on one net. The top plate now leaves to the north, clear of the strip.
 A dummy's gate carried across the row
 -------------------------------------
 
-A dummy unit in the middle of the pfet output row had its gate bar joined to
-the nearest side of the tap ring, and that bar crossed the gate bars of the
-m12, m13 and m5 units, so LVS found d1 and do on vdd. The output row keeps
-dummies at its ends only.
+A dummy unit joined its gate bar to the nearer side of its tap ring. In the
+middle of the pfet output row, and later at the east end of the m12 and m13
+row, which is shorter than its cluster, that bar crossed the gate bars of
+the units beside it, so LVS found d1 and do on vdd. A dummy now joins the
+ring at its own end of the row, and rows keep dummies at their ends only.
 
 Rows too long for the latch-up rules
 ------------------------------------
@@ -325,3 +326,18 @@ the extracted bias, against two on its schematic, because the block grew
 from about 75 devices to 218 fingers and 220 capacitors. A 1 us step, which
 the startup bench already uses for the same loop, gave the same figures to
 six digits in 15 s.
+
+The pair current's spread after the bias was drawn
+--------------------------------------------------
+
+With the bias drawn, its extraction lists every finger as a device, so each
+of the 30 seeds draws a different mismatch for every device than the
+schematic did. The pair current's sigma over the seeds rose from 5.77 % to
+7.13 % against its 6.5 % row, while iref_a's level went from 1.9 % to 2.3 %.
+The design's own figure had not moved: one replica unit of 1.2 um2 gives
+about 5.3 % by itself, and a 30-seed sigma has a standard error of about
+13 %, so the row had never had margin beyond the sampling. The replica is
+now two units of 8 um, 3.5 units either side of a dummy unit at the centre
+of the pair's row (35 units of each input can share a centre only with an
+odd unit count), with iref_a, its output mirror and the replica's cascode
+doubled. That costs about 0.4 mW at fast_hot.

@@ -9,7 +9,7 @@ side and one external LC match serves all three bands. Two switched MIM units
 retune the tanks, a 3 kohm load across them keeps the input steady as the tank
 moves over corners, and a switched capacitive divider at the outputs gives a
 low-gain mode about 10 dB down. A beta-multiplier with a start-up leg sets the
-bias, and a replica with its own cascode mirrors it into the pair at 35 times
+bias, and a replica with its own cascode mirrors it into the pair at 17.5 times
 its current. A servo beside the beta-multiplier raises the pair's current
 with temperature, so that the noise figure stays within 0.2 dB over the
 temperature range. The IP works
@@ -179,17 +179,33 @@ sits about 10 % under the constant-gm bias, so that fast_hot stays under
 33 mW.
 ## Layout and extraction
 
-`make layout` draws the core in batch Magic, then writes into build/layout/ a
-copy of the kit's Magic deck in which only the MIM plane is moved between
-metal3 and metal4 in the plane order, and extracts the core with it. The
-stock deck places the MIM plane after metal5, so its extraction adds the
-metal4 to metal3 overlap across every MIM beside the kit's MIM model, which
-already holds the whole plate (57.6 fF on each tank node). The derived
-netlist holds 1058 of the 1650 fF that Magic's own finds, and both
-configurations sign off on it through the cell's `extracted` key. Every
-target that redraws the layout renews that netlist, and `make layout` fails,
-naming the kit path that it looked for, when the kit is missing or Magic
-writes no GDS.
+Both blocks are drawn, so every row simulates transistors as extracted from
+layout, and only the coils stay lumped models. `make layout` draws the core
+(layout/rasband_core.tcl) and the bias block (layout/rasband_bias.tcl) in
+batch Magic from the kit's device generators, with the helpers that both
+scripts share in layout/draw.tcl. It then writes into build/layout/ a copy of
+the kit's Magic deck in which only the MIM plane is moved between metal3 and
+metal4 in the plane order, and extracts both cells with it. The stock deck
+places the MIM plane after metal5, so its extraction adds the metal4 to
+metal3 overlap across every MIM beside the kit's MIM model, which already
+holds the whole plate (57.6 fF on each tank node). All three configurations
+sign off on the derived netlists through each cell's `extracted` key. Every
+target that redraws the layout renews them, and `make layout` fails, naming
+the kit path that it looked for, when the kit is missing or Magic writes no
+GDS.
+
+The bias block is drawn as clusters of unit transistors, each cluster inside
+its own tap ring with a tap line between rows. The beta-multiplier's diode
+units sit at the centre of its k = 4 units, the servo's reference, first
+stage, second stage and output units share one array symmetric about its
+centre, the pfet mirror from vp is interdigitated with its second row the
+first reversed, and the servo's mirrors (m12 and m13, m18 and m5) are
+common-centroid rows, all with dummies at the row ends. The long res_high_po
+are kit segments in series, which the schematic lists one by one, and r1 is
+one segment, because its value sets the reference current. The layout test
+(tests/test_layout.py) reads each cell's extraction and requires every
+matched group's centroid to lie on its partner's, to the 5 nm grid, for the
+bias's groups and for the input pair and replica of the core.
 
 ## Pins
 
@@ -209,10 +225,10 @@ unconnected IP runs in the 2.1 GHz band in high gain.
 | Command | What it does |
 | --- | --- |
 | `make typ` | the whole LNA at tt, printing gain, S11, noise figure and supply power for each mode |
-| `make check` | the test suite, the layout and the model's tt fit, then `signoff run` of signoff/rasband_core.toml and signoff/rasband.toml |
+| `make check` | the layout, the test suite and the model's tt fit, then `signoff run` of signoff/rasband_core.toml, signoff/rasband_bias.toml and signoff/rasband.toml |
 | `make corners` | the ac, noise, stability, startup, mismatch and power benches at every corner, as a table |
-| `make layout extract` | draws the core into build/layout/, extracts it with the derived deck, and runs the ac and noise benches at tt on that netlist |
-| `make layout-png` | redraws doc/rasband_core_layout.png from the built GDS |
+| `make layout extract` | draws both blocks into build/layout/, extracts them with the derived deck, and runs the ac and noise benches at tt on those netlists |
+| `make layout-png` | redraws doc/rasband_core_layout.png and doc/rasband_bias_layout.png from the built GDS |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.rst |
 | `make model` | compiles model/rasband.va with OpenVAF and fits it at every corner; the tt fit goes to build/model/rasband_tt.params |
 | `make model datasheet` | the model, then doc/datasheet.md with its plots in doc/plots/ and Touchstone files of every mode in build/touchstone/ |
@@ -225,9 +241,9 @@ PDK under `$PDK_ROOT` (sky130A) and `signoff`.
 
 `signoff` is the project's sign-off command and a tool that the project needs.
 It runs the benches at every corner, judges each figure against the
-specification's limits in signoff/rasband.limits.toml and
-signoff/rasband_core.limits.toml (signoff/rasband_bias.limits.toml waits for
-the drawn bias), checks the drawn core's DRC and LVS, and
+specification's limits in signoff/rasband.limits.toml,
+signoff/rasband_core.limits.toml and signoff/rasband_bias.limits.toml, checks
+the DRC and LVS of both drawn blocks, and
 tries the planted faults. Only a last line of SIGNOFF PASS is signed off. The
 run ends in SIGNOFF OPEN while anything stands in signoff/pending, which holds
 every row not yet met and every part not yet built, with its reason.
@@ -237,11 +253,11 @@ every row not yet met and every part not yet built, with its reason.
 | Path | Contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit a cell: rasband_bias, rasband_lna, rasband_tank, rasband_atten, rasband_core, rasband_coil, rasband |
-| layout/ | rasband_core.tcl, the Magic script that draws the core from the kit's device generators, derive_deck.py and extract_core.tcl for the derived extraction, and plot.py for the picture |
+| layout/ | rasband_core.tcl and rasband_bias.tcl, the Magic scripts that draw the two blocks from the kit's device generators, draw.tcl with the helpers they share, derive_deck.py and extract.tcl for the derived extraction, and plot.py for the pictures |
 | benches/ | ngspice testbenches, most built on benches/fixture.spice, and the bias block's own servo, bias and iref decks; stress and operating are design benches run with `--schematic` |
 | rasband/ | Python measurement code: raw reader, noise figure, Rollett K, compression, tables, the crossings page, the model fit and its command bench, the bias sensitivity bench, the datasheet and its plots and Touchstone files, the two-tone record |
 | tests/ | pytest suite, with its own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run, kept outside signoff/ because CI runs every configuration there |
 | model/ | the Verilog-A model, its SPICE wrapper with the IP's pins, and the committed tt fit |
-| doc/ | datasheet and its plots, design review, design failures, crossings, the two-tone record and the layout picture |
+| doc/ | datasheet and its plots, design review, design failures, crossings, the two-tone record and the layout pictures |
