@@ -21,7 +21,10 @@ was then run over 30 mismatch seeds (cases P1 to P8), and the plan for the
 population, the resized servo, the drawn bias and the model was read again
 (cases Q1 to Q5). Cases P1 to Q5 give the figures of the resized servo, with
 the core extracted with the derived deck and the bias as its schematic, from
-``signoff run signoff/rasband.toml`` unless another run is named.
+``signoff run signoff/rasband.toml`` unless another run is named. The bias was
+then drawn, which closes T3 and changes the figures of Q1 and Q3, given
+there from ``signoff run`` of all three configurations with both blocks
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -299,11 +302,12 @@ the core extracted with the derived deck and the bias as its schematic, from
        nothing that is simulated, so faults A and the servo fault would be
        caught by nothing.
      - fault check
-     - Not yet due, because the bias is still simulated as its schematic.
-       The drawn bias stands in signoff/pending, and both patches must then
-       change its layout script too.
-     - The faults check today: fault A caught by startup, the servo fault
-       by nf_flat and servo_ramp.
+     - Both patches change layout/rasband_bias.tcl as well as the
+       schematic, and each fault's build is ``make layout``, which redraws
+       and extracts both blocks in the patched copy.
+     - The faults check of ``signoff run signoff/rasband.toml`` with both
+       blocks drawn: fault A caught by startup, the servo fault by nf_flat
+       and by servo_ramp, all five faults caught.
    * - T4
      - Nothing showed the servo's dynamics or that its leg starts after a
        real ramp.
@@ -363,6 +367,9 @@ the core extracted with the derived deck and the bias as its schematic, from
        worst seed, but 0.2105 dB on seed 5 at fast_hot, which stands unmet
        in signoff/pending. The seeds' spread follows the pair current that
        the replica sets (Q1), and three laws left the worst seed at 0.21 dB.
+       With both blocks drawn and two replica units, the worst seeds read
+       0.088, 0.109 and 0.171 dB at tt, slow_hot and fast_hot (nominal
+       0.128 dB at fast_hot), and the row is met.
    * - P5
      - The two-tone record described an earlier design.
      - views
@@ -396,23 +403,30 @@ the core extracted with the derived deck and the bias as its schematic, from
      - A pair-current budget of 4 % cannot hold beside the fast_hot power
        row, because the replica alone gives 5.3 %.
      - budgets
-     - The budget is the root sum, 6.5 %.
-     - pair_current: sigma/mean 0.0577 at tt.
+     - The budget is the root sum, 6.5 %. Once the bias was drawn the
+       seeds drew other numbers for every device and the figure read
+       0.0713, so the replica is now two units, with iref_a doubled
+       (about 0.4 mW at fast_hot).
+     - pair_current: sigma/mean 0.0577 at tt with the bias as its
+       schematic, 0.0491 with both blocks drawn and two replica units.
    * - Q2
      - nf_flat on every seed has no margin at fast_hot, and no budget
        bounded the law's slope.
      - budgets
      - A budget of 1 % sigma on the ratio of iref_a at 85 C to -40 C.
-     - iref_ratio: 0.0061 at tt and 0.0059 at fast_hot. The ratio holds,
-       but the replica's share leaves nf_flat_population open (P4).
+     - iref_ratio: 0.0061 at tt and 0.0059 at fast_hot, so the ratio holds.
+       With the bias drawn they read 0.0075 and 0.0065, and
+       nf_flat_population is met (P4).
    * - Q3
      - Area alone meets the iref_a budget only at about 50 times the
        servo's area.
      - budgets, layout
      - The law is set across a share of a gate voltage, the groups are
        sized from the sensitivity bench, and the servo has about 1,500 um2
-       of gate area. The centroid test of the drawn bias belongs to its layout.
-     - iref_level (P1) and the sensitivity bench.
+       of gate area. The drawn bias puts each matched group about its
+       partner's centre, and tests/test_layout.py reads both extractions
+       and requires the centroids to coincide to the 5 nm grid.
+     - iref_level (P1), the sensitivity bench, and the layout test.
    * - Q4
      - The population as first planned does not fit in CI.
      - budgets

@@ -212,11 +212,13 @@ def entries(deck: Path, variable: str) -> list[str]:
 
 
 def spec_section(args, lines):
-    rows = read_rows(ROOT / "signoff" / "rasband.toml") + read_rows(ROOT / "signoff" / "rasband_core.toml")
+    rows = [row for name in ("rasband", "rasband_core", "rasband_bias")
+            for row in read_rows(ROOT / "signoff" / f"{name}.toml")]
     values = read_values(args.signoff / "rasband" / "spec" / "values.csv")
-    core_values = args.signoff / "rasband_core" / "spec" / "values.csv"
-    if core_values.exists():
-        values.update(read_values(core_values))
+    for block in ("rasband_core", "rasband_bias"):
+        block_values = args.signoff / block / "spec" / "values.csv"
+        if block_values.exists():
+            values.update(read_values(block_values))
     model_values = read_values(args.model / "spec" / "values.csv")
     pending = pending_rows(ROOT / "signoff" / "pending")
     blocks_extracted = extracted(args.signoff / "rasband" / "spec" / "ac" / "tt")
@@ -226,7 +228,7 @@ def spec_section(args, lines):
         "",
         "Every row of the specification, at tt and at its worst corner, with the limit and the margin "
         "that the worst corner leaves. The rows come from the last sign-off runs "
-        f"(`{MAIN_RUN}` and `{CORE_RUN}`). A mismatch row gives the worst of its 30 samples. "
+        f"(`{MAIN_RUN}`, `{CORE_RUN}` and `{BIAS_RUN}`). A mismatch row gives the worst of its 30 samples. "
         "Rows of the model come from the model's own run where the sign-off run holds none "
         f"(`{MODEL_RUN}`). Stretch rows are marked, and gate nothing.",
         "",

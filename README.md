@@ -36,88 +36,102 @@ from 1.62 to 1.98 V and from -40 to 85 C.
 Figures at tt, 1.8 V and 27 C, with the benches' 200 ohm source, fixed match
 (42 nH across the pair, 27 pF in each leg, both of Q 40) and mixer load (150
 fF and 2 kohm on each output), from `signoff run signoff/rasband.toml`. That
-run simulates the core as extracted from layout/rasband_core.tcl with a copy
-of Magic's deck whose MIM plane lies between metal3 and metal4 (see Layout
-and extraction below), and the bias block as its schematic. Its table labels the
-rows "schematic" because the bias is not drawn, while the cells it simulates
-name the core as extracted. The tanks were tuned on that netlist, so the
-schematic alone peaks a few percent high.
+run simulates both drawn blocks, the core and the bias, as extracted from
+their layouts with a copy of Magic's deck whose MIM plane lies between
+metal3 and metal4 (see Layout and extraction below), and the coils as lumped
+models. Its table labels the rows "configured" for that reason. The tanks
+were tuned on the extracted core, so the schematic alone peaks a few percent
+high.
 
 | Figure | Value | Bench |
 | --- | --- | --- |
-| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.2 / 16.7 / 17.5 | ac |
-| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -18.2 / -20.1 / -22.8 | ac |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.38 / 2.38 / 2.40 | noise |
-| Noise figure spread over -40, 27 and 85 C (dB) | 0.03 | noise_temperature |
-| -3 dB span, 1.8 GHz band (GHz) | 1.63 to 2.14 | ac |
+| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.0 / 16.5 / 17.3 | ac |
+| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -17.9 / -19.9 / -22.7 | ac |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.42 / 2.42 / 2.44 | noise |
+| Noise figure spread over -40, 27 and 85 C (dB) | 0.02 | noise_temperature |
+| -3 dB span, 1.8 GHz band (GHz) | 1.63 to 2.13 | ac |
 | -3 dB span, 1.9 GHz band (GHz) | 1.70 to 2.22 | ac |
-| -3 dB span, 2.1 GHz band (GHz) | 1.84 to 2.41 | ac |
+| -3 dB span, 2.1 GHz band (GHz) | 1.84 to 2.40 | ac |
 | Gain step at 2.1 GHz (dB) | 9.62 | ac |
-| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.29 | stability |
-| Input 1 dB compression at 2.1 GHz (dBm) | -6.1 | p1db |
-| Supply power (mW) | 12.6 | power |
-| Pair current after a 1 ms supply ramp (mA) | 6.57 | startup |
-| iref_a after a ramp at 85 C over the same at -40 C | 2.97 | servo |
-| Worst gain imbalance of 30 mismatch samples (dB) | 0.20 | mismatch |
-| Spread of iref_a over 30 samples, sigma over mean | 1.9 % | iref |
+| Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.30 | stability |
+| Input 1 dB compression at 2.1 GHz (dBm) | -5.9 | p1db |
+| Supply power (mW) | 12.3 | power |
+| Pair current after a 1 ms supply ramp (mA) | 6.31 | startup |
+| iref_a after a ramp at 85 C over the same at -40 C | 3.06 | servo |
+| Worst gain imbalance of 30 mismatch samples (dB) | 0.24 | mismatch |
+| Spread of iref_a over 30 samples, sigma over mean | 2.1 % | iref |
+| Spread of the pair current over 30 samples, sigma over mean | 4.9 % | power |
 
-The drawn core measures 165.0 by 149.2 um (24,623 um², from `signoff run
-signoff/rasband_core.toml`), which passes DRC in the kit's KLayout deck and
-in Magic's rules, matches its schematic in LVS, and meets core_gain at every
-corner (least 13.22 dB at slow_cold).
+The drawn blocks pass DRC in the kit's KLayout deck and in Magic's rules and
+match their schematics in LVS. Their areas come from `signoff run` of
+signoff/rasband_core.toml and signoff/rasband_bias.toml.
+
+| Block | Size (um) | Area (um²) | Row of its own |
+| --- | --- | --- | --- |
+| rasband_core | 165.0 by 149.2 | 24,623 | core_gain, least 12.91 dB at slow_cold |
+| rasband_bias | 142.3 by 175.3 | 24,939 | bias_startup, least 72.0 uA at slow_cold |
 
 ![rasband_core layout](doc/rasband_core_layout.png)
 
+![rasband_bias layout](doc/rasband_bias_layout.png)
+
 ## Margins
 
-Every row of the specification at its worst of the five corners, on the
-extracted core, from `signoff run signoff/rasband.toml`. The design also
-keeps margins of its own: at least 13 dB of gain and -10 dB of S11 at every
-centre and corner, at most 3.0 dB of noise figure at every corner, and at
-most 33 mW of supply power at fast_hot.
+Every row of the specification at its worst of the five corners, on both
+extracted blocks, from `signoff run signoff/rasband.toml`. The design also
+aimed at margins of its own: at least 13 dB of gain and -10 dB of S11 at
+every centre and corner, at most 3.0 dB of noise figure at every corner, and
+at most 33 mW of supply power at fast_hot. With the bias drawn, and its
+servo resistors listed segment by segment as drawn, the pair carries 6.31 mA
+at tt after the ramp against 6.57 mA before, and the slow_cold corner now
+keeps 12.87 dB and -9.70 dB, short of those two aims. The specification's
+limits of 10 dB and -7 dB hold with about 3 dB of margin, and the fast_hot
+power row (32.3 mW against 33 mW) leaves no room to raise the current.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 13.22 / 13.40 / 13.78 dB | slow_cold |
-| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.81 / -10.61 / -10.16 dB | fast_cold, slow_cold, slow_cold |
-| Span of the 1.8 GHz band | contains 1.8 GHz | 1.737 GHz low edge, 1.978 GHz high edge | fast_cold, slow_cold |
+| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 12.87 / 13.05 / 13.42 dB | slow_cold |
+| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.50 / -10.15 / -9.70 dB | slow_cold |
+| Span of the 1.8 GHz band | contains 1.8 GHz | 1.738 GHz low edge, 1.977 GHz high edge | fast_cold, slow_cold |
 | Span of the 1.9 GHz band | contains 1.9 GHz | 1.801 GHz low edge, 2.064 GHz high edge | fast_cold, slow_cold |
-| Span of the 2.1 GHz band | contains 2.1 GHz | 1.936 GHz low edge, 2.248 GHz high edge | fast_cold, slow_cold |
+| Span of the 2.1 GHz band | contains 2.1 GHz | 1.936 GHz low edge, 2.247 GHz high edge | fast_cold, slow_cold |
 | Gain step at 2.1 GHz | 8 to 12 dB | 9.33 to 9.76 dB | slow_hot, slow_cold |
-| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.77 / 2.78 / 2.80 dB | slow_hot |
-| Noise figure spread over temperature (nf_flat) | at most 0.2 dB | 0.029 / 0.059 / 0.156 dB | tt, slow_hot, fast_hot |
-| Gain imbalance, 30 samples | at most 0.5 dB | 0.20 dB at tt, 0.23 dB over the corners | fast_hot |
-| Input 1 dB compression | at least -20 dBm | -6.1 dBm | tt only |
-| Supply power | at most 16 mW | 12.6 mW | tt only |
-| Supply power at fast_hot | at most 33 mW | 32.7 mW | fast_hot |
-| Rollett K | at least 1 | 1.24 | fast_hot |
-| Pair current after start-up | at least 2 mA | 2.73 mA | slow_cold |
-| Servo ramp ratio (servo_ramp) | at least 2.2 | 2.75 | slow_cold, slow_hot |
+| Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.79 / 2.80 / 2.83 dB | slow_hot, slow_hot, slow_cold |
+| Noise figure spread over temperature (nf_flat) | at most 0.2 dB | 0.025 / 0.019 / 0.128 dB | tt, slow_hot, fast_hot |
+| Gain imbalance, 30 samples | at most 0.5 dB | 0.24 dB at tt, 0.25 dB over the corners | slow_hot |
+| Input 1 dB compression | at least -20 dBm | -5.9 dBm | tt only |
+| Supply power | at most 16 mW | 12.3 mW | tt only |
+| Supply power at fast_hot | at most 33 mW | 32.3 mW | fast_hot |
+| Rollett K | at least 1 | 1.25 | fast_hot |
+| Pair current after start-up | at least 2 mA | 2.59 mA | slow_cold |
+| Servo ramp ratio (servo_ramp) | at least 2.2 | 2.84 | slow_cold, slow_hot |
 | Servo settling after a supply step (servo_settle) | at most 10 us | 0 us (iref_a stays within 1 %) | every corner |
-| Open control pins against band 00 | at most 0.1 dB | 0.0001 dB | tt |
-| core_gain, core alone | at least 10 dB | 13.22 dB | slow_cold |
-| Model against transistors, peak high-gain gain | at most 1 dB | 0.236 dB | slow_cold |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.36 dBm | slow_hot |
+| Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
+| core_gain, core alone | at least 10 dB | 12.91 dB | slow_cold |
+| bias_startup, bias alone | at least 20 uA | 72.0 uA | slow_cold |
+| Model against transistors, peak high-gain gain | at most 1 dB | 0.263 dB | slow_cold |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.41 dBm | slow_hot |
 
 The population rows hold over the same 30 mismatch seeds at the corners
-where each margin is least, on the extracted core with the bias as its
-schematic, from the same run. Every seed must hold unless the row bounds a
-statistic.
+where each margin is least, on both extracted blocks, from the same run.
+Every seed must hold unless the row bounds a statistic.
 
 | Row | Limit | Worst seed, or statistic | Corner |
 | --- | --- | --- | --- |
-| Gain, each band and the lowest (main) | at least 10 dB | 12.05 dB (seed 12) | slow_cold |
-| S11, each band | at most -7 dB | -8.67 dB (seed 12, 2.1 GHz) | slow_cold |
-| Supply power | at most 16 mW | 14.52 mW (seed 5) | tt |
-| nf_flat | at most 0.2 dB | 0.112 / 0.185 / 0.2105 dB (seed 5) | tt, slow_hot, fast_hot |
-| iref_a, sigma over mean | at most 0.03 | 0.0193 / 0.0217 / 0.0201 | tt, slow_cold, fast_hot |
-| iref_a at 85 C over -40 C, sigma over mean | at most 0.01 | 0.0061 / 0.0059 | tt, fast_hot |
-| Pair current, sigma over mean | at most 0.065 | 0.0577 | tt |
+| Gain, each band and the lowest (main) | at least 10 dB | 12.10 dB (seed 25) | slow_cold |
+| S11, each band | at most -7 dB | -8.81 dB (seed 19, 2.1 GHz) | slow_cold |
+| Supply power | at most 16 mW | 13.44 mW (seed 23) | tt |
+| nf_flat | at most 0.2 dB | 0.088 / 0.109 / 0.171 dB (seeds 18, 23, 23) | tt, slow_hot, fast_hot |
+| iref_a, sigma over mean | at most 0.03 | 0.0207 / 0.0256 / 0.0200 | tt, slow_cold, fast_hot |
+| iref_a at 85 C over -40 C, sigma over mean | at most 0.01 | 0.0075 / 0.0065 | tt, fast_hot |
+| Pair current, sigma over mean | at most 0.065 | 0.0491 | tt |
 
-nf_flat misses on one seed of 30 at fast_hot and stands in signoff/pending.
-The seeds' spread of the noise figure over temperature follows the pair
-current, which the replica's mismatch in the drawn core sets, and three servo
-laws left that seed at 0.21 dB (doc/failures.rst).
+The drawn extraction lists every finger as a device, so each seed draws
+other numbers for each device than the schematic did. Over the same seeds
+the pair current's spread first read 7.1 % with one replica unit, whose own
+part is about 5.3 %, so the replica is now two units, which brought it to
+4.9 % (doc/failures.rst). nf_flat, which missed on one seed at fast_hot
+before the bias was drawn, now holds on every seed.
 
 At -20 dBm, the least input compression point allowed, the largest
 drain-source, gate-source or gate-drain voltage of any device is 1.71 V at
@@ -155,28 +169,33 @@ stabilise.
 Every device group that the law compares is eight units of 25 um² each, and
 the sizes come from the sensitivity bench (`signoff sim signoff/rasband.toml
 sensitivity --corner tt`), which offsets each group by one unit's spread and
-reports its part of the spread of iref_a. At tt it gives 1.55 % for the
-level and 0.66 % for the ratio of iref_a at 85 C to -40 C, and the iref bench
-over 30 seeds gives 1.9 % and 0.61 %. The kit's mismatch also moves each
-device's mobility, which the sensitivity bench leaves out.
+reports its part of the spread of iref_a. It runs on the schematic
+(`--schematic`), because the extraction renames the units. At tt it gave
+1.55 % for the level and 0.66 % for the ratio of iref_a at 85 C to -40 C,
+and the iref bench over 30 seeds gives 2.1 % and 0.75 % on the drawn bias.
+The kit's mismatch also moves each device's mobility, which the sensitivity
+bench leaves out.
 
 | Process, supply | iref_a at -40 / 27 / 85 C (uA) | Noise figure spread (dB) | Supply power at -40 / 27 / 85 C (mW) |
 | --- | --- | --- | --- |
-| tt, 1.8 V | 49.1 / 90.1 / 146.0 | 0.029 | 7.11 / 12.62 / 20.02 |
-| ss, 1.62 V (slow_hot) | 37.8 / 68.6 / 104.1 | 0.059 | 4.84 / 8.52 / 12.72 |
-| ff, 1.98 V (fast_hot) | 66.8 / 124.7 / 208.1 | 0.156 | 11.09 / 20.10 / 32.72 |
+| tt, 1.8 V | 93.2 / 173.1 / 284.8 | 0.025 | 6.86 / 12.30 / 19.80 |
+| ss, 1.62 V (slow_hot) | 72.0 / 132.1 / 204.7 | 0.019 | 4.68 / 8.32 / 12.68 |
+| ff, 1.98 V (fast_hot) | 126.4 / 239.1 / 405.7 | 0.128 | 10.66 / 19.56 / 32.34 |
 
-The currents are from the servo bench on the bias block alone (schematic),
-after a 1 ms ramp at each temperature. The spreads are from the
+The currents are from the servo bench on the extracted bias block alone,
+after a 1 ms ramp at each temperature (`signoff sim signoff/rasband.toml servo
+--corner tt,slow_hot,fast_hot`). iref_a feeds a replica of two units, so it
+is twice the current that one unit took before. The spreads are from the
 noise_temperature bench in `signoff run signoff/rasband.toml`, and the powers
 from the power bench run at each temperature for the datasheet (`signoff sim
 signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at
-temp=-40,27,85 --samples 0`), both on the extracted core. doc/datasheet.md
+temp=-40,27,85 --samples 0`), both on the extracted blocks. doc/datasheet.md
 gives the noise figure and gain at each temperature and their plot, and the
-population of every sampled row. The pair draws 3.62, 6.57 and 10.56 mA at
+population of every sampled row. The pair draws 3.44, 6.31 and 10.30 mA at
 -40, 27 and 85 C at tt (startup bench, `--at temp=-40,85`). The 27 C level
-sits about 10 % under the constant-gm bias, so that fast_hot stays under
+sits under that of the constant-gm bias, so that fast_hot stays under
 33 mW.
+
 ## Layout and extraction
 
 Both blocks are drawn, so every row simulates transistors as extracted from

@@ -35,13 +35,13 @@ No trim is applied. Every figure is that of the design as drawn, with the same m
 
 ### Control levels
 
-The control pins drive the switch gates through resistors, with no logic and no hysteresis, so their levels move with the supply. A pin reads low below its low level and high above its high level. Each level below holds at every corner of its supply, in volts and as a fraction of that supply, and is rounded toward the side that holds. The levels come from the levels bench on the extracted core at tt, slow_cold, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`).
+The control pins drive the switch gates through resistors, with no logic and no hysteresis, so their levels move with the supply. A pin reads low below its low level and high above its high level. Each level below holds at every corner of its supply, in volts and as a fraction of that supply, and is rounded toward the side that holds. The levels come from the levels bench on the extracted blocks at tt, slow_cold, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`).
 
 | Pin | Supply | Corners | Low below | High above |
 | --- | --- | --- | --- | --- |
 | band0 | 1.62 V | slow_cold, slow_hot | 0.95 V (0.59 vdd) | 1.32 V (0.81 vdd) |
 | band0 | 1.8 V | tt | 1.06 V (0.58 vdd) | 1.30 V (0.72 vdd) |
-| band0 | 1.98 V | fast_cold, fast_hot | 0.99 V (0.50 vdd) | 1.34 V (0.68 vdd) |
+| band0 | 1.98 V | fast_cold, fast_hot | 0.99 V (0.50 vdd) | 1.35 V (0.68 vdd) |
 | band1 | 1.62 V | slow_cold, slow_hot | 1.10 V (0.68 vdd) | 1.31 V (0.81 vdd) |
 | band1 | 1.8 V | tt | 1.16 V (0.64 vdd) | 1.29 V (0.72 vdd) |
 | band1 | 1.98 V | fast_cold, fast_hot | 1.14 V (0.57 vdd) | 1.34 V (0.68 vdd) |
@@ -53,7 +53,7 @@ At 1.62 V the lowgain pin has no settled low level. At slow_hot its gain at 2.1 
 
 At 1.62 V the lowgain pin has no settled high level. At slow_cold and slow_hot its gain at 2.1 GHz is within 0.1 dB of its value with the pin at the supply only above 1.573 and 1.584 V (0.971 and 0.978 vdd), and with the pin driven to 95 % of the supply it is still more than 0.1 dB away, so the mode depends on how close to the supply the pin is driven. Drive the pin to the supply there.
 
-A lowgain pin held between its levels gives a gain between the two modes, 15.70 dB at half the supply at tt, so a control pin must be driven to a full level. On the way between the modes the gain steps back against the direction of the change by up to 1.13 dB at 1.62 V, 0.91 dB at 1.8 V and 0.61 dB at 1.98 V.
+A lowgain pin held between its levels gives a gain between the two modes, 15.47 dB at half the supply at tt, so a control pin must be driven to a full level. On the way between the modes the gain steps back against the direction of the change by up to 1.13 dB at 1.62 V, 0.91 dB at 1.8 V and 0.60 dB at 1.98 V.
 
 A level is settled where the figure stays within 0.1 dB of the mode's gain at 2.1 GHz for lowgain, and within 0.5 % of the band's peak frequency for band0 and band1, the modes being those with the pin at vss and at the supply.
 
@@ -78,142 +78,151 @@ Every figure holds with the one external match below, the same in every mode, an
 
 ## Specification
 
-Every row of the specification, at tt and at its worst corner, with the limit and the margin that the worst corner leaves. The rows come from the last sign-off runs (`signoff run signoff/rasband.toml` and `signoff run signoff/rasband_core.toml`). A mismatch row gives the worst of its 30 samples. Rows of the model come from the model's own run where the sign-off run holds none (`signoff sim signoff/rasband.toml model --out build/model/run`). Stretch rows are marked, and gate nothing.
+Every row of the specification, at tt and at its worst corner, with the limit and the margin that the worst corner leaves. The rows come from the last sign-off runs (`signoff run signoff/rasband.toml`, `signoff run signoff/rasband_core.toml` and `signoff run signoff/rasband_bias.toml`). A mismatch row gives the worst of its 30 samples. Rows of the model come from the model's own run where the sign-off run holds none (`signoff sim signoff/rasband.toml model --out build/model/run`). Stretch rows are marked, and gate nothing.
 
-The netlist column gives what was simulated. "Extracted" is the core's netlist extracted from its layout by the project, with the bias block as its schematic, because the bias block is not drawn. signoff's own table labels such rows "schematic" for that reason.
+The netlist column gives what was simulated. "Extracted" means that both drawn blocks, rasband_core and rasband_bias, were simulated as extracted from their layouts by the project, with the coils as lumped models.
 
 | Row | What | Limit | tt | Worst | Corner | Margin | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| main_typ | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.20 | 16.20 | tt | 6.203 | extracted |
-| main | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.20 | 13.22 | slow_cold | 3.218 | extracted |
-| gain_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, differential output over differential voltage at the match input | at least 10 dB | 16.20 | 13.22 | slow_cold | 3.218 | extracted |
-| gain_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at least 10 dB | 16.73 | 13.40 | slow_cold | 3.400 | extracted |
-| gain_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at least 10 dB | 17.53 | 13.78 | slow_cold | 3.780 | extracted |
-| s11_1g8 | differential S11 at the match input, 200 ohm reference, high gain, 1.8 GHz band, at 1.8 GHz | at most -7 dB | -18.18 | -10.81 | fast_cold | 3.808 | extracted |
-| s11_1g9 | differential S11, high gain, 1.9 GHz band, at 1.9 GHz | at most -7 dB | -20.15 | -10.61 | slow_cold | 3.612 | extracted |
-| s11_2g1 | differential S11, high gain, 2.1 GHz band, at 2.1 GHz | at most -7 dB | -22.75 | -10.16 | slow_cold | 3.159 | extracted |
-| span_1g8_lo | lower edge of the 1.8 GHz band's -3 dB gain span, high gain | at most 1.8 GHz | 1.632 | 1.737 | fast_cold | 0.063 | extracted |
-| span_1g8_hi | upper edge of the 1.8 GHz band's -3 dB gain span, high gain | at least 1.8 GHz | 2.134 | 1.978 | slow_cold | 0.178 | extracted |
+| main_typ | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 15.97 | 15.97 | tt | 5.970 | extracted |
+| main | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 15.97 | 12.87 | slow_cold | 2.866 | extracted |
+| gain_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, differential output over differential voltage at the match input | at least 10 dB | 15.97 | 12.87 | slow_cold | 2.866 | extracted |
+| gain_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at least 10 dB | 16.50 | 13.05 | slow_cold | 3.047 | extracted |
+| gain_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at least 10 dB | 17.29 | 13.42 | slow_cold | 3.424 | extracted |
+| s11_1g8 | differential S11 at the match input, 200 ohm reference, high gain, 1.8 GHz band, at 1.8 GHz | at most -7 dB | -17.90 | -10.50 | slow_cold | 3.497 | extracted |
+| s11_1g9 | differential S11, high gain, 1.9 GHz band, at 1.9 GHz | at most -7 dB | -19.89 | -10.15 | slow_cold | 3.150 | extracted |
+| s11_2g1 | differential S11, high gain, 2.1 GHz band, at 2.1 GHz | at most -7 dB | -22.75 | -9.697 | slow_cold | 2.697 | extracted |
+| span_1g8_lo | lower edge of the 1.8 GHz band's -3 dB gain span, high gain | at most 1.8 GHz | 1.632 | 1.738 | fast_cold | 0.062 | extracted |
+| span_1g8_hi | upper edge of the 1.8 GHz band's -3 dB gain span, high gain | at least 1.8 GHz | 2.134 | 1.977 | slow_cold | 0.177 | extracted |
 | span_1g9_lo | lower edge of the 1.9 GHz band's -3 dB gain span, high gain | at most 1.9 GHz | 1.698 | 1.801 | fast_cold | 0.099 | extracted |
-| span_1g9_hi | upper edge of the 1.9 GHz band's -3 dB gain span, high gain | at least 1.9 GHz | 2.221 | 2.064 | slow_cold | 0.164 | extracted |
+| span_1g9_hi | upper edge of the 1.9 GHz band's -3 dB gain span, high gain | at least 1.9 GHz | 2.220 | 2.063 | slow_cold | 0.163 | extracted |
 | span_2g1_lo | lower edge of the 2.1 GHz band's -3 dB gain span, high gain | at most 2.1 GHz | 1.839 | 1.936 | fast_cold | 0.164 | extracted |
 | span_2g1_hi | upper edge of the 2.1 GHz band's -3 dB gain span, high gain | at least 2.1 GHz | 2.405 | 2.247 | slow_cold | 0.147 | extracted |
 | step_2g1 | high-gain minus low-gain voltage gain at 2.1 GHz, 2.1 GHz band | 8 to 12 dB | 9.619 | 9.328 | slow_hot | 1.328 | extracted |
-| nf_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise | at most 4.5 dB | 2.377 | 2.772 | slow_hot | 1.728 | extracted |
-| nf_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at most 4.5 dB | 2.378 | 2.775 | slow_hot | 1.725 | extracted |
-| nf_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at most 4.5 dB | 2.400 | 2.804 | slow_hot | 1.696 | extracted |
-| nf_typ_1g8 (stretch) | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise, at tt | at most 3 dB | 2.377 | 2.377 | tt | 0.623 | extracted |
-| nf_typ_1g9 (stretch) | high gain, 1.9 GHz band, at 1.9 GHz, at tt | at most 3 dB | 2.378 | 2.378 | tt | 0.622 | extracted |
-| nf_typ_2g1 (stretch) | high gain, 2.1 GHz band, at 2.1 GHz, at tt | at most 3 dB | 2.400 | 2.400 | tt | 0.600 | extracted |
-| imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.201 | 0.201 | tt | 0.299 | extracted |
-| p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -6.112 | -6.112 | tt | 13.89 | extracted |
-| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 2.633 | 0.364 | slow_hot | 10.36 | model |
-| power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 12.62 | 12.62 | tt | 3.381 | extracted |
-| stability | lowest Rollett K of the differential two-port from 0.1 to 10 GHz over every state of band0, band1 and lowgain | at least 1 | 1.289 | 1.244 | fast_hot | 0.244 | extracted |
-| startup | current of the input pair at the end of a 1 ms supply ramp from 0 V | at least 2 mA | 6.571 | 2.726 | slow_cold | 0.726 | extracted |
-| nf_flat | largest over the three band centres of the high-gain noise figure's spread over -40, 27 and 85 C, at the corner's process, supply, resistors and capacitors | at most 0.2 dB | 0.029 | 0.156 | fast_hot | 0.044 | extracted |
-| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.104 | 0.236 | slow_cold | 0.764 | model |
+| nf_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise | at most 4.5 dB | 2.417 | 2.793 | slow_hot | 1.707 | extracted |
+| nf_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at most 4.5 dB | 2.419 | 2.796 | slow_hot | 1.704 | extracted |
+| nf_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at most 4.5 dB | 2.441 | 2.827 | slow_cold | 1.673 | extracted |
+| nf_typ_1g8 (stretch) | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise, at tt | at most 3 dB | 2.417 | 2.417 | tt | 0.583 | extracted |
+| nf_typ_1g9 (stretch) | high gain, 1.9 GHz band, at 1.9 GHz, at tt | at most 3 dB | 2.419 | 2.419 | tt | 0.581 | extracted |
+| nf_typ_2g1 (stretch) | high gain, 2.1 GHz band, at 2.1 GHz, at tt | at most 3 dB | 2.441 | 2.441 | tt | 0.559 | extracted |
+| imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.242 | 0.242 | tt | 0.258 | extracted |
+| p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -5.927 | -5.927 | tt | 14.07 | extracted |
+| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 2.811 | 0.407 | slow_hot | 10.41 | model |
+| power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 12.30 | 12.30 | tt | 3.696 | extracted |
+| stability | lowest Rollett K of the differential two-port from 0.1 to 10 GHz over every state of band0, band1 and lowgain | at least 1 | 1.296 | 1.246 | fast_hot | 0.246 | extracted |
+| startup | current of the input pair at the end of a 1 ms supply ramp from 0 V | at least 2 mA | 6.313 | 2.593 | slow_cold | 0.593 | extracted |
+| nf_flat | largest over the three band centres of the high-gain noise figure's spread over -40, 27 and 85 C, at the corner's process, supply, resistors and capacitors | at most 0.2 dB | 0.025 | 0.128 | fast_hot | 0.072 | extracted |
+| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.102 | 0.263 | slow_cold | 0.737 | model |
 | open_pins | change of gain plus change of S11 at 2.1 GHz when the three control pins are left open, against band 00 in high gain | at most 0.1 dB | 0.000 | 0.000 | tt | 0.100 | extracted |
-| imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.201 | 0.234 | fast_hot | 0.266 | extracted |
-| servo_ramp | iref_a at the end of a 1 ms supply ramp from 0 V at 85 C over the same at -40 C, both in one run | at least 2.2 | 2.972 | 2.752 | slow_cold | 0.552 | extracted |
+| imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.242 | 0.249 | slow_hot | 0.251 | extracted |
+| servo_ramp | iref_a at the end of a 1 ms supply ramp from 0 V at 85 C over the same at -40 C, both in one run | at least 2.2 | 3.055 | 2.844 | slow_cold | 0.644 | extracted |
 | servo_settle | longest time for iref_a to come back within 1 % after the supply steps 1.62 to 1.98 to 1.62 V with 1 us edges | at most 10 us | 0.000 | 0.000 | tt | 10.00 | extracted |
-| power_fast_hot | supply power of the whole IP at idle, taken from a transient, at fast_hot | at most 33 mW | not run | 32.72 | fast_hot | 0.285 | extracted |
-| main_population | lowest high-gain voltage gain of the three bands, every one of 30 mismatch samples | at least 10 dB | not run | 12.05 | slow_cold | 2.053 | extracted |
-| gain_1g8_population | high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.05 | slow_cold | 2.053 | extracted |
-| gain_1g9_population | high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.23 | slow_cold | 2.233 | extracted |
-| gain_2g1_population | high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.61 | slow_cold | 2.607 | extracted |
-| s11_1g8_population | differential S11, high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.420 | slow_cold | 2.420 | extracted |
-| s11_1g9_population | differential S11, high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.104 | slow_cold | 2.104 | extracted |
-| s11_2g1_population | differential S11, high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -8.666 | slow_cold | 1.666 | extracted |
-| power_population | supply power of the whole IP at idle, every one of 30 mismatch samples | at most 16 mW | 14.52 | 14.52 | tt | 1.482 | extracted |
-| nf_flat_population | largest spread of the high-gain noise figure over -40, 27 and 85 C, every one of 30 mismatch samples | at most 0.2 dB | 0.112 | 0.211 | fast_hot | -0.011 (unmet) | extracted |
-| iref_level | sigma over mean of iref_a at the corner's temperature, one bias copy at a fixed supply, 30 mismatch samples | at most 0.03 | not run | 0.022 | slow_cold, sigma/mean of 30 samples | 0.008 | extracted |
-| iref_ratio | sigma over mean of iref_a at 85 C over iref_a at -40 C, one bias copy at a fixed supply, 30 mismatch samples | at most 0.01 | not run | 0.006 | tt, sigma/mean of 30 samples | 0.004 | extracted |
-| pair_current | sigma over mean of the input pair's current from the coils' branch currents, 2.1 GHz band in high gain, 30 mismatch samples | at most 0.065 | not run | 0.058 | tt, sigma/mean of 30 samples | 0.007 | extracted |
-| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.20 | 13.22 | slow_cold | 3.218 | extracted |
+| power_fast_hot | supply power of the whole IP at idle, taken from a transient, at fast_hot | at most 33 mW | not run | 32.34 | fast_hot | 0.663 | extracted |
+| main_population | lowest high-gain voltage gain of the three bands, every one of 30 mismatch samples | at least 10 dB | not run | 12.10 | slow_cold | 2.097 | extracted |
+| gain_1g8_population | high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.10 | slow_cold | 2.097 | extracted |
+| gain_1g9_population | high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.28 | slow_cold | 2.277 | extracted |
+| gain_2g1_population | high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.65 | slow_cold | 2.651 | extracted |
+| s11_1g8_population | differential S11, high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.583 | slow_cold | 2.583 | extracted |
+| s11_1g9_population | differential S11, high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.256 | slow_cold | 2.256 | extracted |
+| s11_2g1_population | differential S11, high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -8.809 | slow_cold | 1.809 | extracted |
+| power_population | supply power of the whole IP at idle, every one of 30 mismatch samples | at most 16 mW | 13.44 | 13.44 | tt | 2.555 | extracted |
+| nf_flat_population | largest spread of the high-gain noise figure over -40, 27 and 85 C, every one of 30 mismatch samples | at most 0.2 dB | 0.088 | 0.171 | fast_hot | 0.029 | extracted |
+| iref_level | sigma over mean of iref_a at the corner's temperature, one bias copy at a fixed supply, 30 mismatch samples | at most 0.03 | not run | 0.026 | slow_cold, sigma/mean of 30 samples | 0.004 | extracted |
+| iref_ratio | sigma over mean of iref_a at 85 C over iref_a at -40 C, one bias copy at a fixed supply, 30 mismatch samples | at most 0.01 | not run | 0.008 | tt, sigma/mean of 30 samples | 0.002 | extracted |
+| pair_current | sigma over mean of the input pair's current from the coils' branch currents, 2.1 GHz band in high gain, 30 mismatch samples | at most 0.065 | not run | 0.049 | tt, sigma/mean of 30 samples | 0.016 | extracted |
+| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.00 | 12.91 | slow_cold | 2.912 | extracted |
+| bias_startup | current of the iref_a output into its replica stand-in at the end of a 1 ms supply ramp from 0 V, with the drawn bias extracted | at least 20 uA | 173.06 | 71.98 | slow_cold | 51.98 | extracted |
 
-The last `signoff run signoff/rasband.toml` ended with the verdict OPEN.
+The last `signoff run signoff/rasband.toml` ended with the verdict PASS.
 
 ## Supply power and area
 
 | Mode | Power at tt (mW) | Power at fast_hot (mW) |
 | --- | --- | --- |
-| 1.8 GHz band, high gain | 12.62 | 32.72 |
-| 1.9 GHz band, high gain | 12.62 | 32.72 |
-| 2.1 GHz band, high gain | 12.62 | 32.72 |
-| 2.1 GHz band, low gain | 12.62 | 32.72 |
+| 1.8 GHz band, high gain | 12.30 | 32.34 |
+| 1.9 GHz band, high gain | 12.30 | 32.34 |
+| 2.1 GHz band, high gain | 12.30 | 32.34 |
+| 2.1 GHz band, low gain | 12.30 | 32.34 |
 
-Power is taken from a transient at tt (1.8 V, 27 C) and fast_hot (1.98 V, 85 C) (power bench, extracted core, `signoff run signoff/rasband.toml`). The drawn core measures 24,623 um² (`signoff run signoff/rasband_core.toml`). The bias block and the two coils are outside it.
+Power is taken from a transient at tt (1.8 V, 27 C) and fast_hot (1.98 V, 85 C) (power bench, extracted blocks, `signoff run signoff/rasband.toml`).
+
+| Drawn block | Area (um²) | Run |
+| --- | --- | --- |
+| rasband_core | 24,623 | `signoff run signoff/rasband_core.toml` |
+| rasband_bias | 24,939 | `signoff run signoff/rasband_bias.toml` |
+| Both | 49,561 |  |
+
+The two coils and the routing between the blocks and to the pins are not drawn.
 
 ## Population
 
 Every row below is judged over the same 30 mismatch seeds at each corner named, and a seed is the same die at every corner. Each line gives the mean and the sigma of the figure over the seeds at one corner, and its worst seed. Sigma is the sample standard deviation (n - 1), as signoff takes it. The figures are read from the sample folders of the last sign-off run (`signoff run signoff/rasband.toml`) and checked against that run's values.csv, seed by seed where a row judges every seed and by the statistic otherwise.
 
-In the netlist column, "extracted" means the core's netlist extracted from its layout by the project, with the bias block as its schematic. The iref bench is marked "schematic" because it simulates no extracted netlist.
+In the netlist column, "extracted" means that both drawn blocks were simulated as extracted from their layouts by the project.
 
 The rows below must hold on every seed, and their worst seed is the one of least margin to the limit.
 
 | Row | Corner | Mean | Sigma | Worst seed | Limit | Seeds | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| imbalance | tt | 0.097 dB | 0.043 dB | 0.201 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | tt | 0.097 dB | 0.043 dB | 0.201 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | slow_cold | 0.103 dB | 0.049 dB | 0.222 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | slow_hot | 0.103 dB | 0.044 dB | 0.213 dB, seed 27 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | fast_cold | 0.096 dB | 0.043 dB | 0.206 dB, seed 20 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | fast_hot | 0.099 dB | 0.049 dB | 0.234 dB, seed 20 | at most 0.5 dB | all 30 hold | extracted |
-| main_population | slow_cold | 13.23 dB | 0.581 dB | 12.05 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| main_population | fast_cold | 14.92 dB | 0.385 dB | 14.14 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| gain_1g8_population | slow_cold | 13.23 dB | 0.581 dB | 12.05 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| gain_1g8_population | fast_cold | 14.92 dB | 0.385 dB | 14.14 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| gain_1g9_population | slow_cold | 13.41 dB | 0.582 dB | 12.23 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| gain_1g9_population | fast_cold | 15.70 dB | 0.384 dB | 14.91 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| gain_2g1_population | slow_cold | 13.79 dB | 0.585 dB | 12.61 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| gain_2g1_population | fast_cold | 16.83 dB | 0.382 dB | 16.05 dB, seed 12 | at least 10 dB | all 30 hold | extracted |
-| s11_1g8_population | slow_cold | -11.06 dB | 0.844 dB | -9.420 dB, seed 12 | at most -7 dB | all 30 hold | extracted |
-| s11_1g8_population | fast_cold | -10.79 dB | 0.089 dB | -10.50 dB, seed 5 | at most -7 dB | all 30 hold | extracted |
-| s11_1g9_population | slow_cold | -10.69 dB | 0.816 dB | -9.104 dB, seed 12 | at most -7 dB | all 30 hold | extracted |
-| s11_1g9_population | fast_cold | -11.38 dB | 0.160 dB | -10.90 dB, seed 5 | at most -7 dB | all 30 hold | extracted |
-| s11_2g1_population | slow_cold | -10.24 dB | 0.806 dB | -8.666 dB, seed 12 | at most -7 dB | all 30 hold | extracted |
-| s11_2g1_population | fast_cold | -12.11 dB | 0.293 dB | -11.32 dB, seed 5 | at most -7 dB | all 30 hold | extracted |
-| power_population | tt | 12.67 mW | 0.688 mW | 14.52 mW, seed 5 | at most 16 mW | all 30 hold | extracted |
-| nf_flat_population | tt | 0.044 dB | 0.024 dB | 0.112 dB, seed 5 | at most 0.2 dB | all 30 hold | extracted |
-| nf_flat_population | slow_hot | 0.076 dB | 0.037 dB | 0.185 dB, seed 5 | at most 0.2 dB | all 30 hold | extracted |
-| nf_flat_population | fast_hot | 0.154 dB | 0.027 dB | 0.211 dB, seed 5 | at most 0.2 dB | 1 of 30 misses (seed 5) | extracted |
+| imbalance | tt | 0.082 dB | 0.046 dB | 0.242 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | tt | 0.082 dB | 0.046 dB | 0.242 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | slow_cold | 0.090 dB | 0.043 dB | 0.243 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | slow_hot | 0.085 dB | 0.045 dB | 0.249 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | fast_cold | 0.085 dB | 0.050 dB | 0.237 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | fast_hot | 0.084 dB | 0.056 dB | 0.247 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
+| main_population | slow_cold | 12.86 dB | 0.497 dB | 12.10 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| main_population | fast_cold | 14.62 dB | 0.344 dB | 14.07 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| gain_1g8_population | slow_cold | 12.86 dB | 0.497 dB | 12.10 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| gain_1g8_population | fast_cold | 14.62 dB | 0.344 dB | 14.07 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| gain_1g9_population | slow_cold | 13.04 dB | 0.499 dB | 12.28 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| gain_1g9_population | fast_cold | 15.39 dB | 0.344 dB | 14.84 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| gain_2g1_population | slow_cold | 13.41 dB | 0.502 dB | 12.65 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| gain_2g1_population | fast_cold | 16.52 dB | 0.344 dB | 15.98 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
+| s11_1g8_population | slow_cold | -10.49 dB | 0.614 dB | -9.583 dB, seed 19 | at most -7 dB | all 30 hold | extracted |
+| s11_1g8_population | fast_cold | -10.83 dB | 0.060 dB | -10.71 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
+| s11_1g9_population | slow_cold | -10.14 dB | 0.599 dB | -9.256 dB, seed 19 | at most -7 dB | all 30 hold | extracted |
+| s11_1g9_population | fast_cold | -11.48 dB | 0.118 dB | -11.25 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
+| s11_2g1_population | slow_cold | -9.688 dB | 0.594 dB | -8.809 dB, seed 19 | at most -7 dB | all 30 hold | extracted |
+| s11_2g1_population | fast_cold | -12.33 dB | 0.227 dB | -11.91 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
+| power_population | tt | 12.34 mW | 0.565 mW | 13.44 mW, seed 23 | at most 16 mW | all 30 hold | extracted |
+| nf_flat_population | tt | 0.043 dB | 0.021 dB | 0.088 dB, seed 18 | at most 0.2 dB | all 30 hold | extracted |
+| nf_flat_population | slow_hot | 0.054 dB | 0.026 dB | 0.109 dB, seed 23 | at most 0.2 dB | all 30 hold | extracted |
+| nf_flat_population | fast_hot | 0.125 dB | 0.025 dB | 0.171 dB, seed 23 | at most 0.2 dB | all 30 hold | extracted |
 
 The rows below bound a statistic of the seeds rather than each seed. Their mean, sigma and worst seed are those of the figure itself, and the worst seed is the one furthest from the mean.
 
 | Row | Figure | Corner | Mean | Sigma | Worst seed | Statistic | Bound | Result | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| iref_level | iref.iref_a_ua | tt | 89.81 uA | 1.736 uA | 94.35 uA, seed 23 | sigma/mean 0.0193 | at most 0.03 | holds | schematic |
-| iref_level | iref.iref_a_ua | slow_cold | 37.67 uA | 0.817 uA | 39.64 uA, seed 23 | sigma/mean 0.0217 | at most 0.03 | holds | schematic |
-| iref_level | iref.iref_a_ua | fast_hot | 207.56 uA | 4.172 uA | 218.71 uA, seed 23 | sigma/mean 0.0201 | at most 0.03 | holds | schematic |
-| iref_ratio | iref.iref_a_ratio | tt | 2.977 | 0.018 | 2.945, seed 17 | sigma/mean 0.00609 | at most 0.01 | holds | schematic |
-| iref_ratio | iref.iref_a_ratio | fast_hot | 3.119 | 0.018 | 3.082, seed 3 | sigma/mean 0.00587 | at most 0.01 | holds | schematic |
-| pair_current | power.pair_ma | tt | 6.601 mA | 0.381 mA | 7.624 mA, seed 5 | sigma/mean 0.0577 | at most 0.065 | holds | extracted |
+| iref_level | iref.iref_a_ua | tt | 173.43 uA | 3.590 uA | 181.96 uA, seed 8 | sigma/mean 0.0207 | at most 0.03 | holds | extracted |
+| iref_level | iref.iref_a_ua | slow_cold | 72.07 uA | 1.843 uA | 76.06 uA, seed 8 | sigma/mean 0.0256 | at most 0.03 | holds | extracted |
+| iref_level | iref.iref_a_ua | fast_hot | 406.94 uA | 8.121 uA | 426.75 uA, seed 8 | sigma/mean 0.02 | at most 0.03 | holds | extracted |
+| iref_ratio | iref.iref_a_ratio | tt | 3.058 | 0.023 | 3.108, seed 16 | sigma/mean 0.00751 | at most 0.01 | holds | extracted |
+| iref_ratio | iref.iref_a_ratio | fast_hot | 3.214 | 0.021 | 3.268, seed 16 | sigma/mean 0.00648 | at most 0.01 | holds | extracted |
+| pair_current | power.pair_ma | tt | 6.331 mA | 0.311 mA | 6.938 mA, seed 23 | sigma/mean 0.0491 | at most 0.065 | holds | extracted |
 
 ### Supply power at fast_hot
 
-The power_fast_hot row holds the nominal die at fast_hot to at most 33 mW. The same 30 seeds at fast_hot give the supply power below, from the power bench on the extracted core (`signoff sim signoff/rasband.toml power --corner fast_hot --samples 30 --out build/datasheet/power_population`). Of the 30 seeds, 11 draw more than the nominal die's limit.
+The power_fast_hot row holds the nominal die at fast_hot to at most 33 mW. The same 30 seeds at fast_hot give the supply power below, from the power bench on the extracted blocks (`signoff sim signoff/rasband.toml power --corner fast_hot --samples 30 --out build/datasheet/power_population`). Of the 30 seeds, 10 draw more than the nominal die's limit.
 
 | Corner | Nominal die | Mean | Sigma | Worst seed | Limit on the nominal die |
 | --- | --- | --- | --- | --- | --- |
-| fast_hot | 32.72 mW | 32.76 mW | 1.238 mW | 36.21 mW, seed 5 | at most 33 mW |
+| fast_hot | 32.34 mW | 32.44 mW | 1.068 mW | 34.65 mW, seed 8 | at most 33 mW |
 
 ## Temperature
 
-The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. The table gives the high-gain figures at each band centre at tt (tt, 1.8 V, nominal resistors and capacitors), slow_hot (ss, 1.62 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, low resistors and capacitors), each at -40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run (`signoff run signoff/rasband.toml`), which checks in the run's log that every analysis ran at its temperature. Gain and supply power come from the ac and power benches run at each temperature (`signoff sim signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out build/datasheet/temperature`). Both are on the extracted core, and the supply power is that of the mode that draws most.
+The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. The table gives the high-gain figures at each band centre at tt (tt, 1.8 V, nominal resistors and capacitors), slow_hot (ss, 1.62 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, low resistors and capacitors), each at -40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run (`signoff run signoff/rasband.toml`), which checks in the run's log that every analysis ran at its temperature. Gain and supply power come from the ac and power benches run at each temperature (`signoff sim signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out build/datasheet/temperature`). Both are on the extracted blocks, and the supply power is that of the mode that draws most.
 
 | Corner | Temperature (C) | Noise figure 1.8 / 1.9 / 2.1 GHz (dB) | Gain 1.8 / 1.9 / 2.1 GHz (dB) | Supply power (mW) |
 | --- | --- | --- | --- | --- |
-| tt | -40 | 2.348 / 2.350 / 2.373 | 14.53 / 15.06 / 15.76 | 7.113 |
-| tt | 27 | 2.377 / 2.378 / 2.400 | 16.20 / 16.73 / 17.53 | 12.62 |
-| tt | 85 | 2.372 / 2.373 / 2.393 | 17.32 / 17.86 / 18.71 | 20.02 |
-| slow_hot | -40 | 2.713 / 2.718 / 2.751 | 13.22 / 13.40 / 13.78 | 4.839 |
-| slow_hot | 27 | 2.725 / 2.729 / 2.758 | 14.86 / 15.15 / 15.72 | 8.516 |
-| slow_hot | 85 | 2.772 / 2.775 / 2.804 | 15.64 / 16.00 / 16.69 | 12.72 |
-| fast_hot | -40 | 1.946 / 1.944 / 1.956 | 14.93 / 15.70 / 16.84 | 11.09 |
-| fast_hot | 27 | 2.059 / 2.057 / 2.070 | 16.49 / 17.20 / 18.28 | 20.10 |
-| fast_hot | 85 | 2.100 / 2.099 / 2.112 | 17.47 / 18.13 / 19.16 | 32.72 |
+| tt | -40 | 2.407 / 2.410 / 2.434 | 14.19 / 14.72 / 15.42 | 6.863 |
+| tt | 27 | 2.417 / 2.419 / 2.441 | 15.97 / 16.50 / 17.29 | 12.30 |
+| tt | 85 | 2.394 / 2.395 / 2.417 | 17.20 / 17.74 / 18.58 | 19.80 |
+| slow_hot | -40 | 2.787 / 2.793 / 2.827 | 12.87 / 13.05 / 13.42 | 4.680 |
+| slow_hot | 27 | 2.774 / 2.778 / 2.808 | 14.62 / 14.91 / 15.48 | 8.318 |
+| slow_hot | 85 | 2.793 / 2.796 / 2.825 | 15.54 / 15.90 / 16.59 | 12.68 |
+| fast_hot | -40 | 1.989 / 1.987 / 2.000 | 14.61 / 15.39 / 16.52 | 10.66 |
+| fast_hot | 27 | 2.088 / 2.087 / 2.100 | 16.29 / 17.00 / 18.08 | 19.56 |
+| fast_hot | 85 | 2.116 / 2.115 / 2.128 | 17.37 / 18.04 / 19.07 | 32.34 |
 
 ![Noise figure, gain and supply power against temperature](plots/temperature.png)
 
@@ -221,33 +230,33 @@ Noise figure, gain and supply power against temperature.
 
 ## Largest input
 
-Every device keeps its drain-source, gate-source and gate-drain voltage within 1.98 V for inputs up to -17.6 dBm of available power. Each mode is driven at its own gain peak, so the limit holds at any frequency. The figures come from the stress bench on the schematic, which alone names the devices inside the core (`signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress`).
+Every device keeps its drain-source, gate-source and gate-drain voltage within 1.98 V for inputs up to -17.4 dBm of available power. Each mode is driven at its own gain peak, so the limit holds at any frequency. The figures come from the stress bench on the schematic, which alone names the devices inside the core (`signoff sim signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot --out build/datasheet/stress`).
 
 | Corner | Largest input | Mode | Device | Largest voltage at -20 dBm (V) |
 | --- | --- | --- | --- | --- |
-| tt | -14.6 dBm | high_2g1 | cascode_n | 1.709 |
-| fast_cold | -17.6 dBm | low_2g1 | cascode_n | 1.885 |
-| fast_hot | -15.4 dBm | low_2g1 | cascode_n | 1.740 |
+| tt | -14.4 dBm | high_2g1 | cascode_n | 1.703 |
+| fast_cold | -17.4 dBm | low_2g1 | cascode_n | 1.879 |
+| fast_hot | -15.4 dBm | low_2g1 | cascode_n | 1.738 |
 
 ## Compression
 
-The input 1 dB compression point at 2.1 GHz, in the 2.1 GHz band at high gain, is given as the available power of the 200 ohm source. The specification asks for at least -20 dBm at tt, and the point is least at slow_hot (-8.5 dBm).
+The input 1 dB compression point at 2.1 GHz, in the 2.1 GHz band at high gain, is given as the available power of the 200 ohm source. The specification asks for at least -20 dBm at tt, and the point is least at slow_hot (-8.4 dBm).
 
 | Corner | Conditions | Input 1 dB compression (dBm) |
 | --- | --- | --- |
-| tt | tt, 1.8 V, nominal resistors and capacitors, 27 C | -6.1 |
-| slow_cold | ss, 1.62 V, high resistors and capacitors, -40 C | -5.3 |
-| slow_hot | ss, 1.62 V, high resistors and capacitors, 85 C | -8.5 |
-| fast_cold | ff, 1.98 V, low resistors and capacitors, -40 C | -3.4 |
+| tt | tt, 1.8 V, nominal resistors and capacitors, 27 C | -5.9 |
+| slow_cold | ss, 1.62 V, high resistors and capacitors, -40 C | -4.9 |
+| slow_hot | ss, 1.62 V, high resistors and capacitors, 85 C | -8.4 |
+| fast_cold | ff, 1.98 V, low resistors and capacitors, -40 C | -3.2 |
 | fast_hot | ff, 1.98 V, low resistors and capacitors, 85 C | -5.1 |
 
-Each point comes from short transients at -30, -10, -6, -3 and 0 dBm on the extracted core (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), the gain at -30 dBm being the small-signal reference. The point is interpolated between the two steps that bracket it, with the loss of gain taken as linear in input power in mW, which is exact for a cubic.
+Each point comes from short transients at -30, -10, -6, -3 and 0 dBm on the extracted blocks (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), the gain at -30 dBm being the small-signal reference. The point is interpolated between the two steps that bracket it, with the loss of gain taken as linear in input power in mW, which is exact for a cubic.
 
-Note that every point lies above -17.6 dBm, the largest input that keeps every device within 1.98 V (Largest input).
+Note that every point lies above -17.4 dBm, the largest input that keeps every device within 1.98 V (Largest input).
 
 ## Curves
 
-Gain, S11 and noise figure come from the curves bench on the extracted core at tt, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). The compression curves come from the p1db bench at tt, slow_cold, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), and K from the stability bench of the last sign-off run (`signoff run signoff/rasband.toml`), both on the extracted core and with the mixer load. K is shown at tt, fast_cold and fast_hot.
+Gain, S11 and noise figure come from the curves bench on the extracted blocks at tt, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). The compression curves come from the p1db bench at tt, slow_cold, slow_hot, fast_cold and fast_hot (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), and K from the stability bench of the last sign-off run (`signoff run signoff/rasband.toml`), both on the extracted blocks and with the mixer load. K is shown at tt, fast_cold and fast_hot.
 
 ![High-gain and low-gain voltage gain of every band](plots/gain.png)
 
@@ -271,62 +280,66 @@ Rollett K of every pin state, with the mixer load.
 
 ![The drawn core](rasband_core_layout.png)
 
-The drawn core, from its GDS (`make layout-png`).
+The drawn core, rasband_core, from its GDS (`make layout-png`).
+
+![The drawn bias block](rasband_bias_layout.png)
+
+The drawn bias block, rasband_bias, from its GDS (`make layout-png`).
 
 ## S-parameters
 
-`make datasheet` writes Touchstone files of every pin state at tt into build/touchstone/, one rasband_<band>_<gain>_tt.s2p a state (sparams bench on the extracted core, `signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). Port 1 is the differential match input and port 2 the differential output pins, both referred to 200 ohm. Each file names the load on its outputs in a comment line that starts with 'output load', and the table below repeats it. The files are not kept in the repository.
+`make datasheet` writes Touchstone files of every pin state at tt into build/touchstone/, one rasband_<band>_<gain>_tt.s2p a state (sparams bench on the extracted blocks, `signoff sim signoff/rasband.toml curves sparams levels --out build/datasheet/views`). Port 1 is the differential match input and port 2 the differential output pins, both referred to 200 ohm. Each file names the load on its outputs in a comment line that starts with 'output load', and the table below repeats it. The files are not kept in the repository.
 
 Every other figure of this datasheet holds with the mixer load of the benches (150 fF and 2 kohm from each output to ground). A file whose load is none holds the bare two-port. The outputs feed back to the inputs through Rf, so the load moves S11 as well as K. Placing 75 fF and 4 kohm in parallel across port 2 of a bare file gives the loaded two-port, because the circuit is symmetric, and the last column is computed so. The lowest K with the mixer load comes from the stability bench of the last sign-off run (`signoff run signoff/rasband.toml`). Both K columns give the lowest value from 0.1 to 10 GHz.
 
 | Pin state (band1 band0 lowgain) | File | Load in the file | Lowest K, file | Lowest K, mixer load | Centre (GHz) | S11 at the centre, file (dB) | S11 at the centre, mixer load added (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 2.1 GHz band, high gain (000) | rasband_2g1_high_tt.s2p | none | 1.193 | 1.289 | 2.1 | -10.54 | -11.10 |
-| 2.1 GHz band, low gain (001) | rasband_2g1_low_tt.s2p | none | 2.236 | 2.304 | 2.1 | -21.79 | -22.85 |
-| 1.9 GHz band, high gain (010) | rasband_1g9_high_tt.s2p | none | 1.204 | 1.325 | 1.9 | -11.40 | -12.00 |
-| 1.9 GHz band, low gain (011) | rasband_1g9_low_tt.s2p | none | 2.397 | 2.478 | 1.9 | -20.13 | -20.85 |
-| spare band (1.97 GHz), high gain (100) | rasband_spare_high_tt.s2p | none | 1.199 | 1.309 | 1.97 | -11.27 | -11.91 |
-| spare band (1.97 GHz), low gain (101) | rasband_spare_low_tt.s2p | none | 2.326 | 2.403 | 1.97 | -20.13 | -20.92 |
-| 1.8 GHz band, high gain (110) | rasband_1g8_high_tt.s2p | none | 1.210 | 1.346 | 1.8 | -11.90 | -12.54 |
-| 1.8 GHz band, low gain (111) | rasband_1g8_low_tt.s2p | none | 2.484 | 2.579 | 1.8 | -18.46 | -18.98 |
+| 2.1 GHz band, high gain (000) | rasband_2g1_high_tt.s2p | none | 1.198 | 1.296 | 2.1 | -10.22 | -10.75 |
+| 2.1 GHz band, low gain (001) | rasband_2g1_low_tt.s2p | none | 2.242 | 2.310 | 2.1 | -20.83 | -21.74 |
+| 1.9 GHz band, high gain (010) | rasband_1g9_high_tt.s2p | none | 1.210 | 1.332 | 1.9 | -11.05 | -11.63 |
+| 1.9 GHz band, low gain (011) | rasband_1g9_low_tt.s2p | none | 2.404 | 2.486 | 1.9 | -19.41 | -20.06 |
+| spare band (1.97 GHz), high gain (100) | rasband_spare_high_tt.s2p | none | 1.205 | 1.316 | 1.97 | -10.92 | -11.53 |
+| spare band (1.97 GHz), low gain (101) | rasband_spare_low_tt.s2p | none | 2.333 | 2.410 | 1.97 | -19.47 | -20.19 |
+| 1.8 GHz band, high gain (110) | rasband_1g8_high_tt.s2p | none | 1.216 | 1.353 | 1.8 | -11.53 | -12.15 |
+| 1.8 GHz band, low gain (111) | rasband_1g8_low_tt.s2p | none | 2.491 | 2.587 | 1.8 | -17.90 | -18.38 |
 
 ## Model
 
 model/rasband.va is a Verilog-A model of the whole IP for system simulation, compiled by OpenVAF (`openvaf model/rasband.va`) and loaded into ngspice with `osdi`. model/rasband_fit.spice wraps it with the IP's pins, and the parameters band0, band1 and lowgain choose the mode. Each half has an input resistance and capacitance, a transconductance i = gm v - g3 v³ into the tank, a tank made of the coil as 6 nH in series with rcoil and one capacitance and conductance for each band, a capacitive divider given as a ratio for each gain, and white input-referred noise. The output is ideal, so the model holds for the load above.
 
-The model is fitted at every corner to the transistors (extracted core) by least squares on the ac sweeps of every band in high gain and of low gain, .noise at the band centres from a 200 and an 800 ohm source, and the five compression steps at 2.1 GHz. The fitted model is then simulated over the same sweeps (`signoff sim signoff/rasband.toml model --out build/model/run`).
+The model is fitted at every corner to the transistors (extracted blocks) by least squares on the ac sweeps of every band in high gain and of low gain, .noise at the band centres from a 200 and an 800 ohm source, and the five compression steps at 2.1 GHz. The fitted model is then simulated over the same sweeps (`signoff sim signoff/rasband.toml model --out build/model/run`).
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| rin | ohm | 123 | 192 | 158 | 99.4 | 83.9 |
-| cin | F | 3.98e-13 | 4.04e-13 | 3.99e-13 | 3.99e-13 | 4.04e-13 |
-| gm | S | 0.0375 | 0.0229 | 0.0377 | 0.0353 | 0.058 |
-| g3 | A/V^3 | 0.226 | 0.0775 | 0.309 | 0.0769 | 0.355 |
-| rcoil | ohm | 18.7 | 15.1 | 19.5 | 18.3 | 20.3 |
-| c_2g1 | F | 9.78e-13 | 1.09e-12 | 1.07e-12 | 8.85e-13 | 8.94e-13 |
-| g_2g1 | S | 0.000278 | 0.000209 | 0.000203 | 0.000353 | 0.000915 |
+| rin | ohm | 126 | 199 | 160 | 103 | 84.7 |
+| cin | F | 4.01e-13 | 4.06e-13 | 4.01e-13 | 4e-13 | 4.06e-13 |
+| gm | S | 0.0365 | 0.022 | 0.0373 | 0.034 | 0.0572 |
+| g3 | A/V^3 | 0.207 | 0.0622 | 0.3 | 0.0598 | 0.345 |
+| rcoil | ohm | 18.7 | 15.1 | 19.5 | 18.3 | 20.4 |
+| c_2g1 | F | 9.79e-13 | 1.09e-12 | 1.07e-12 | 8.86e-13 | 8.93e-13 |
+| g_2g1 | S | 0.000275 | 0.000201 | 0.000201 | 0.000347 | 0.000888 |
 | c_1g9 | F | 1.14e-12 | 1.28e-12 | 1.25e-12 | 1.02e-12 | 1.03e-12 |
-| g_1g9 | S | 7.63e-05 | 8.57e-06 | 3.6e-05 | 0.000122 | 0.000756 |
-| c_1g8 | F | 1.22e-12 | 1.39e-12 | 1.36e-12 | 1.09e-12 | 1.1e-12 |
-| g_1g8 | S | 0 | 0 | 0 | 0 | 0.000664 |
-| c_spare | F | 1.07e-12 | 1.2e-12 | 1.17e-12 | 9.6e-13 | 9.69e-13 |
-| g_spare | S | 0.00016 | 9.34e-05 | 0.000104 | 0.000221 | 0.000822 |
+| g_1g9 | S | 7.26e-05 | 3.71e-06 | 3.38e-05 | 0.000117 | 0.000726 |
+| c_1g8 | F | 1.23e-12 | 1.39e-12 | 1.36e-12 | 1.09e-12 | 1.1e-12 |
+| g_1g8 | S | 0 | 0 | 0 | 0 | 0.000634 |
+| c_spare | F | 1.07e-12 | 1.2e-12 | 1.17e-12 | 9.61e-13 | 9.68e-13 |
+| g_spare | S | 0.000158 | 8.53e-05 | 0.000102 | 0.000215 | 0.000795 |
 | ratio_high |  | 0.667 | 0.691 | 0.69 | 0.641 | 0.641 |
 | ratio_low |  | 0.222 | 0.226 | 0.24 | 0.217 | 0.219 |
-| vnoise | V/sqrt(Hz) | 9.46e-10 | 1.07e-09 | 1.06e-09 | 8.16e-10 | 8.28e-10 |
-| inoise | A/sqrt(Hz) | 3.05e-12 | 1.54e-12 | 2.64e-12 | 3.26e-12 | 4.1e-12 |
+| vnoise | V/sqrt(Hz) | 9.58e-10 | 1.09e-09 | 1.07e-09 | 8.29e-10 | 8.33e-10 |
+| inoise | A/sqrt(Hz) | 3.03e-12 | 1.44e-12 | 2.63e-12 | 3.25e-12 | 4.09e-12 |
 
 Model against transistors, each fitted at its own corner:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
-| Largest peak-gain error over the three bands (dB) | 0.104 | 0.236 | 0.121 | 0.073 | 0.079 |
-| Low-gain peak error (dB) | 0.168 | 0.344 | 0.360 | 0.060 | 0.133 |
-| IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm) | 2.633 | 3.673 | 0.364 | 7.959 | 4.198 |
-| Noise figure at 2.1 GHz, transistors (dB) | 2.400 | 2.751 | 2.804 | 1.956 | 2.112 |
-| Noise figure at 2.1 GHz, model (dB) | 2.325 | 2.654 | 2.694 | 1.903 | 2.057 |
-| Gain lost at -4 dBm against -30 dBm, transistors (dB) | 2.324 | 2.011 | 3.880 | 0.652 | 1.550 |
-| Gain lost at -4 dBm against -30 dBm, model (dB) | 2.086 | 1.601 | 3.822 | 0.567 | 1.407 |
+| Largest peak-gain error over the three bands (dB) | 0.102 | 0.263 | 0.130 | 0.072 | 0.084 |
+| Low-gain peak error (dB) | 0.167 | 0.371 | 0.370 | 0.059 | 0.138 |
+| IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm) | 2.811 | 4.362 | 0.407 | 8.742 | 4.219 |
+| Noise figure at 2.1 GHz, transistors (dB) | 2.441 | 2.827 | 2.825 | 2.000 | 2.128 |
+| Noise figure at 2.1 GHz, model (dB) | 2.364 | 2.722 | 2.728 | 1.944 | 2.072 |
+| Gain lost at -4 dBm against -30 dBm, transistors (dB) | 2.234 | 1.795 | 3.831 | 0.555 | 1.538 |
+| Gain lost at -4 dBm against -30 dBm, model (dB) | 1.994 | 1.349 | 3.776 | 0.471 | 1.399 |
 
 The cubic term is fitted to the compression steps, where the transistors clip harder than a cubic, so the model's IIP3 is an estimate of the strong-signal behaviour. The two-tone record below gives the transistors' own intercept at small signals.
 
@@ -348,4 +361,4 @@ The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/two
 
 IIP3 is 5.50 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.99 dB per dB. At -40 dBm it stands 39.8 dB above the largest level in the bins of the 9th to 15th order products (-166.2 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 2.63 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.87 dB below the transistors.
+The fitted model gives an IIP3 of 2.81 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.69 dB below the transistors.
