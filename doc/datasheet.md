@@ -349,16 +349,16 @@ From doc/twotone.md, written by `make twotone`:
 
 Two tones of equal available power at 2.10 and 2.11 GHz drive the LNA from the 200 ohm source of the testbench fixture, in high gain and the 2.1 GHz band (band code 00). Each power runs for 220 ns, and the tones and the third-order products at 2.09 and 2.12 GHz are taken by a DFT over the last 100 ns, which hold a whole number of periods of every tone. Output levels are in dBm into the 4 kohm differential load, and IIP3 is Pin + (Pout - PIM3) / 2 with Pin the available power of one tone and PIM3 the mean power of the two products.
 
-The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/twotone` at tt, 1.8 V, 27 C, on rasband_core as extracted by the project and rasband_bias as its schematic.
+The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/twotone` at tt, 1.8 V, 27 C, on rasband_bias as extracted by the project and rasband_core as extracted by the project.
 
 | Input per tone (dBm) | Output tone (dBm) | IM3 at 2.09 GHz (dBm) | IM3 at 2.12 GHz (dBm) | IIP3 (dBm) |
 | --- | --- | --- | --- | --- |
-| -40 | -35.60 | -126.61 | -126.24 | 5.41 |
-| -35 | -30.60 | -111.87 | -111.25 | 5.47 |
-| -30 | -25.61 | -97.05 | -96.35 | 5.54 |
-| -25 | -20.61 | -82.13 | -81.39 | 5.56 |
-| -20 | -15.64 | -67.12 | -66.30 | 5.52 |
+| -40 | -35.73 | -127.14 | -126.82 | 5.62 |
+| -35 | -30.73 | -112.40 | -111.79 | 5.68 |
+| -30 | -25.73 | -97.60 | -96.90 | 5.75 |
+| -25 | -20.74 | -82.68 | -81.93 | 5.77 |
+| -20 | -15.76 | -67.70 | -66.85 | 5.75 |
 
-IIP3 is 5.50 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.99 dB per dB. At -40 dBm it stands 39.8 dB above the largest level in the bins of the 9th to 15th order products (-166.2 dBm), which bounds the numerical noise.
+IIP3 is 5.71 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 40.7 dB above the largest level in the bins of the 9th to 15th order products (-167.6 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 2.81 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.69 dB below the transistors.
+The fitted model gives an IIP3 of 2.81 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.90 dB below the transistors.
