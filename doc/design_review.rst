@@ -425,7 +425,8 @@ extracted.
        sized from the sensitivity bench, and the servo has about 1,500 um2
        of gate area. The drawn bias puts each matched group about its
        partner's centre, and tests/test_layout.py reads both extractions
-       and requires the centroids to coincide to the 5 nm grid.
+       and the bias's GDS and requires the centroids to coincide to the
+       5 nm grid.
      - iref_level (P1), the sensitivity bench, and the layout test.
    * - Q4
      - The population as first planned does not fit in CI.

@@ -151,3 +151,44 @@ def test_matched_groups_share_a_centroid(cell):
                 f"{cell}: group {group} is centred at {centroid}, its partner {groups[0]} at {reference} "
                 "(units of 5 nm)"
             )
+
+
+# the same groups of the bias by the instance names that its layout script gives
+# each unit in the built GDS
+BIAS_UNITS = [
+    ["xm1", "xm2"],
+    ["xm3", "xm4", "xm6", "xm7"],
+    ["xm9", "xm10", "xm14", "xm16"],
+    ["xm12", "xm13"],
+    ["xm18", "xm5"],
+]
+
+
+def test_bias_units_in_the_gds_share_a_centroid():
+    import klayout.db as db
+
+    path = ROOT / "build/layout/rasband_bias.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make layout writes it")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    centres = {}
+    for instance in top.each_inst():
+        name = layout.properties(instance.prop_id)
+        names = [value for key, value in name if key == 61] if name else []
+        if len(names) != 1:
+            continue
+        group = re.sub(r"_\d+$", "", names[0])
+        box = instance.dbbox()
+        centres.setdefault(group, []).append((box.center().x, box.center().y))
+    for groups in BIAS_UNITS:
+        means = []
+        for group in groups:
+            points = centres.get(group)
+            assert points, f"{path}: no instance of {group}"
+            means.append(tuple(sum(point[axis] for point in points) / len(points) for axis in (0, 1)))
+        for group, mean in zip(groups, means):
+            assert abs(mean[0] - means[0][0]) <= 0.005 and abs(mean[1] - means[0][1]) <= 0.005, (
+                f"{path}: {group} is centred at {mean}, {groups[0]} at {means[0]} (um)"
+            )

@@ -223,8 +223,10 @@ common-centroid rows, all with dummies at the row ends. The long res_high_po
 are kit segments in series, which the schematic lists one by one, and r1 is
 one segment, because its value sets the reference current. The layout test
 (tests/test_layout.py) reads each cell's extraction and requires every
-matched group's centroid to lie on its partner's, to the 5 nm grid, for the
-bias's groups and for the input pair and replica of the core.
+matched group of transistors, found by its nets, to have its centroid on its
+partner's to the 5 nm grid, for the bias's groups and for the input pair and
+replica of the core. It also reads the built GDS of the bias and requires the
+same of its units, found by their instance names.
 
 ## Pins
 
