@@ -436,6 +436,11 @@ extracted.
      - .ci/run on a clean clone with an empty HOME: 8 min 11 s on 8 cores,
        of which the population's 30 seeds took ac 40 s (60 runs), iref 22 s
        (90), noise_temperature 64 s (90) and power 100 s (30) of wall time.
+       With both blocks drawn, the same on a clean clone of da78ade took
+       11 min 41 s, the models configuration's spec 333 s and its faults
+       232 s, after the power bench's step went from 10 to 100 ns and the
+       bias bench's from 10 ns to 1 us, each with the same figures to six
+       digits.
    * - Q5
      - The model's intercept row could not fail, and its input resistance
        could not be fitted.
