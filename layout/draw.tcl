@@ -87,28 +87,32 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# tap ring with li and metal1 over it, p+ to vss or n+ to vdd in an nwell
-proc tap_ring {x1 y1 x2 y2 {width 0.5} {kind p}} {
-    set half [expr {$width / 2.0}]
+# tap strips with li and metal1 over them and contacts along each centre line,
+# p+ to vss or n+ to vdd in an nwell. Every strip is painted before any contact,
+# because a strip painted over a contact where two strips meet would erase it
+proc tap_strips {kind boxes} {
     set diffusion [dict get {p psd n nsd} $kind]
     set contact [dict get {p psc n nsc} $kind]
-    foreach {ax1 ay1 ax2 ay2} [list \
-            $x1 $y1 $x2 [expr {$y1 + $width}] \
-            $x1 [expr {$y2 - $width}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 \
-            [expr {$x2 - $width}] $y1 $x2 $y2] {
-        rect $diffusion $ax1 $ay1 $ax2 $ay2
-        rect li $ax1 $ay1 $ax2 $ay2
-        rect m1 $ax1 $ay1 $ax2 $ay2
+    foreach {x1 y1 x2 y2} $boxes {
+        foreach layer [list $diffusion li m1] {
+            rect $layer $x1 $y1 $x2 $y2
+        }
     }
-    foreach {ax1 ay1 ax2 ay2} [list \
-            [expr {$x1 + $half}] [expr {$y1 + $half}] [expr {$x2 - $half}] [expr {$y1 + $half}] \
-            [expr {$x1 + $half}] [expr {$y2 - $half}] [expr {$x2 - $half}] [expr {$y2 - $half}] \
-            [expr {$x1 + $half}] [expr {$y1 + $half}] [expr {$x1 + $half}] [expr {$y2 - $half}] \
-            [expr {$x2 - $half}] [expr {$y1 + $half}] [expr {$x2 - $half}] [expr {$y2 - $half}]] {
-        rect $contact [expr {$ax1 - 0.085}] [expr {$ay1 - 0.085}] [expr {$ax2 + 0.085}] [expr {$ay2 + 0.085}]
-        rect mcon [expr {$ax1 - 0.085}] [expr {$ay1 - 0.085}] [expr {$ax2 + 0.085}] [expr {$ay2 + 0.085}]
+    foreach {x1 y1 x2 y2} $boxes {
+        set half [expr {min($x2 - $x1, $y2 - $y1) / 2.0}]
+        foreach layer [list $contact mcon] {
+            rect $layer [expr {$x1 + $half - 0.085}] [expr {$y1 + $half - 0.085}] \
+                [expr {$x2 - $half + 0.085}] [expr {$y2 - $half + 0.085}]
+        }
     }
+}
+
+proc tap_ring {x1 y1 x2 y2 {width 0.5} {kind p}} {
+    tap_strips $kind [list \
+        $x1 $y1 $x2 [expr {$y1 + $width}] \
+        $x1 [expr {$y2 - $width}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + $width}] $y2 \
+        [expr {$x2 - $width}] $y1 $x2 $y2]
 }
 
 # via1 on one source or drain strip

@@ -240,17 +240,6 @@ proc unit_row {mode sequence x0 y} {
     return [dict create top $top x_end $x_end bands $bands dummy_bars $dummy_bars]
 }
 
-proc tap_line {x1 x2 y kind} {
-    set diffusion [dict get {p psd n nsd} $kind]
-    set contact [dict get {p psc n nsc} $kind]
-    foreach layer [list $diffusion li m1] {
-        rect $layer $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    }
-    foreach layer [list $contact mcon] {
-        rect $layer [expr {$x1 + 0.165}] [expr {$y - 0.085}] [expr {$x2 - 0.165}] [expr {$y + 0.085}]
-    }
-}
-
 # rows stacked from y inside one tap ring, p for nfets and n for pfets; returns the ring's box
 proc cluster {rows kind y} {
     global channel_edge
@@ -276,7 +265,7 @@ proc cluster {rows kind y} {
 
     # a tap line between rows as well, so that no diffusion lies 15 um from a tap
     foreach tap_y $taps {
-        tap_line $ring_x1 $ring_x2 $tap_y $kind
+        tap_strips $kind [list $ring_x1 [expr {$tap_y - 0.25}] $ring_x2 [expr {$tap_y + 0.25}]]
     }
     if {$kind eq "n"} {
         rect nwell [expr {$ring_x1 - 0.4}] [expr {$y - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]

@@ -330,6 +330,16 @@ set cascode_drain_y [expr {$cascode_y + 1.1}]
 set vcas_y [expr {$cascode_y + 2.95}]
 # metal1 only over the half of each strip that its band needs, to keep drain to source coupling low
 set cascode_strips {viadrn +45 viasrc -45}
+# a cascode's gate ring, joined to the vcas strap at both ends
+proc vcas_gate {cx nf} {
+    global cascode_y vcas_y
+    lassign [gate_ring $cx $cascode_y $nf] left right
+    foreach x [list $left $right] {
+        rect m1 [expr {$x - 0.15}] $cascode_y [expr {$x + 0.15}] [expr {$vcas_y + 0.19}]
+        via via1 $x $vcas_y
+    }
+}
+
 nfet xcascodep $cascode_nf -$cascode_x $cascode_y 0 $cascode_strips
 nfet xcascoden $cascode_nf $cascode_x $cascode_y 1 $cascode_strips
 
@@ -346,11 +356,7 @@ foreach {side source drain} {-1 dp tankp 1 dn tankn} {
         set is_source [expr {($j % 2 == 0) == ($side < 0)}]
         strip_via $x [expr {$is_source ? $cascode_source_y : $cascode_drain_y}]
     }
-    lassign [gate_ring $cx $cascode_y $cascode_nf] left right
-    foreach x [list $left $right] {
-        rect m1 [expr {$x - 0.15}] $cascode_y [expr {$x + 0.15}] [expr {$vcas_y + 0.19}]
-        via via1 $x $vcas_y
-    }
+    vcas_gate $cx $cascode_nf
 
     # pair drains up to the cascode sources
     foreach offset {-7 -3 1 5} {
@@ -387,11 +393,7 @@ rect m2 [expr {$rd_x - 0.19}] [expr {$cascode_y - 1.13}] [expr {$rd_strip + 0.16
 rect m2 [expr {$rd_x - 0.19}] [expr {$cascode_y - 1.19}] [expr {$rd_x + 0.19}] [expr {$cascode_y - 0.81}]
 rect via2 [expr {$rd_x - 0.14}] [expr {$cascode_y - 1.14}] [expr {$rd_x + 0.14}] [expr {$cascode_y - 0.86}]
 rect m3 [expr {$rd_x - 0.18}] $pair_y [expr {$rd_x + 0.18}] [expr {$cascode_y - 0.8}]
-lassign [gate_ring 0 $cascode_y [fingers xcascoder]] left right
-foreach x [list $left $right] {
-    rect m1 [expr {$x - 0.15}] $cascode_y [expr {$x + 0.15}] [expr {$vcas_y + 0.19}]
-    via via1 $x $vcas_y
-}
+vcas_gate 0 [fingers xcascoder]
 rect m2 [expr {-$cascode_x - 9.2}] [expr {$vcas_y - 0.2}] [expr {$cascode_x + 9.2}] [expr {$vcas_y + 0.2}]
 
 set cascode_ring_top [expr {$cascode_y + 4.1}]

@@ -212,10 +212,9 @@ def entries(deck: Path, variable: str) -> list[str]:
 
 
 def spec_section(args, lines):
-    rows = [row for name in ("rasband", "rasband_core", "rasband_bias")
-            for row in read_rows(ROOT / "signoff" / f"{name}.toml")]
+    rows = [row for name in ("rasband", *DRAWN) for row in read_rows(ROOT / "signoff" / f"{name}.toml")]
     values = read_values(args.signoff / "rasband" / "spec" / "values.csv")
-    for block in ("rasband_core", "rasband_bias"):
+    for block in DRAWN:
         block_values = args.signoff / block / "spec" / "values.csv"
         if block_values.exists():
             values.update(read_values(block_values))
