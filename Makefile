@@ -94,10 +94,10 @@ model: $(SETUP) layout
 	openvaf model/rasband.va -o build/model/rasband.osdi
 	signoff sim $(CONFIG) model $(MODEL_CORNERS) --out $(MODEL_RUN)
 
-# the refit that planted faults need, at tt alone, in a folder of its own so
-# that the datasheet never takes it for the fit at every corner
-model-tt:
-	$(MAKE) model MODEL_CORNERS="--corner tt" MODEL_RUN=build/model/tt
+# the fit alone that planted faults need, at tt, in a folder of its own so
+# that the datasheet never takes it for the run at every corner
+model-tt: $(SETUP) layout
+	signoff sim $(CONFIG) fit --corner tt --out build/model/tt
 
 # sign-off runs are made only where none is left, because the datasheet quotes
 # the last ones; a run that ends open still leaves its figures, and the

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from PIL import Image
 
-from rasband import fit, model, twotone, views
+from rasband import fit, model, post, twotone, views
 from rasband.crossings import CrossingsError, load_config, number
 from rasband.measure import MeasureError
 from rasband.raw import RawError
@@ -862,6 +862,28 @@ def compression_section(args, lines, largest_input: float):
         ]
 
 
+# the runs whose sweeps over temperature stand for each process and supply;
+# slow_cold and fast_cold sweep the same three temperatures as slow_hot and
+# fast_hot, so they give the same figures
+TEMPERATURE_RUNS = ("tt", "slow_hot", "fast_hot")
+
+
+def _over_temperature(figures, corners, name, digits):
+    body = []
+    for corner in corners:
+        for temperature in model.TEMPERATURES:
+            label = post.temperature_label(temperature)
+            cells = []
+            for band in model.CENTRES:
+                measured = figures[corner].get(f"{name}_{band}_{label}")
+                fitted = figures[corner].get(f"model_{name}_{band}_{label}")
+                if measured is None or fitted is None:
+                    raise DatasheetError(f"the model run at {corner} gives no {name} of band {band} at {temperature:g} C; run make model")
+                cells.append(f"{measured:.{digits}f} / {fitted:.{digits}f}")
+            body.append([corner, f"{temperature:g}"] + cells)
+    return body
+
+
 def model_section(args, lines):
     params = {}
     figures = {}
@@ -873,49 +895,78 @@ def model_section(args, lines):
             raise DatasheetError(f"{path}: no fit at {corner}; run make model")
         params[corner] = fit.parse_params(path.read_text(), str(path))
         figures[corner] = run_figures(folder)
+    netlists = {extracted(args.model / "spec" / "model" / corner) for corner in corners}
+    source = "the extracted blocks" if None not in netlists else "the schematic"
+    marked = "extracted" if None not in netlists else "schematic"
     lines += [
         "## Model",
         "",
         "model/rasband.va is a Verilog-A model of the whole IP for system simulation, compiled by OpenVAF "
         "(`openvaf model/rasband.va`) and loaded into ngspice with `osdi`. model/rasband_fit.spice wraps it "
-        "with the IP's pins, and the parameters band0, band1 and lowgain choose the mode. Each half has an "
-        "input resistance and capacitance, a transconductance i = gm v - g3 v³ into the tank, a tank made of "
-        "the coil as 6 nH in series with rcoil and one capacitance and conductance for each band, a "
-        "capacitive divider given as a ratio for each gain, and white input-referred noise. The output is "
-        "ideal, so the model holds for the load above.",
+        "with the IP's pins, and the parameters band0, band1 and lowgain choose the mode. Each half has a "
+        f"gate with Rb ({fit.GATE_RESISTANCE / 1e3:.2f} kohm) and cin to ground, the feedback Rf in series with "
+        f"Cb ({fit.BLOCKING_CAPACITANCE * 1e12:g} pF) from its tank to its gate, a transconductance "
+        "i = gm v - g3 v³ under a clip at imax, and a tank made of the coil as 6 nH in series with rcoil, one "
+        "capacitance and conductance for each band and a cubic charge c3 v³. The divider is a ratio for each "
+        "gain, and the output is ideal, so the model holds for the load above. Rb and Cb keep their drawn "
+        "values, because the fit cannot tell them apart from the rest of the input.",
         "",
-        "The model is fitted at every corner to the transistors (extracted blocks) by least squares on the ac "
-        "sweeps of every band in high gain and of low gain, .noise at the band centres from a 200 and an "
-        "800 ohm source, and the five compression steps at 2.1 GHz. The fitted model is then simulated "
-        f"over the same sweeps (`{MODEL_RUN}`).",
+        f"gm, Rf and rcoil follow the temperature T as gm (1 + tc1_gm dT + tc2_gm dT²), rf (1 + tc_rf dT) and "
+        f"rcoil (1 + tc_rcoil dT), with dT = T - {fit.TNOM:g} C. The input-referred noise of each half is "
+        "4kT rnoise gm(27 C) / gm(T) in series with the gate and 4kT gnoise across it, at the circuit's "
+        "temperature, and the noise figure is referred to 290 K as for the transistors.",
+        "",
+        "The model is fitted at every corner to the transistors by least squares on the ac sweeps of every "
+        "band in high gain and of low gain at -40, 27 and 85 C, on .noise at the band centres from a 200 and "
+        "an 800 ohm source at the same three temperatures, and on the gain and phase of the five compression "
+        "steps at 2.1 GHz at the corner's own temperature. The fitted model is then simulated over the same "
+        f"runs on {source} (`{MODEL_RUN}`).",
         "",
     ]
     body = []
     for name in fit.PARAMETERS:
         body.append([name, fit.UNITS[name]] + [f"{params[corner][name]:.3g}" for corner in corners])
     lines += table(["Parameter", "Unit"] + corners, body)
-    lines += ["", "Model against transistors, each fitted at its own corner:", ""]
+    lines += ["", f"Model against transistors ({marked}), each fitted at its own corner:", ""]
     try:
         steps = model.compression_powers()
     except model.ModelError as error:
         raise DatasheetError(str(error)) from None
     weakest, strongest = min(steps), max(steps)
     rows = [
-        ("Largest peak-gain error over the three bands (dB)", "gain_error_db", None),
-        ("Low-gain peak error (dB)", "low_error_db", None),
-        ("IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm)", "iip3_dbm", None),
-        ("Noise figure at 2.1 GHz, transistors (dB)", "nf_2g1_db", None),
-        ("Noise figure at 2.1 GHz, model (dB)", "model_nf_2g1_db", None),
-        (f"Gain lost at {strongest:g} dBm against {weakest:g} dBm, transistors (dB)", "compression_db", None),
-        (f"Gain lost at {strongest:g} dBm against {weakest:g} dBm, model (dB)", "model_compression_db", None),
+        ("Largest peak-gain error over the three bands (dB)", "gain_error_db"),
+        ("Low-gain peak error (dB)", "low_error_db"),
+        ("Largest \\|S11\\| error at the band centres, -40 to 85 C", "s11_error"),
+        (f"Noise figure spread over -40, 27 and 85 C, {marked} (dB)", "nf_spread_db"),
+        ("Noise figure spread over -40, 27 and 85 C, model (dB)", "model_nf_spread_db"),
+        (f"IIP3 from a two-tone at -30 dBm a tone, {marked} (dBm)", "transistor_iip3_dbm"),
+        ("IIP3 from a two-tone at -30 dBm a tone, model (dBm)", "iip3_dbm"),
+        (f"Gain lost at {strongest:g} dBm against {weakest:g} dBm, {marked} (dB)", "compression_db"),
+        (f"Gain lost at {strongest:g} dBm against {weakest:g} dBm, model (dB)", "model_compression_db"),
     ]
     lines += table(["Figure"] + corners, [
-        [label] + [number(figures[corner][key]) for corner in corners] for label, key, _ in rows])
+        [label] + [number(figures[corner][key]) for corner in corners] for label, key in rows])
+    runs = [corner for corner in TEMPERATURE_RUNS if corner in corners]
+    header = ["Corner", "Temperature (C)"] + [f"{centre / 1e9:.1f} GHz" for centre in model.CENTRES.values()]
     lines += [
         "",
-        "The cubic term is fitted to the compression steps, where the transistors clip harder than a cubic, "
-        "so the model's IIP3 is an estimate of the strong-signal behaviour. The two-tone record below gives "
-        "the transistors' own intercept at small signals.",
+        "Over temperature, the noise figure and |S11| at each band centre in high gain are given as "
+        f"{marked} / model, from the same runs. The runs at slow_cold and fast_cold sweep the same "
+        "temperatures at the same process and supply as those at slow_hot and fast_hot, and give the same "
+        "figures.",
+        "",
+        "Noise figure (dB):",
+        "",
+    ]
+    lines += table(header, _over_temperature(figures, runs, "nf", 2))
+    lines += ["", "\\|S11\\|:", ""]
+    lines += table(header, _over_temperature(figures, runs, "s11", 3))
+    lines += [
+        "",
+        "The two-tone of the transistors runs for 150 ns with a 100 ns window, and the fit never uses it. "
+        "The compression steps are single tones, whose gain moves for about 100 ns as the bias follows the "
+        "rectified signal, while two tones 10 MHz apart beat faster than the bias follows, so a model without "
+        "memory fitted to the steps gives an intercept up to 2 dB away from the two-tone (Failures).",
         "",
     ]
 

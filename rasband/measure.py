@@ -94,7 +94,13 @@ def compression_point(steps, drop_db=1.0):
 
 
 def fundamental_amplitude(time, signal, frequency, window, samples_per_period=64):
-    """Peak amplitude of the component at frequency over the last window seconds.
+    """Peak amplitude of the component at frequency over the last window seconds."""
+    return float(abs(fundamental_phasor(time, signal, frequency, window, samples_per_period)))
+
+
+def fundamental_phasor(time, signal, frequency, window, samples_per_period=64):
+    """Phasor of the component at frequency over the last window seconds,
+    as the peak amplitude against cos(2 pi f t) from t = 0.
 
     The window must hold a whole number of periods. The waveform is resampled
     uniformly by linear interpolation on the simulator's own time points,
@@ -125,8 +131,7 @@ def fundamental_amplitude(time, signal, frequency, window, samples_per_period=64
     count = cycles * per_period
     grid = start + window * np.arange(count) / count
     samples = np.interp(grid, time, signal)
-    phasor = 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
-    return float(abs(phasor))
+    return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * frequency * grid)))
 
 
 def worst(values, sense):

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from rasband import fit
-from rasband.measure import MeasureError, figure_lines, fundamental_amplitude
+from rasband.measure import MeasureError, figure_lines, fundamental_amplitude, fundamental_phasor
+from rasband.post import PostError, analysis_temperatures, temperature_label
 from rasband.raw import RawError, read_plot
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,7 @@ BUILT = ROOT / "build" / "model"
 MODES = {"000": ("2g1", False), "010": ("1g9", False), "110": ("1g8", False), "100": ("spare", False), "001": ("2g1", True)}
 CENTRES = {"1g8": 1.8e9, "1g9": 1.9e9, "2g1": 2.1e9}
 NOISE_LEGS = (100, 400)
+TEMPERATURES = (-40.0, 27.0, 85.0)
 COMPRESSION_FREQUENCY = 2.1e9
 COMPRESSION_WINDOW = 10e-9
 TONES = (2.10e9, 2.11e9)
@@ -131,20 +133,42 @@ def _echoed(text: str, key: str, where: Path) -> list[float]:
         raise ModelError(f"{where}: unreadable '{key}:' line {found[0]!r}") from None
 
 
-def read_sweeps(folder: Path) -> list[fit.Sweep]:
+def _check_temperature(ran: dict, name: str, temperature: float, log: Path) -> None:
+    reported = ran.get(name)
+    if not reported:
+        raise ModelError(f"{log}: no analysis at temperature is reported for {name}")
+    wrong = [value for value in reported if abs(value - temperature) > 1e-6]
+    if wrong:
+        raise ModelError(f"{log}: {name} ran at {wrong[0]:g} C, not at {temperature:g} C")
+
+
+def _temperatures_of(log: Path) -> dict:
+    try:
+        return analysis_temperatures(log)
+    except PostError as error:
+        raise ModelError(str(error)) from None
+
+
+def read_sweeps(folder: Path, temperatures=TEMPERATURES) -> list[fit.Sweep]:
+    log = folder / "sweep.log"
+    ran = _temperatures_of(log)
     sweeps = []
-    for code, (band, lowgain) in MODES.items():
-        plot = read_plot(folder / f"sweep_{code}.raw", "frequency", "v(mp)", "v(mn)", "v(inp)", "v(inn)",
-                         "v(xdut.tankp)", "v(xdut.tankn)", "v(outp)", "v(outn)")
-        sweeps.append(fit.Sweep(
-            band=band,
-            lowgain=lowgain,
-            frequency=plot.real("frequency"),
-            match=plot["v(mp)"] - plot["v(mn)"],
-            gate=plot["v(inp)"] - plot["v(inn)"],
-            tank=plot["v(xdut.tankp)"] - plot["v(xdut.tankn)"],
-            out=plot["v(outp)"] - plot["v(outn)"],
-        ))
+    for temperature in temperatures:
+        for code, (band, lowgain) in MODES.items():
+            name = f"sweep_{code}_{temperature_label(temperature)}"
+            _check_temperature(ran, name, temperature, log)
+            plot = read_plot(folder / f"{name}.raw", "frequency", "v(mp)", "v(mn)", "v(inp)", "v(inn)",
+                             "v(xdut.tankp)", "v(xdut.tankn)", "v(outp)", "v(outn)")
+            sweeps.append(fit.Sweep(
+                band=band,
+                lowgain=lowgain,
+                frequency=plot.real("frequency"),
+                match=plot["v(mp)"] - plot["v(mn)"],
+                gate=plot["v(inp)"] - plot["v(inn)"],
+                tank=plot["v(xdut.tankp)"] - plot["v(xdut.tankn)"],
+                out=plot["v(outp)"] - plot["v(outn)"],
+                temperature=temperature,
+            ))
     return sweeps
 
 
@@ -153,19 +177,24 @@ def read_fixture(text: str, where: Path, temperature: float) -> fit.Fixture:
     if len(values) != 5:
         raise ModelError(f"{where}: the match line holds {len(values)} values, not 5")
     source, shunt_l, shunt_r, series_c, series_r = values
-    return fit.Fixture(source, shunt_l, shunt_r, series_c, series_r, temperature + 273.15)
+    return fit.Fixture(source, shunt_l, shunt_r, series_c, series_r, temperature + fit.KELVIN)
 
 
-def read_noise(folder: Path, fixture: fit.Fixture) -> list[fit.NoisePoint]:
+def read_noise(folder: Path, fixture: fit.Fixture, temperatures=TEMPERATURES) -> list[fit.NoisePoint]:
+    log = folder / "noise.log"
+    ran = _temperatures_of(log)
     points = []
-    for leg in NOISE_LEGS:
-        source = replace(fixture, source=2.0 * leg)
-        for band, centre in CENTRES.items():
-            plot = read_plot(folder / f"noise_{leg}_{round(centre / 1e8)}.raw", "frequency", "inoise_spectrum")
-            frequency = plot.real("frequency")
-            density = plot.real("inoise_spectrum")
-            for each, value in zip(frequency, density):
-                points.append(fit.NoisePoint(source, float(each), float(value)))
+    for temperature in temperatures:
+        for leg in NOISE_LEGS:
+            source = replace(fixture, source=2.0 * leg, temperature=temperature + fit.KELVIN)
+            for band, centre in CENTRES.items():
+                name = f"noise_{leg}_{round(centre / 1e8)}_{temperature_label(temperature)}"
+                _check_temperature(ran, name, temperature, log)
+                plot = read_plot(folder / f"{name}.raw", "frequency", "inoise_spectrum")
+                frequency = plot.real("frequency")
+                density = plot.real("inoise_spectrum")
+                for each, value in zip(frequency, density):
+                    points.append(fit.NoisePoint(source, float(each), float(value)))
     return points
 
 
@@ -180,15 +209,20 @@ def read_compression(folder: Path, fixture: fit.Fixture) -> fit.Compression:
     steps = []
     for step, power in enumerate(compression_powers()):
         plot = read_plot(folder / f"p1db_{step}.raw", "time", "vout")
-        amplitude = fundamental_amplitude(plot.real("time"), plot.real("vout"), COMPRESSION_FREQUENCY, COMPRESSION_WINDOW)
-        steps.append((power, amplitude))
+        phasor = fundamental_phasor(plot.real("time"), plot.real("vout"), COMPRESSION_FREQUENCY, COMPRESSION_WINDOW)
+        steps.append((power, phasor))
     return fit.Compression(fixture, COMPRESSION_FREQUENCY, steps)
 
 
 def compression_drop(compression: fit.Compression) -> float:
     """Gain lost at the strongest step against the weakest, in dB."""
-    (low, small), (high, large) = min(compression.steps), max(compression.steps)
-    return float(20.0 * np.log10(small / large) + (high - low))
+    steps = sorted(compression.steps, key=lambda step: step[0])
+    (low, small), (high, large) = steps[0], steps[-1]
+    return float(20.0 * np.log10(abs(small) / abs(large)) + (high - low))
+
+
+def _at(sweeps: list[fit.Sweep], temperature: float) -> list[fit.Sweep]:
+    return [sweep for sweep in sweeps if sweep.temperature == temperature]
 
 
 def peak_gains(sweeps: list[fit.Sweep]) -> dict[str, float]:
@@ -199,26 +233,53 @@ def peak_gains(sweeps: list[fit.Sweep]) -> dict[str, float]:
     return peaks
 
 
-def noise_figures(points: list[fit.NoisePoint], source: float) -> dict[str, float]:
+def s11_magnitudes(sweeps: list[fit.Sweep]) -> dict[str, float]:
+    """|S11| at each band's centre, high gain, from the point nearest to it."""
+    found = {}
+    for sweep in sweeps:
+        if sweep.lowgain or sweep.band not in CENTRES:
+            continue
+        index = int(np.argmin(np.abs(sweep.frequency - CENTRES[sweep.band])))
+        if abs(sweep.frequency[index] - CENTRES[sweep.band]) > 1.0:
+            raise ModelError(f"the sweep of band {sweep.band} has no point at {CENTRES[sweep.band]:g} Hz")
+        found[sweep.band] = float(abs(sweep.s11[index]))
+    if len(found) != len(CENTRES):
+        raise ModelError("a band's high-gain sweep is missing")
+    return found
+
+
+def noise_figures(points: list[fit.NoisePoint], source: float, temperature: float) -> dict[str, float]:
     figures = {}
     for band, centre in CENTRES.items():
         for point in points:
-            if point.fixture.source == source and abs(point.frequency - centre) < 1.0:
+            if (point.fixture.source == source and abs(point.frequency - centre) < 1.0
+                    and abs(point.fixture.celsius - temperature) < 1e-6):
                 factor = 1.0 + point.density**2 / (4.0 * fit.BOLTZMANN * 290.0 * source)
                 figures[band] = float(10.0 * np.log10(factor))
     if len(figures) != len(CENTRES):
-        raise ModelError(f"noise at the band centres is missing for a {source:g} ohm source")
+        raise ModelError(f"noise at the band centres is missing for a {source:g} ohm source at {temperature:g} C")
     return figures
 
 
-def twotone_iip3(folder: Path, text: str) -> float:
-    (power,) = _echoed(text, "tone", folder / "twotone.spice")
+def noise_spread(points: list[fit.NoisePoint], source: float) -> tuple[dict, float]:
+    """Noise figure at every band and temperature, and the largest spread of a band over temperature."""
+    figures = {temperature: noise_figures(points, source, temperature) for temperature in TEMPERATURES}
+    spread = max(
+        max(figures[temperature][band] for temperature in TEMPERATURES)
+        - min(figures[temperature][band] for temperature in TEMPERATURES)
+        for band in CENTRES
+    )
+    return figures, float(spread)
+
+
+def twotone_iip3(folder: Path, text: str, deck: str) -> float:
+    (power,) = _echoed(text, "tone", folder / deck)
     plot = read_plot(folder / "twotone.raw", "time", "vout")
     time, signal = plot.real("time"), plot.real("vout")
     tones = [fundamental_amplitude(time, signal, frequency, TWOTONE_WINDOW) for frequency in TONES]
     products = [fundamental_amplitude(time, signal, frequency, TWOTONE_WINDOW) for frequency in PRODUCTS]
     if min(products) <= 0:
-        raise ModelError("the model's two-tone run shows no third-order product")
+        raise ModelError(f"the two-tone run in {folder} shows no third-order product")
     return float(power + 10.0 * np.log10(np.mean(tones) / np.mean(products)))
 
 
@@ -231,7 +292,8 @@ def fit_corner(sweeps, noise, compression, fixture):
     return params
 
 
-def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temperature: float) -> list[tuple[str, float]]:
+def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temperature: float,
+        fit_only: bool = False) -> list[tuple[str, float]]:
     transistors = transistor_folder(folder / "transistors", header, netlist)
     text = run_deck(transistors, DECKS / "sweep.spice")
     fixture = read_fixture(text, transistors / "sweep.spice", temperature)
@@ -248,6 +310,13 @@ def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temp
     if corner == "tt":
         BUILT.mkdir(parents=True, exist_ok=True)
         (BUILT / "rasband_tt.params").write_text(text)
+    figures = [(name, params[name]) for name in ("gm", "g3", "c3", "imax", "rf", "rcoil")]
+    if fit_only:
+        return figures
+
+    # the transistors' intercept at a small power, which the fit never uses
+    twotone = run_deck(transistors, DECKS / "intercept.spice")
+    measured_iip3 = twotone_iip3(transistors, twotone, "intercept.spice")
 
     # the fitted model, simulated from the rounded file
     model = model_folder(folder / "model", params_file, vdd, temperature)
@@ -259,25 +328,43 @@ def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temp
     model_noise = read_noise(model, fixture)
     model_compression = read_compression(model, fixture)
 
-    figures = []
-    measured = peak_gains(sweeps)
-    fitted = peak_gains(model_sweeps)
+    measured = peak_gains(_at(sweeps, temperature))
+    fitted = peak_gains(_at(model_sweeps, temperature))
     for name in measured:
         figures.append((f"peak_{name}_db", measured[name]))
         figures.append((f"model_peak_{name}_db", fitted[name]))
     figures.append(("gain_error_db", max(abs(fitted[band] - measured[band]) for band in CENTRES)))
     figures.append(("low_error_db", abs(fitted["low"] - measured["low"])))
 
-    measured_nf = noise_figures(noise, fixture.source)
-    fitted_nf = noise_figures(model_noise, fixture.source)
-    for band in CENTRES:
-        figures.append((f"nf_{band}_db", measured_nf[band]))
-        figures.append((f"model_nf_{band}_db", fitted_nf[band]))
+    s11_error = 0.0
+    for each in TEMPERATURES:
+        label = temperature_label(each)
+        measured_s11 = s11_magnitudes(_at(sweeps, each))
+        fitted_s11 = s11_magnitudes(_at(model_sweeps, each))
+        for band in CENTRES:
+            figures.append((f"s11_{band}_{label}", measured_s11[band]))
+            figures.append((f"model_s11_{band}_{label}", fitted_s11[band]))
+            s11_error = max(s11_error, abs(fitted_s11[band] - measured_s11[band]))
+    figures.append(("s11_error", s11_error))
+
+    measured_nf, measured_spread = noise_spread(noise, fixture.source)
+    fitted_nf, fitted_spread = noise_spread(model_noise, fixture.source)
+    for each in TEMPERATURES:
+        label = temperature_label(each)
+        for band in CENTRES:
+            figures.append((f"nf_{band}_{label}_db", measured_nf[each][band]))
+            figures.append((f"model_nf_{band}_{label}_db", fitted_nf[each][band]))
+    figures.append(("nf_spread_db", measured_spread))
+    figures.append(("model_nf_spread_db", fitted_spread))
+    figures.append(("nf_spread_error_db", abs(fitted_spread - measured_spread)))
 
     figures.append(("compression_db", compression_drop(compression)))
     figures.append(("model_compression_db", compression_drop(model_compression)))
     figures.append(("iip3_fit_dbm", fit.iip3_dbm(params, fixture, 2 * np.pi * np.mean(TONES))))
-    figures.append(("iip3_dbm", twotone_iip3(model, twotone)))
+    model_iip3 = twotone_iip3(model, twotone, "twotone.spice")
+    figures.append(("iip3_dbm", model_iip3))
+    figures.append(("transistor_iip3_dbm", measured_iip3))
+    figures.append(("iip3_error_db", abs(model_iip3 - measured_iip3)))
     return figures
 
 
@@ -291,7 +378,11 @@ def main(argv=None) -> int:
             "and SIGNOFF_TEMP. Exits non-zero when a simulation or the fit fails."
         ),
     )
-    parser.parse_args(argv)
+    parser.add_argument(
+        "--fit-only", action="store_true",
+        help="fit and write the parameters, without the two-tone runs or the fitted model's simulations",
+    )
+    args = parser.parse_args(argv)
     try:
         environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP")}
     except KeyError as missing:
@@ -305,8 +396,9 @@ def main(argv=None) -> int:
             environment["CORNER"],
             float(environment["VDD"]),
             float(environment["TEMP"]),
+            args.fit_only,
         ))
-    except (ModelError, fit.FitError, RawError, MeasureError, OSError) as error:
+    except (ModelError, fit.FitError, RawError, MeasureError, PostError, OSError) as error:
         print(f"rasband.model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

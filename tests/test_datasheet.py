@@ -248,16 +248,20 @@ def test_record_without_a_model_run_fails(tmp_path):
 
 # model
 
-MODEL_FIGURES = ("gain_error_db", "low_error_db", "iip3_dbm", "nf_2g1_db", "model_nf_2g1_db", "compression_db",
-                 "model_compression_db")
+MODEL_FIGURES = ("gain_error_db", "low_error_db", "s11_error", "nf_spread_db", "model_nf_spread_db", "iip3_dbm",
+                 "transistor_iip3_dbm", "compression_db", "model_compression_db")
 
 
-def _model_run(folder, corners):
+def _model_run(folder, corners, missing=()):
+    over_temperature = [f"{prefix}{name}_{band}_{label}"
+                        for prefix in ("", "model_") for name in ("nf", "s11") for band in ("1g8", "1g9", "2g1")
+                        for label in ("m40", "27", "85")]
     for index, corner in enumerate(corners):
         run = folder / "spec" / "model" / corner
         run.mkdir(parents=True)
         shutil.copy(datasheet.ROOT / "model" / "rasband_tt.params", run / "rasband.params")
-        (run / "command.log").write_text("".join(f"{name} = {index + 0.25}\n" for name in MODEL_FIGURES))
+        names = [name for name in MODEL_FIGURES + tuple(over_temperature) if name not in missing]
+        (run / "command.log").write_text("".join(f"{name} = {index + 0.25}\n" for name in names))
 
 
 def test_model_table_carries_every_corner(tmp_path):
@@ -269,6 +273,16 @@ def test_model_table_carries_every_corner(tmp_path):
 
     assert "| Parameter | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |" in lines
     assert "| Largest peak-gain error over the three bands (dB) | 0.250 | 1.250 | 2.250 | 3.250 | 4.250 |" in lines
+    assert "| fast_hot | -40 | 4.25 / 4.25 | 4.25 / 4.25 | 4.25 / 4.25 |" in lines
+    assert "| tt | 85 | 0.250 / 0.250 | 0.250 / 0.250 | 0.250 / 0.250 |" in lines
+
+
+def test_model_table_without_a_temperature_fails(tmp_path):
+    args = _args(tmp_path)
+    _model_run(args.model, datasheet.corner_names(), missing=("model_s11_1g9_85",))
+
+    with pytest.raises(datasheet.DatasheetError, match="gives no s11 of band 1g9 at 85 C"):
+        datasheet.model_section(args, [])
 
 
 def test_model_table_without_fast_hot_fails(tmp_path):

@@ -7,7 +7,7 @@ vsecond tones srcn dc 0 sin(0 {tone} 2.11e9)
 
 .control
 set num_threads=1
-set tone_dbm = -20
+set tone_dbm = -30
 let amplitude = sqrt(8*200*1e-3*10^($tone_dbm/10))
 alterparam tone = $&amplitude
 reset
