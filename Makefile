@@ -13,7 +13,7 @@ BIAS_NETLIST := build/layout/rasband_bias.spice
 BIAS_CONFIG := signoff/rasband_bias.toml
 MIM_TECH := build/layout/sky130A_mim.tech
 
-.PHONY: typ corners test check layout layout-png extract crossings model model-tt datasheet twotone FORCE
+.PHONY: typ corners test check check-core check-bias layout layout-png extract crossings model model-tt datasheet twotone FORCE
 
 typ: $(SETUP) layout
 	signoff sim $(CONFIG) ac noise power --corner tt --out build/typ
@@ -36,11 +36,17 @@ corners: $(SETUP) layout
 test: $(SETUP) layout
 	$(PYTHON) -m pytest -q tests
 
-# the tt fit is made first, because the rebuilt check compares it
-check: test model-tt
-	signoff run $(CORE_CONFIG)
-	signoff run $(BIAS_CONFIG)
+# the suite, the tt fit and the two drawn blocks' own runs share the cores,
+# and the whole IP follows, because its rebuilt check compares the tt fit
+check:
+	$(MAKE) -j4 -Otarget test model-tt check-core check-bias
 	signoff run $(CONFIG)
+
+check-core: $(SETUP) layout
+	signoff run $(CORE_CONFIG)
+
+check-bias: $(SETUP) layout
+	signoff run $(BIAS_CONFIG)
 
 # both drawn cells are redrawn on every call, and their netlists extracted again
 # with the derived deck, so a patched layout never meets an old netlist

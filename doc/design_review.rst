@@ -24,7 +24,9 @@ the core extracted with the derived deck and the bias as its schematic, from
 ``signoff run signoff/rasband.toml`` unless another run is named. The bias was
 then drawn, which closes T3 and changes the figures of Q1 and Q3, given
 there from ``signoff run`` of all three configurations with both blocks
-extracted.
+extracted. The model then gained its feedback and temperature terms, which
+closes Q5 and makes the change of P6, with figures from the model bench on
+both extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +382,13 @@ extracted.
      - The model's cubic is fitted where the pair clips, so its intercept
        sits 2.6 dB below the transistors'.
      - model
-     - Not yet done. It belongs to the model's later work with Q5.
-     - None yet.
+     - The cubic and a tank cubic are fitted to the gain and phase of the
+       compression steps beside an eighth-power clip of the tank current,
+       which adds nothing to the cubic. The row model_iip3 compares the
+       model with a two-tone of the transistors at -30 dBm. It stays unmet
+       at tt (1.03 dB) and slow_cold (2.06 dB), because the transistors'
+       own steps and two-tone differ by the bias's memory (Design failures).
+     - Model bench, row model_iip3; pending.
    * - P7
      - The compression bench gave no figure at fast_cold, whose gain fell
        only 0.68 dB by -4 dBm.
@@ -445,5 +452,7 @@ extracted.
      - The model's intercept row could not fail, and its input resistance
        could not be fitted.
      - model
-     - Not yet done. It belongs to the model's later work.
-     - None yet.
+     - Fixed. Rf and Cb are explicit, Rb is held at its drawn 9.93 kohm,
+       and model_iip3 compares with a two-tone of the transistors that the
+       fit never uses.
+     - Model bench, rows model_s11 and model_iip3; the fit's tests.

@@ -341,3 +341,69 @@ now two units of 8 um, 3.5 units either side of a dummy unit at the centre
 of the pair's row (35 units of each input can share a centre only with an
 odd unit count), with iref_a, its output mirror and the replica's cascode
 doubled. That costs about 0.4 mW at fast_hot.
+
+The model's input fitted through the gates' voltage
+----------------------------------------------------
+
+With Rf and Cb in the model, the first fit matched the ratio of the gates'
+voltage to the match input's, as the model had done for its fitted input
+resistance. The series capacitors of the match are a few ohms against the
+pair's input, so that ratio is 0.985 and hardly moves with the input, and
+the fit at tt put Rf at 6.1 kohm with a temperature term of -1.1 %/K. The
+model's \|S11\| at 2.1 GHz then read 0.67 against the transistors' 0.07. The
+fit now matches the impedance at the match input itself, from the same
+sweep, which gave Rf 1.17 kohm with 0.026 %/K and \|S11\| within 0.031 of
+the transistors' at every band centre, corner and temperature.
+
+The model's intercept against the transistors' two-tone
+--------------------------------------------------------
+
+The model's IIP3 at -30 dBm a tone must lie within 1 dB of a two-tone run
+of the transistors that its fit never uses. The fit takes its nonlinear
+terms from five single-tone compression steps, and the transistors' own
+steps do not agree with their two-tone. At tt, the gain and phase of the
+steps at -15 and -10 dBm read from 30 to 40 ns imply an intercept near
+8 dBm against 5.7 dBm from the two-tone, and the same steps read after
+150 ns imply 10 to 12 dBm, because the gain of one tone keeps moving for
+about 100 ns while the bias follows the rectified signal. Two tones 10 MHz
+apart beat faster than that, and at 25, 50 and 100 MHz spacing the
+transistors gave 5.5, 5.1 and 4.7 dBm, so no model without memory fitted
+to the steps can follow both. The steps also carry a phase shift (AM-PM)
+of -0.5 degrees at -10 dBm at tt, and an expansion of 0.3 dB at slow_cold.
+
+Three attempts were made, each fitted at every corner (model bench, `signoff
+sim signoff/rasband.toml model`). Model IIP3 less the transistors', in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - A real cubic under a fourth-power clip, steps read from 30 to 40 ns
+       (from the fit's own equations)
+     - 1.88
+     - -0.71
+     - 11.01
+     - 6.53
+     - 6.42
+   * - A tank cubic added, fitted to the steps' phase as well (model run)
+     - 1.85
+     - -1.17
+     - 8.47
+     - 2.12
+     - 0.15
+   * - An eighth-power clip, steps read from 10 to 20 ns (model run)
+     - 1.03
+     - 2.06
+     - 0.52
+     - 0.76
+     - -0.95
+
+A fourth-power clip starts at the fifth order, so it still took the steps'
+curvature that a cubic should carry, and a tanh clip has a cubic term of its
+own, set by the clip's level, which is the tie the clip was meant to remove. The last form is the model now, and
+model_iip3 stays unmet in the pending list with its best figure.

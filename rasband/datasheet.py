@@ -868,15 +868,15 @@ def compression_section(args, lines, largest_input: float):
 TEMPERATURE_RUNS = ("tt", "slow_hot", "fast_hot")
 
 
-def _over_temperature(figures, corners, name, digits):
+def _over_temperature(figures, corners, name, suffix, digits):
     body = []
     for corner in corners:
         for temperature in model.TEMPERATURES:
             label = post.temperature_label(temperature)
             cells = []
             for band in model.CENTRES:
-                measured = figures[corner].get(f"{name}_{band}_{label}")
-                fitted = figures[corner].get(f"model_{name}_{band}_{label}")
+                measured = figures[corner].get(f"{name}_{band}_{label}{suffix}")
+                fitted = figures[corner].get(f"model_{name}_{band}_{label}{suffix}")
                 if measured is None or fitted is None:
                     raise DatasheetError(f"the model run at {corner} gives no {name} of band {band} at {temperature:g} C; run make model")
                 cells.append(f"{measured:.{digits}f} / {fitted:.{digits}f}")
@@ -958,15 +958,16 @@ def model_section(args, lines):
         "Noise figure (dB):",
         "",
     ]
-    lines += table(header, _over_temperature(figures, runs, "nf", 2))
+    lines += table(header, _over_temperature(figures, runs, "nf", "_db", 2))
     lines += ["", "\\|S11\\|:", ""]
-    lines += table(header, _over_temperature(figures, runs, "s11", 3))
+    lines += table(header, _over_temperature(figures, runs, "s11", "", 3))
     lines += [
         "",
         "The two-tone of the transistors runs for 150 ns with a 100 ns window, and the fit never uses it. "
         "The compression steps are single tones, whose gain moves for about 100 ns as the bias follows the "
         "rectified signal, while two tones 10 MHz apart beat faster than the bias follows, so a model without "
-        "memory fitted to the steps gives an intercept up to 2 dB away from the two-tone (Failures).",
+        "memory fitted to the steps gives an intercept up to 2 dB away from the two-tone (Design failures, 'The "
+        "model's intercept against the transistors' two-tone').",
         "",
     ]
 

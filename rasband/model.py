@@ -248,6 +248,12 @@ def s11_magnitudes(sweeps: list[fit.Sweep]) -> dict[str, float]:
     return found
 
 
+def largest_difference(measured: dict[str, float], fitted: dict[str, float]) -> float:
+    if set(measured) != set(fitted):
+        raise ModelError(f"the model gives {sorted(fitted)} where the transistors give {sorted(measured)}")
+    return max(abs(fitted[name] - measured[name]) for name in measured)
+
+
 def noise_figures(points: list[fit.NoisePoint], source: float, temperature: float) -> dict[str, float]:
     figures = {}
     for band, centre in CENTRES.items():
@@ -336,7 +342,7 @@ def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temp
     figures.append(("gain_error_db", max(abs(fitted[band] - measured[band]) for band in CENTRES)))
     figures.append(("low_error_db", abs(fitted["low"] - measured["low"])))
 
-    s11_error = 0.0
+    errors = []
     for each in TEMPERATURES:
         label = temperature_label(each)
         measured_s11 = s11_magnitudes(_at(sweeps, each))
@@ -344,8 +350,8 @@ def run(folder: Path, header: Path, netlist: Path, corner: str, vdd: float, temp
         for band in CENTRES:
             figures.append((f"s11_{band}_{label}", measured_s11[band]))
             figures.append((f"model_s11_{band}_{label}", fitted_s11[band]))
-            s11_error = max(s11_error, abs(fitted_s11[band] - measured_s11[band]))
-    figures.append(("s11_error", s11_error))
+        errors.append(largest_difference(measured_s11, fitted_s11))
+    figures.append(("s11_error", max(errors)))
 
     measured_nf, measured_spread = noise_spread(noise, fixture.source)
     fitted_nf, fitted_spread = noise_spread(model_noise, fixture.source)

@@ -253,9 +253,9 @@ MODEL_FIGURES = ("gain_error_db", "low_error_db", "s11_error", "nf_spread_db", "
 
 
 def _model_run(folder, corners, missing=()):
-    over_temperature = [f"{prefix}{name}_{band}_{label}"
-                        for prefix in ("", "model_") for name in ("nf", "s11") for band in ("1g8", "1g9", "2g1")
-                        for label in ("m40", "27", "85")]
+    over_temperature = [f"{prefix}{name}_{band}_{label}{suffix}"
+                        for prefix in ("", "model_") for name, suffix in (("nf", "_db"), ("s11", ""))
+                        for band in ("1g8", "1g9", "2g1") for label in ("m40", "27", "85")]
     for index, corner in enumerate(corners):
         run = folder / "spec" / "model" / corner
         run.mkdir(parents=True)

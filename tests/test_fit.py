@@ -266,3 +266,73 @@ def test_compiled_model_follows_the_equations(tmp_path):
     expected = expected / expected[0]
     assert np.allclose(20 * np.log10(np.abs(measured)), 20 * np.log10(np.abs(expected)), atol=0.05)
     assert np.allclose(np.angle(measured), np.angle(expected), atol=np.radians(0.5))
+
+
+# the model bench's own figures
+
+def _noise_points(spreads):
+    """Points at 200 ohm whose noise figure at each band moves by its spread from -40 to 85 C."""
+    points = []
+    for band, centre in model.CENTRES.items():
+        for step, celsius in enumerate(TEMPERATURES):
+            target = 2.0 + spreads[band] * step / 2
+            density = np.sqrt((10 ** (target / 10) - 1) * 4 * fit.BOLTZMANN * 290.0 * 200.0)
+            fixture = replace(FIXTURE, temperature=celsius + fit.KELVIN)
+            points.append(fit.NoisePoint(fixture, centre, float(density)))
+    return points
+
+
+@pytest.mark.parametrize("spreads, widest", [
+    ({"1g8": 0.05, "1g9": 0.02, "2g1": 0.01}, 0.05),
+    ({"1g8": 0.01, "1g9": 0.02, "2g1": 0.05}, 0.05),
+])
+def test_noise_spread_takes_the_widest_band(spreads, widest):
+    figures, spread = model.noise_spread(_noise_points(spreads), 200.0)
+
+    assert spread == pytest.approx(widest, abs=1e-9)
+    assert figures[85.0]["1g9"] == pytest.approx(2.02, abs=1e-9)
+
+
+def test_noise_spread_without_a_temperature_fails():
+    points = [point for point in _noise_points({"1g8": 0.0, "1g9": 0.0, "2g1": 0.0})
+              if abs(point.fixture.celsius - 85.0) > 1e-6]
+
+    with pytest.raises(model.ModelError, match="at 85 C"):
+        model.noise_spread(points, 200.0)
+
+
+def test_s11_is_read_at_each_centre():
+    sweeps = [sweep for sweep in sweeps_of(KNOWN) if sweep.temperature == 27.0]
+
+    found = model.s11_magnitudes(sweeps)
+
+    for band, centre in model.CENTRES.items():
+        assert found[band] == pytest.approx(abs(fit.s11(KNOWN, FIXTURE, band, 2 * np.pi * centre)), rel=1e-9)
+
+
+@pytest.mark.parametrize("measured, fitted, largest", [
+    ({"1g8": 0.10, "2g1": 0.20}, {"1g8": 0.13, "2g1": 0.21}, 0.03),
+    ({"1g8": 0.20, "2g1": 0.10}, {"1g8": 0.21, "2g1": 0.13}, 0.03),
+])
+def test_largest_difference_in_both_orders(measured, fitted, largest):
+    assert model.largest_difference(measured, fitted) == pytest.approx(largest)
+
+
+def test_largest_difference_of_other_bands_fails():
+    with pytest.raises(model.ModelError, match="the model gives"):
+        model.largest_difference({"1g8": 0.1}, {"1g9": 0.1})
+
+
+def test_intercept_of_known_tones(tmp_path):
+    # tones 1000 times the products at -30 dBm put IIP3 at -30 + 30 dBm
+    time = np.arange(0, 200e-9, 1e-12)
+    signal = sum(np.cos(2 * np.pi * f * time) for f in model.TONES)
+    signal = signal + sum(1e-3 * np.cos(2 * np.pi * f * time) for f in model.PRODUCTS)
+    write_raw(tmp_path / "twotone.raw", "Transient Analysis", {"time": time, "vout": signal})
+
+    assert model.twotone_iip3(tmp_path, "tone: -30\n", "twotone.spice") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_intercept_without_its_power_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="expected one 'tone:' line"):
+        model.twotone_iip3(tmp_path, "no power\n", "twotone.spice")

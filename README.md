@@ -109,8 +109,11 @@ power row (32.3 mW against 33 mW) leaves no room to raise the current.
 | Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
 | core_gain, core alone | at least 10 dB | 12.91 dB | slow_cold |
 | bias_startup, bias alone | at least 20 uA | 72.0 uA | slow_cold |
-| Model against transistors, peak high-gain gain | at most 1 dB | 0.263 dB | slow_cold |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.41 dBm | slow_hot |
+| Model against transistors, peak high-gain gain | at most 1 dB | 0.207 dB | slow_cold |
+| Model against transistors, noise figure spread over temperature (model_nf_flat) | at most 0.1 dB | 0.091 dB | slow_cold, slow_hot |
+| Model against transistors, \|S11\| at the band centres, -40 to 85 C (model_s11) | at most 0.05 | 0.031 | tt |
+| Model IIP3 against a two-tone of the transistors (model_iip3) | at most 1 dB | 2.06 dB, unmet and pending (tt 1.03 dB) | slow_cold |
+| IIP3 from the model (stretch) | at least -10 dBm | 2.58 dBm | slow_hot |
 
 The population rows hold over the same 30 mismatch seeds at the corners
 where each margin is least, on both extracted blocks, from the same run.
@@ -141,9 +144,25 @@ fast_cold and -15.4 dBm at fast_hot. These come from the stress bench on the
 schematic, which drives each mode at its own gain peak (`signoff sim
 signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot`).
 
-The model rows come from `make model`, which fits the Verilog-A model to the
-extracted core at each corner and simulates the fitted model over the same
-sweeps. The datasheet, doc/datasheet.md, gives every row with its margin, the
+The model rows come from the model bench, which fits the Verilog-A model to
+both extracted blocks at each corner and simulates the fitted model over the
+same runs (`make model`, or `signoff sim signoff/rasband.toml model`). Each
+half of the model carries the feedback Rf and Cb from its tank to its gate, so
+it gives S11, and Rb at its drawn value. gm, Rf and the coil's resistance
+follow temperature, each fitted from ac sweeps at -40, 27 and 85 C, and the
+input-referred noise sits at the circuit's temperature, so the model gives
+the noise figure over temperature against the 290 K source. A cubic term in
+the transconductance and a cubic charge in the tank are fitted to the gain
+and phase of five compression steps, beside an eighth-power clip of the tank
+current. The model's own rows compare its noise figure spread, its \|S11\|
+and its IIP3 with the transistors at every corner, the last against a
+two-tone of the transistors at -30 dBm a tone that the fit never uses. That
+row stays unmet at tt and slow_cold and stands in signoff/pending, because
+the transistors' single-tone gain keeps moving for about 100 ns while the
+bias follows the rectified signal, which no model without memory fitted to
+single tones can follow (Design failures, "The model's intercept against the
+transistors' two-tone"). The model bench takes about 3
+minutes a corner in CI, 172 s at tt in `signoff run signoff/rasband.toml`. The datasheet, doc/datasheet.md, gives every row with its margin, the
 pins and their levels at each supply, the input compression point at every
 corner, the model's parameters at each corner, the noise figure, gain and
 supply power against temperature at tt, slow_hot and fast_hot, the two-tone

@@ -107,12 +107,15 @@ The netlist column gives what was simulated. "Extracted" means that both drawn b
 | nf_typ_2g1 (stretch) | high gain, 2.1 GHz band, at 2.1 GHz, at tt | at most 3 dB | 2.441 | 2.441 | tt | 0.559 | extracted |
 | imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.242 | 0.242 | tt | 0.258 | extracted |
 | p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -5.927 | -5.927 | tt | 14.07 | extracted |
-| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 2.811 | 0.407 | slow_hot | 10.41 | model |
+| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 6.751 | 2.583 | slow_hot | 12.58 | model |
 | power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 12.30 | 12.30 | tt | 3.696 | extracted |
 | stability | lowest Rollett K of the differential two-port from 0.1 to 10 GHz over every state of band0, band1 and lowgain | at least 1 | 1.296 | 1.246 | fast_hot | 0.246 | extracted |
 | startup | current of the input pair at the end of a 1 ms supply ramp from 0 V | at least 2 mA | 6.313 | 2.593 | slow_cold | 0.593 | extracted |
 | nf_flat | largest over the three band centres of the high-gain noise figure's spread over -40, 27 and 85 C, at the corner's process, supply, resistors and capacitors | at most 0.2 dB | 0.025 | 0.128 | fast_hot | 0.072 | extracted |
-| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.102 | 0.263 | slow_cold | 0.737 | model |
+| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.071 | 0.207 | slow_cold | 0.793 | model |
+| model_nf_flat | difference between the model's and the transistors' largest spread of the high-gain noise figure over -40, 27 and 85 C, at the band centres, fitted at the same corner | at most 0.1 dB | 0.065 | 0.091 | slow_cold | 0.009 | model |
+| model_s11 | largest difference between model and transistors in the magnitude of S11 at each band centre, high gain, at -40, 27 and 85 C | at most 0.05 | 0.031 | 0.031 | tt | 0.019 | model |
+| model_iip3 | difference between the model's IIP3 and a two-tone of the transistors at -30 dBm a tone, 2.10 and 2.11 GHz, over 100 ns, which the fit never uses | at most 1 dB | 1.028 | 2.060 | slow_cold | -1.060 (unmet) | model |
 | open_pins | change of gain plus change of S11 at 2.1 GHz when the three control pins are left open, against band 00 in high gain | at most 0.1 dB | 0.000 | 0.000 | tt | 0.100 | extracted |
 | imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.242 | 0.249 | slow_hot | 0.251 | extracted |
 | servo_ramp | iref_a at the end of a 1 ms supply ramp from 0 V at 85 C over the same at -40 C, both in one run | at least 2.2 | 3.055 | 2.844 | slow_cold | 0.644 | extracted |
@@ -133,7 +136,7 @@ The netlist column gives what was simulated. "Extracted" means that both drawn b
 | core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.00 | 12.91 | slow_cold | 2.912 | extracted |
 | bias_startup | current of the iref_a output into its replica stand-in at the end of a 1 ms supply ramp from 0 V, with the drawn bias extracted | at least 20 uA | 173.06 | 71.98 | slow_cold | 51.98 | extracted |
 
-The last `signoff run signoff/rasband.toml` ended with the verdict PASS.
+The last `signoff run signoff/rasband.toml` ended with the verdict OPEN.
 
 ## Supply power and area
 
@@ -305,43 +308,83 @@ Every other figure of this datasheet holds with the mixer load of the benches (1
 
 ## Model
 
-model/rasband.va is a Verilog-A model of the whole IP for system simulation, compiled by OpenVAF (`openvaf model/rasband.va`) and loaded into ngspice with `osdi`. model/rasband_fit.spice wraps it with the IP's pins, and the parameters band0, band1 and lowgain choose the mode. Each half has an input resistance and capacitance, a transconductance i = gm v - g3 v³ into the tank, a tank made of the coil as 6 nH in series with rcoil and one capacitance and conductance for each band, a capacitive divider given as a ratio for each gain, and white input-referred noise. The output is ideal, so the model holds for the load above.
+model/rasband.va is a Verilog-A model of the whole IP for system simulation, compiled by OpenVAF (`openvaf model/rasband.va`) and loaded into ngspice with `osdi`. model/rasband_fit.spice wraps it with the IP's pins, and the parameters band0, band1 and lowgain choose the mode. Each half has a gate with Rb (9.93 kohm) and cin to ground, the feedback Rf in series with Cb (1.8 pF) from its tank to its gate, a transconductance i = gm v - g3 v³ under a clip at imax, and a tank made of the coil as 6 nH in series with rcoil, one capacitance and conductance for each band and a cubic charge c3 v³. The divider is a ratio for each gain, and the output is ideal, so the model holds for the load above. Rb and Cb keep their drawn values, because the fit cannot tell them apart from the rest of the input.
 
-The model is fitted at every corner to the transistors (extracted blocks) by least squares on the ac sweeps of every band in high gain and of low gain, .noise at the band centres from a 200 and an 800 ohm source, and the five compression steps at 2.1 GHz. The fitted model is then simulated over the same sweeps (`signoff sim signoff/rasband.toml model --out build/model/run`).
+gm, Rf and rcoil follow the temperature T as gm (1 + tc1_gm dT + tc2_gm dT²), rf (1 + tc_rf dT) and rcoil (1 + tc_rcoil dT), with dT = T - 27 C. The input-referred noise of each half is 4kT rnoise gm(27 C) / gm(T) in series with the gate and 4kT gnoise across it, at the circuit's temperature, and the noise figure is referred to 290 K as for the transistors.
+
+The model is fitted at every corner to the transistors by least squares on the ac sweeps of every band in high gain and of low gain at -40, 27 and 85 C, on .noise at the band centres from a 200 and an 800 ohm source at the same three temperatures, and on the gain and phase of the five compression steps at 2.1 GHz at the corner's own temperature. The fitted model is then simulated over the same runs on the extracted blocks (`signoff sim signoff/rasband.toml model --out build/model/run`).
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| rin | ohm | 126 | 199 | 160 | 103 | 84.7 |
-| cin | F | 4.01e-13 | 4.06e-13 | 4.01e-13 | 4e-13 | 4.06e-13 |
-| gm | S | 0.0365 | 0.022 | 0.0373 | 0.034 | 0.0572 |
-| g3 | A/V^3 | 0.207 | 0.0622 | 0.3 | 0.0598 | 0.345 |
-| rcoil | ohm | 18.7 | 15.1 | 19.5 | 18.3 | 20.4 |
-| c_2g1 | F | 9.79e-13 | 1.09e-12 | 1.07e-12 | 8.86e-13 | 8.93e-13 |
-| g_2g1 | S | 0.000275 | 0.000201 | 0.000201 | 0.000347 | 0.000888 |
-| c_1g9 | F | 1.14e-12 | 1.28e-12 | 1.25e-12 | 1.02e-12 | 1.03e-12 |
-| g_1g9 | S | 7.26e-05 | 3.71e-06 | 3.38e-05 | 0.000117 | 0.000726 |
-| c_1g8 | F | 1.23e-12 | 1.39e-12 | 1.36e-12 | 1.09e-12 | 1.1e-12 |
-| g_1g8 | S | 0 | 0 | 0 | 0 | 0.000634 |
-| c_spare | F | 1.07e-12 | 1.2e-12 | 1.17e-12 | 9.61e-13 | 9.68e-13 |
-| g_spare | S | 0.000158 | 8.53e-05 | 0.000102 | 0.000215 | 0.000795 |
-| ratio_high |  | 0.667 | 0.691 | 0.69 | 0.641 | 0.641 |
-| ratio_low |  | 0.222 | 0.226 | 0.24 | 0.217 | 0.219 |
-| vnoise | V/sqrt(Hz) | 9.58e-10 | 1.09e-09 | 1.07e-09 | 8.29e-10 | 8.33e-10 |
-| inoise | A/sqrt(Hz) | 3.03e-12 | 1.44e-12 | 2.63e-12 | 3.25e-12 | 4.09e-12 |
+| cin | F | 5.11e-13 | 4.96e-13 | 4.96e-13 | 5.37e-13 | 5.37e-13 |
+| gm | S | 0.039 | 0.0324 | 0.0324 | 0.0487 | 0.0487 |
+| tc1_gm | 1/K | 0.00409 | 0.00383 | 0.00383 | 0.00347 | 0.00347 |
+| tc2_gm | 1/K^2 | 2.08e-06 | -3.1e-06 | -3.1e-06 | -4.36e-07 | -4.36e-07 |
+| g3 | A/V^3 | 0.147 | -0.0273 | 0.287 | 0.107 | 0.559 |
+| c3 | F/V^2 | 4.95e-15 | -2.73e-14 | 1.3e-15 | 4.56e-15 | 1.37e-14 |
+| imax | A | 0.00514 | 0.00395 | 0.00526 | 0.00605 | 0.00723 |
+| rf | ohm | 1.17e+03 | 1.32e+03 | 1.32e+03 | 1.01e+03 | 1.01e+03 |
+| tc_rf | 1/K | 0.000261 | 0.000277 | 0.000277 | 0.000226 | 0.000226 |
+| rcoil | ohm | 14.9 | 14.3 | 14.3 | 16.2 | 16.2 |
+| tc_rcoil | 1/K | 0.0023 | 0.00233 | 0.00233 | 0.00253 | 0.00253 |
+| c_2g1 | F | 9.93e-13 | 1.09e-12 | 1.09e-12 | 8.96e-13 | 8.96e-13 |
+| g_2g1 | S | 0.000129 | 8.13e-05 | 8.13e-05 | 0.000186 | 0.000186 |
+| c_1g9 | F | 1.16e-12 | 1.28e-12 | 1.28e-12 | 1.03e-12 | 1.03e-12 |
+| g_1g9 | S | 2.3e-05 | 0 | 0 | 6.08e-05 | 6.08e-05 |
+| c_1g8 | F | 1.25e-12 | 1.39e-12 | 1.39e-12 | 1.11e-12 | 1.11e-12 |
+| g_1g8 | S | 0 | 0 | 0 | 0 | 0 |
+| c_spare | F | 1.09e-12 | 1.2e-12 | 1.2e-12 | 9.73e-13 | 9.73e-13 |
+| g_spare | S | 6.69e-05 | 3.06e-05 | 3.06e-05 | 0.000114 | 0.000114 |
+| ratio_high |  | 0.667 | 0.69 | 0.69 | 0.641 | 0.641 |
+| ratio_low |  | 0.222 | 0.233 | 0.233 | 0.217 | 0.217 |
+| rnoise | ohm | 54.1 | 67.7 | 67.7 | 41.6 | 41.6 |
+| gnoise | S | 0.000575 | 0.000324 | 0.000324 | 0.000846 | 0.000846 |
 
-Model against transistors, each fitted at its own corner:
+Model against transistors (extracted), each fitted at its own corner:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
-| Largest peak-gain error over the three bands (dB) | 0.102 | 0.263 | 0.130 | 0.072 | 0.084 |
-| Low-gain peak error (dB) | 0.167 | 0.371 | 0.370 | 0.059 | 0.138 |
-| IIP3 of the model, two-tone at 2.10 and 2.11 GHz (dBm) | 2.811 | 4.362 | 0.407 | 8.742 | 4.219 |
-| Noise figure at 2.1 GHz, transistors (dB) | 2.441 | 2.827 | 2.825 | 2.000 | 2.128 |
-| Noise figure at 2.1 GHz, model (dB) | 2.364 | 2.722 | 2.728 | 1.944 | 2.072 |
-| Gain lost at -4 dBm against -30 dBm, transistors (dB) | 2.234 | 1.795 | 3.831 | 0.555 | 1.538 |
-| Gain lost at -4 dBm against -30 dBm, model (dB) | 1.994 | 1.349 | 3.776 | 0.471 | 1.399 |
+| Largest peak-gain error over the three bands (dB) | 0.071 | 0.207 | 0.076 | 0.096 | 0.052 |
+| Low-gain peak error (dB) | 0.135 | 0.592 | 0.074 | 0.082 | 0.026 |
+| Largest \|S11\| error at the band centres, -40 to 85 C | 0.031 | 0.020 | 0.020 | 0.018 | 0.018 |
+| Noise figure spread over -40, 27 and 85 C, extracted (dB) | 0.025 | 0.019 | 0.019 | 0.128 | 0.128 |
+| Noise figure spread over -40, 27 and 85 C, model (dB) | 0.089 | 0.110 | 0.110 | 0.082 | 0.082 |
+| IIP3 from a two-tone at -30 dBm a tone, extracted (dBm) | 5.723 | 0.652 | 2.062 | 9.057 | 6.429 |
+| IIP3 from a two-tone at -30 dBm a tone, model (dBm) | 6.751 | 2.713 | 2.583 | 9.822 | 5.484 |
+| Gain lost at -4 dBm against -30 dBm, extracted (dB) | 2.291 | 1.860 | 3.878 | 0.632 | 1.560 |
+| Gain lost at -4 dBm against -30 dBm, model (dB) | 2.286 | 1.847 | 3.915 | 0.627 | 1.536 |
 
-The cubic term is fitted to the compression steps, where the transistors clip harder than a cubic, so the model's IIP3 is an estimate of the strong-signal behaviour. The two-tone record below gives the transistors' own intercept at small signals.
+Over temperature, the noise figure and |S11| at each band centre in high gain are given as extracted / model, from the same runs. The runs at slow_cold and fast_cold sweep the same temperatures at the same process and supply as those at slow_hot and fast_hot, and give the same figures.
+
+Noise figure (dB):
+
+| Corner | Temperature (C) | 1.8 GHz | 1.9 GHz | 2.1 GHz |
+| --- | --- | --- | --- | --- |
+| tt | -40 | 2.41 / 2.47 | 2.41 / 2.44 | 2.43 / 2.38 |
+| tt | 27 | 2.42 / 2.41 | 2.42 / 2.38 | 2.44 / 2.33 |
+| tt | 85 | 2.39 / 2.38 | 2.40 / 2.35 | 2.42 / 2.30 |
+| slow_hot | -40 | 2.79 / 2.86 | 2.79 / 2.82 | 2.83 / 2.76 |
+| slow_hot | 27 | 2.77 / 2.76 | 2.78 / 2.72 | 2.81 / 2.66 |
+| slow_hot | 85 | 2.79 / 2.75 | 2.80 / 2.71 | 2.83 / 2.65 |
+| fast_hot | -40 | 1.99 / 2.04 | 1.99 / 2.02 | 2.00 / 1.97 |
+| fast_hot | 27 | 2.09 / 2.08 | 2.09 / 2.06 | 2.10 / 2.01 |
+| fast_hot | 85 | 2.12 / 2.13 | 2.11 / 2.10 | 2.13 / 2.06 |
+
+\|S11\|:
+
+| Corner | Temperature (C) | 1.8 GHz | 1.9 GHz | 2.1 GHz |
+| --- | --- | --- | --- | --- |
+| tt | -40 | 0.176 / 0.178 | 0.145 / 0.142 | 0.113 / 0.114 |
+| tt | 27 | 0.127 / 0.111 | 0.101 / 0.080 | 0.073 / 0.055 |
+| tt | 85 | 0.108 / 0.078 | 0.094 / 0.063 | 0.090 / 0.069 |
+| slow_hot | -40 | 0.299 / 0.301 | 0.311 / 0.307 | 0.327 / 0.328 |
+| slow_hot | 27 | 0.223 / 0.231 | 0.226 / 0.231 | 0.225 / 0.240 |
+| slow_hot | 85 | 0.190 / 0.198 | 0.186 / 0.195 | 0.175 / 0.195 |
+| fast_hot | -40 | 0.287 / 0.296 | 0.266 / 0.283 | 0.242 / 0.256 |
+| fast_hot | 27 | 0.270 / 0.262 | 0.263 / 0.263 | 0.259 / 0.259 |
+| fast_hot | 85 | 0.264 / 0.246 | 0.265 / 0.255 | 0.274 / 0.267 |
+
+The two-tone of the transistors runs for 150 ns with a 100 ns window, and the fit never uses it. The compression steps are single tones, whose gain moves for about 100 ns as the bias follows the rectified signal, while two tones 10 MHz apart beat faster than the bias follows, so a model without memory fitted to the steps gives an intercept up to 2 dB away from the two-tone (Design failures, 'The model's intercept against the transistors' two-tone').
 
 ## Two-tone record
 
@@ -361,4 +404,4 @@ The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/two
 
 IIP3 is 5.71 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 40.7 dB above the largest level in the bins of the 9th to 15th order products (-167.6 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 2.81 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 2.90 dB below the transistors.
+The fitted model gives an IIP3 of 6.75 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 1.04 dB above the transistors.

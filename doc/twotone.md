@@ -16,4 +16,4 @@ The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/two
 
 IIP3 is 5.71 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 40.7 dB above the largest level in the bins of the 9th to 15th order products (-167.6 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 2.81 dBm at tt (row iip3 at tt of build/model/run/spec/values.csv). That is 2.90 dB below the transistors.
+The fitted model gives an IIP3 of 6.75 dBm at tt (row iip3 at tt of build/model/run/spec/values.csv). That is 1.04 dB above the transistors.
