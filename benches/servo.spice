@@ -22,7 +22,10 @@ set num_threads=1
 save i(va) v(temp)
 
 * settling at the corner's temperature
-tran 20n 380u 0 20n
+* the supply edges last 1 us, so 100 ns resolves them, and the ramps below
+* step at 1 us as the bias bench does; the row figures equal those of 20 ns
+* and 100 ns steps to six digits
+tran 100n 380u 0 100n
 meas tran corner_v avg v(temp) from=290u to=300u
 let settle_temp_c = 27 + (corner_v - 1)/0.01
 echo "settle_temp_c = $&settle_temp_c"
@@ -79,7 +82,7 @@ alterparam ramp = 1
 foreach celsius -40 27 85
   reset
   option temp=$celsius
-  tran 100n 1.1m 0 100n
+  tran 1u 1.1m 0 1u
   meas tran ramp_v avg v(temp) from=1.05m to=1.1m
   meas tran ramp_ia avg i(va) from=1.05m to=1.1m
   let ramp_temp = 27 + (ramp_v - 1)/0.01

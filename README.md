@@ -265,7 +265,7 @@ unconnected IP runs in the 2.1 GHz band in high gain.
 | Command | What it does |
 | --- | --- |
 | `make typ` | the whole LNA at tt, printing gain, S11, noise figure and supply power for each mode |
-| `make check` | the layout, the test suite and the model's tt fit, then `signoff run` of signoff/rasband_core.toml, signoff/rasband_bias.toml and signoff/rasband.toml |
+| `make check` | the layout, then side by side the test suite, the model's tt fit and `signoff run` of signoff/rasband_core.toml and signoff/rasband_bias.toml, then `signoff run` of signoff/rasband.toml |
 | `make corners` | the ac, noise, stability, startup, mismatch and power benches at every corner, as a table |
 | `make layout extract` | draws both blocks into build/layout/, extracts them with the derived deck, and runs the ac and noise benches at tt on those netlists |
 | `make layout-png` | redraws doc/rasband_core_layout.png and doc/rasband_bias_layout.png from the built GDS |
