@@ -447,7 +447,11 @@ both extracted blocks.
        11 min 41 s, the models configuration's spec 333 s and its faults
        232 s, after the power bench's step went from 10 to 100 ns and the
        bias bench's from 10 ns to 1 us, each with the same figures to six
-       digits.
+       digits. With the model's sweeps at three temperatures and the
+       transistors' two-tone, it took 11 min 7 s, the spec 446 s with the
+       model bench at 144 to 158 s a corner, and the faults 107 s, after
+       the servo bench's settling step went from 20 to 100 ns and its
+       ramps' from 100 ns to 1 us, with the same row figures to six digits.
    * - Q5
      - The model's intercept row could not fail, and its input resistance
        could not be fitted.

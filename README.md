@@ -161,8 +161,9 @@ row stays unmet at tt and slow_cold and stands in signoff/pending, because
 the transistors' single-tone gain keeps moving for about 100 ns while the
 bias follows the rectified signal, which no model without memory fitted to
 single tones can follow (Design failures, "The model's intercept against the
-transistors' two-tone"). The model bench takes about 3
-minutes a corner in CI, 172 s at tt in `signoff run signoff/rasband.toml`. The datasheet, doc/datasheet.md, gives every row with its margin, the
+transistors' two-tone"). The model bench took 144 to 158 s a corner in
+.ci/run on a clean clone, which took 11 min 7 s on 8 cores in all. The
+datasheet, doc/datasheet.md, gives every row with its margin, the
 pins and their levels at each supply, the input compression point at every
 corner, the model's parameters at each corner, the noise figure, gain and
 supply power against temperature at tt, slow_hot and fast_hot, the two-tone
