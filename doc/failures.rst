@@ -355,6 +355,17 @@ fit now matches the impedance at the match input itself, from the same
 sweep, which gave Rf 1.17 kohm with 0.026 %/K and \|S11\| within 0.031 of
 the transistors' at every band centre, corner and temperature.
 
+A moved start outside the cubic's bound
+---------------------------------------
+
+With the eighth-power clip, the fit at slow_hot held g3 at its upper bound,
+the value whose cubic peaks at the largest small-signal gate amplitude. The
+check that a start moved by 10 % gives the same file then started outside
+that bound, and the model bench stopped at slow_hot. A start is now brought
+inside the bounds before each solve, and g3 may reach ten times that value,
+which the law allows because it holds the cubic at its peak beyond it. The
+fit at slow_hot then found its own minimum away from the bound.
+
 The model's intercept against the transistors' two-tone
 --------------------------------------------------------
 

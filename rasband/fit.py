@@ -163,22 +163,26 @@ def tank_admittance(params, band, omega, celsius, amplitude=0.0):
     return params[f"g_{band}"] + 1j * omega * capacitance + 1.0 / coil
 
 
-def tank_gain(params, band, omega, celsius=TNOM, gm=None):
+def gate_admittance(params, omega):
+    """Rb and cin alone."""
+    return 1.0 / GATE_RESISTANCE + 1j * omega * params["cin"]
+
+
+def tank_gain(params, band, omega, celsius=TNOM):
     """Tank over gate voltage, with the feedback's own current into the tank."""
-    gm = transconductance(params, celsius) if gm is None else gm
     feedback = feedback_admittance(params, omega, celsius)
-    return -(gm - feedback) / (tank_admittance(params, band, omega, celsius) + feedback)
+    return -(transconductance(params, celsius) - feedback) / (tank_admittance(params, band, omega, celsius) + feedback)
 
 
-def input_admittance(params, band, omega, celsius=TNOM, gm=None):
+def input_admittance(params, band, omega, celsius=TNOM):
     """Seen at the gate: Rb, cin and the feedback to a tank that follows the gate."""
-    own = 1.0 / GATE_RESISTANCE + 1j * omega * params["cin"]
-    return own + feedback_admittance(params, omega, celsius) * (1.0 - tank_gain(params, band, omega, celsius, gm))
+    feedback = feedback_admittance(params, omega, celsius)
+    return gate_admittance(params, omega) + feedback * (1.0 - tank_gain(params, band, omega, celsius))
 
 
-def gate_gain(params, fixture, band, omega, celsius=TNOM, gm=None):
+def gate_gain(params, fixture, band, omega, celsius=TNOM):
     """Differential gate voltage over the differential voltage at the match input."""
-    load = 2.0 / input_admittance(params, band, omega, celsius, gm)
+    load = 2.0 / input_admittance(params, band, omega, celsius)
     return load / (fixture.series(omega) + load)
 
 
@@ -253,17 +257,16 @@ def _half(params, fixture, band, omega, celsius, gm, tank_amplitude=0.0):
     thevenin, impedance = fixture.thevenin(omega)
     source = 2.0 / impedance
     feedback = feedback_admittance(params, omega, celsius)
-    own = 1.0 / GATE_RESISTANCE + 1j * omega * params["cin"]
     tank = tank_admittance(params, band, omega, celsius, tank_amplitude)
-    matrix = np.array([[source + own + feedback, -feedback], [gm - feedback, tank + feedback]])
-    gate, out = np.linalg.solve(matrix, [source * 0.5 * thevenin, 0.0])
-    _, injected = np.linalg.solve(matrix, [0.0, 1.0])
+    matrix = np.array([[source + gate_admittance(params, omega) + feedback, -feedback],
+                       [gm - feedback, tank + feedback]])
+    # one column the source, the other a unit current into the tank
+    (gate, _), (out, injected) = np.linalg.solve(matrix, [[source * 0.5 * thevenin, 0.0], [0.0, 1.0]])
     return gate, out, injected
 
 
-def gate_per_emf(params, fixture, band, omega, celsius, gm=None):
-    gm = transconductance(params, celsius) if gm is None else gm
-    gate, _, _ = _half(params, fixture, band, omega, celsius, gm)
+def gate_per_emf(params, fixture, band, omega, celsius):
+    gate, _, _ = _half(params, fixture, band, omega, celsius, transconductance(params, celsius))
     return abs(gate)
 
 
@@ -307,11 +310,6 @@ def compression(params, fixture, omega, emf, band="2g1"):
         out, start = large_signal(params, fixture, band, omega, celsius, each, start)
         ratios.append(out / (small * each))
     return np.array(ratios)
-
-
-def compression_db(params, fixture, omega, emf, band="2g1"):
-    """Gain at each EMF amplitude against the small-signal gain, in dB."""
-    return 20.0 * np.log10(np.abs(compression(params, fixture, omega, emf, band)))
 
 
 def iip3_dbm(params, fixture, omega, band="2g1"):
@@ -380,7 +378,7 @@ def _solve(residual, start, lower, upper):
     return x
 
 
-def _small_signal_start(sweeps, fixture):
+def _small_signal_start(sweeps):
     start = {"cin": 0.3e-12, "rf": 1.2e3, "tc_rf": 0.0, "rcoil": 10.0, "tc_rcoil": 0.0, "tc1_gm": 0.0, "tc2_gm": 0.0}
     gms = []
     for sweep in sweeps:
@@ -395,8 +393,6 @@ def _small_signal_start(sweeps, fixture):
     start["gm"] = float(np.median(gms))
     return start
 
-
-SMALL_SIGNAL = ("cin", "gm", "tc1_gm", "tc2_gm", "rf", "tc_rf", "rcoil", "tc_rcoil")
 
 # scales bring every unknown near one; temperature terms are offsets, so their
 # scale is their size over 100 K
@@ -437,7 +433,7 @@ def fit_small_signal(sweeps, fixture, start=None):
         return np.concatenate(parts)
 
     if start is None:
-        start = _small_signal_start(high, fixture)
+        start = _small_signal_start(high)
     x0 = [start[name] / scales[name] for name in names]
     lower = [-1e3 if name in SIGNED else (1e-3 if name.startswith(("gm", "c_", "rf")) else 0.0) for name in names]
     upper = [1e3] * len(names)

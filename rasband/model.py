@@ -11,7 +11,7 @@ import numpy as np
 
 from rasband import fit
 from rasband.measure import MeasureError, figure_lines, fundamental_amplitude, fundamental_phasor
-from rasband.post import PostError, analysis_temperatures, temperature_label
+from rasband.post import PostError, analysis_temperatures, check_temperature, temperature_label
 from rasband.raw import RawError, read_plot
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,18 +133,16 @@ def _echoed(text: str, key: str, where: Path) -> list[float]:
         raise ModelError(f"{where}: unreadable '{key}:' line {found[0]!r}") from None
 
 
-def _check_temperature(ran: dict, name: str, temperature: float, log: Path) -> None:
-    reported = ran.get(name)
-    if not reported:
-        raise ModelError(f"{log}: no analysis at temperature is reported for {name}")
-    wrong = [value for value in reported if abs(value - temperature) > 1e-6]
-    if wrong:
-        raise ModelError(f"{log}: {name} ran at {wrong[0]:g} C, not at {temperature:g} C")
-
-
 def _temperatures_of(log: Path) -> dict:
     try:
         return analysis_temperatures(log)
+    except PostError as error:
+        raise ModelError(str(error)) from None
+
+
+def _check_temperature(ran: dict, name: str, temperature: float, log: Path) -> None:
+    try:
+        check_temperature(ran, name, temperature, log)
     except PostError as error:
         raise ModelError(str(error)) from None
 

@@ -149,6 +149,16 @@ def analysis_temperatures(log: Path) -> dict[str, list[float]]:
     return found
 
 
+def check_temperature(ran: dict[str, list[float]], name: str, temperature: float, log: Path) -> None:
+    """Fails unless every analysis after the marker name ran at temperature."""
+    reported = ran.get(name)
+    if not reported:
+        raise PostError(f"{log}: no analysis at temperature is reported for {name}")
+    wrong = [value for value in reported if abs(value - temperature) > 1e-6]
+    if wrong:
+        raise PostError(f"{log}: {name} ran at {wrong[0]:g} C, not at {temperature:g} C")
+
+
 def noise_temperature(args, folder: Path) -> list[tuple[str, float]]:
     log = folder / args.log
     ran = analysis_temperatures(log)
@@ -158,14 +168,7 @@ def noise_temperature(args, folder: Path) -> list[tuple[str, float]]:
         values = []
         for temperature in args.temps:
             name = f"noise_{label}_{temperature_label(temperature)}"
-            reported = ran.get(name)
-            if not reported:
-                raise PostError(f"{log}: no analysis at temperature is reported for {name}")
-            wrong = [value for value in reported if abs(value - temperature) > 1e-6]
-            if wrong:
-                raise PostError(
-                    f"{log}: {name} ran at {wrong[0]:g} C, not at {temperature:g} C"
-                )
+            check_temperature(ran, name, temperature, log)
             value = _noise_figure_at(folder / f"{name}.raw", frequency, args)
             figures.append((f"nf_{label}_{temperature_label(temperature)}_db", value))
             values.append(value)
