@@ -460,3 +460,9 @@ both extracted blocks.
        and model_iip3 compares with a two-tone of the transistors that the
        fit never uses.
      - Model bench, rows model_s11 and model_iip3; the fit's tests.
+   * - W1
+     - Fast transistors at 1.62 V with low resistors and capacitors spread
+       the noise figure by 0.39 dB over temperature.
+     - documents
+     - The 0.2 dB claim names the three pairings measured.
+     - None; no row binds that pairing.

@@ -1084,7 +1084,7 @@ def temperature_section(args, lines):
     lines += [
         "## Temperature",
         "",
-        "The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. "
+        "The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. With fast transistors at 1.62 V the spread exceeds 0.2 dB. "
         f"The table gives the high-gain figures at each band centre at {sentence_list(described)}, each at "
         "-40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run "
         f"(`{MAIN_RUN}`), which checks in the run's log that every analysis ran at its temperature. Gain and "

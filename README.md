@@ -12,8 +12,9 @@ low-gain mode about 10 dB down. A beta-multiplier with a start-up leg sets the
 bias, and a replica with its own cascode mirrors it into the pair at 17.5 times
 its current. A servo beside the beta-multiplier raises the pair's current
 with temperature, so that the noise figure stays within 0.2 dB over the
-temperature range. The IP works
-from 1.62 to 1.98 V and from -40 to 85 C.
+temperature range at the three process and supply pairings of the table under
+Bias servo. With fast transistors at 1.62 V the spread exceeds 0.2 dB. The IP
+works from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
                  vdd                                        vdd
@@ -201,6 +202,8 @@ bench leaves out.
 | tt, 1.8 V | 93.2 / 173.1 / 284.8 | 0.025 | 6.86 / 12.30 / 19.80 |
 | ss, 1.62 V (slow_hot) | 72.0 / 132.1 / 204.7 | 0.019 | 4.68 / 8.32 / 12.68 |
 | ff, 1.98 V (fast_hot) | 126.4 / 239.1 / 405.7 | 0.128 | 10.66 / 19.56 / 32.34 |
+
+With fast transistors at 1.62 V the spread exceeds 0.2 dB.
 
 The currents are from the servo bench on the extracted bias block alone,
 after a 1 ms ramp at each temperature (`signoff sim signoff/rasband.toml servo

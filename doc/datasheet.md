@@ -213,7 +213,7 @@ The power_fast_hot row holds the nominal die at fast_hot to at most 33 mW. The s
 
 ## Temperature
 
-The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. The table gives the high-gain figures at each band centre at tt (tt, 1.8 V, nominal resistors and capacitors), slow_hot (ss, 1.62 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, low resistors and capacitors), each at -40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run (`signoff run signoff/rasband.toml`), which checks in the run's log that every analysis ran at its temperature. Gain and supply power come from the ac and power benches run at each temperature (`signoff sim signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out build/datasheet/temperature`). Both are on the extracted blocks, and the supply power is that of the mode that draws most.
+The bias servo raises the pair's current with temperature so that the noise figure holds near its 27 C value from -40 to 85 C. With fast transistors at 1.62 V the spread exceeds 0.2 dB. The table gives the high-gain figures at each band centre at tt (tt, 1.8 V, nominal resistors and capacitors), slow_hot (ss, 1.62 V, high resistors and capacitors) and fast_hot (ff, 1.98 V, low resistors and capacitors), each at -40, 27 and 85 C. The noise figure comes from the noise_temperature bench of the last sign-off run (`signoff run signoff/rasband.toml`), which checks in the run's log that every analysis ran at its temperature. Gain and supply power come from the ac and power benches run at each temperature (`signoff sim signoff/rasband.toml ac power --corner tt,slow_hot,fast_hot --at temp=-40,27,85 --out build/datasheet/temperature`). Both are on the extracted blocks, and the supply power is that of the mode that draws most.
 
 | Corner | Temperature (C) | Noise figure 1.8 / 1.9 / 2.1 GHz (dB) | Gain 1.8 / 1.9 / 2.1 GHz (dB) | Supply power (mW) |
 | --- | --- | --- | --- | --- |
