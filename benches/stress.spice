@@ -19,7 +19,8 @@ set devices = (
 + vcas_diode xdut.xcore.xlna.xmcas
 + switch_band0 xdut.xcore.xtank.xswitch0
 + switch_band1 xdut.xcore.xtank.xswitch1
-+ switch_lowgain xdut.xcore.xatten.xswitchlg
++ switch_lowgain_p xdut.xcore.xatten.xswitchlgp
++ switch_lowgain_n xdut.xcore.xatten.xswitchlgn
 + switch_compensation xdut.xcore.xatten.xswitchcomp
 + )
 
@@ -289,8 +290,10 @@ echo "on_switch_max_v = $on_switch_max"
 echo "on_switch_ripple_v = $on_switch_ripple"
 
 * off switches at -15 dBm
-* a device whose gate sits below its channel on average is an off switch, and
-* its figure is the peak of its gate over the lower of drain and source
+* a device whose gate sits no higher than its source on average is an off
+* switch, and its figure is the peak of its gate over the lower of drain and
+* source. The low-gain shunt switches have their sources at vss, so an off one
+* sits at a gate-source voltage of zero
 set off_gate_max = -10
 let device = 1
 while device <= $#devices
@@ -306,7 +309,7 @@ while device <= $#devices
     let vgd = vgs - vds
     let over = (vgs + vgd + abs(vgs - vgd))/2
     meas tran gate_source avg vgs from=$settled to=$finish > /dev/null
-    if gate_source < 0
+    if gate_source < 0.1
       meas tran peak max over from=$settled to=$finish > /dev/null
       echo "off_{$name}_{$mode_name}_v = $&peak"
       if peak > $off_gate_max

@@ -51,8 +51,8 @@ set resistor_table {
     xpull1      band1     vss       0.35  200
     xholdp      outp      vss       0.35  98
     xholdn      outn      vss       0.35  98
-    xbiaslgp    shuntp    vsw       0.35  49.3
-    xbiaslgn    shuntn    vsw       0.35  49.3
+    xbiaslgp    shuntp    gatecomp  0.35  49.3
+    xbiaslgn    shuntn    gatecomp  0.35  49.3
     xgatelg     gatelg    lowgain   0.35  49.3
     xgatecompt  gatecomp  vdd       0.35  81
     xgatecompb  gatecomp  vss       0.35  209
@@ -70,8 +70,12 @@ set finger_table {
     xswitch0     38
     xswitch1     24
     xswitchcomp  28
-    xswitchlg    10
 }
+
+# each low-gain shunt switch is six fingers of 8 um, so that both fit in one row
+# between the shunt mims
+set shunt_fingers 6
+set shunt_finger_width 8
 
 # input pair and replica, one row with a dummy finger at each end
 # each unit is two fingers around its own drain, written as gate side then drain side
@@ -113,8 +117,9 @@ proc nfet {name nf x y {flip 0} {extra {}}} {
 }
 
 # m1 bars over every gate contact and m1 ends that join them
-proc gate_ring {cx cy nf} {
-    global pad_inner pad_outer
+proc gate_ring {cx cy nf {width 4}} {
+    set pad_inner [expr {$width / 2.0 + 0.16}]
+    set pad_outer [expr {$width / 2.0 + 0.39}]
     set half [expr {($nf - 1) * 0.24 + 0.385}]
     set left [expr {$cx - $half - 0.4}]
     set right [expr {$cx + $half + 0.4}]
@@ -403,7 +408,7 @@ tap_ring -28.0 [expr {$ring_top - 0.5}] 28.0 $cascode_ring_top
 set spine_x 17.0
 set spine_width 2.0
 set trunk_left {vsw -38.5 band0 -39.5 band1 -40.5 lowgain -41.5 gatecomp -42.5}
-set trunk_right {vsw 38.5 lowgain 39.5}
+set trunk_right {vsw 38.5 lowgain 39.5 gatecomp 40.5}
 set bank_edge 27.2
 set trunk_taps {}
 set edge_taps {}
@@ -488,10 +493,38 @@ foreach side {-1 1} {
 }
 set cursor [expr {$series_y + ($series_size + 1.86) / 2.0 + 1.5}]
 
-# low-gain shunt, its switch between the two shunt mims
+# low-gain shunt, one row on the centre line between the two shunt mims
+# the p switch takes the fingers west of the centre strip and the n switch those
+# east of it. Sources rise from the upper band to the vss rail, and each
+# switch's drains leave on its own piece of the lower band to its mim
 set shunt_size [mim_size xshuntp]
 set shunt_y [expr {$cursor + ($shunt_size + 0.4) / 2.0}]
-set shunt [switch_row xswitchlg $shunt_y {xshuntp xshuntn} shuntp shuntn]
+set shunt_nf [expr {2 * $shunt_fingers}]
+device sky130_fd_pr__nfet_01v8 xswitchlg [list w $shunt_finger_width l 0.15 nf $shunt_nf guard 0] 0 $shunt_y
+set first [strip_x 0 $shunt_nf 0]
+set last [strip_x 0 $shunt_nf $shunt_nf]
+lassign [gate_ring 0 $shunt_y $shunt_nf $shunt_finger_width] lg_left lg_right
+set exit [expr {$lg_right + 1.45}]
+set split [expr {[strip_x 0 $shunt_nf [expr {$shunt_fingers - 1}]] + 0.2}]
+rect m2 [expr {$first - 0.2}] [expr {$shunt_y + 0.3}] [expr {$last + 0.2}] [expr {$shunt_y + 1.9}]
+rect m2 [expr {-$exit - 0.2}] [expr {$shunt_y - 1.9}] $split [expr {$shunt_y - 0.3}]
+rect m2 [expr {-$split}] [expr {$shunt_y - 1.9}] [expr {$exit + 0.2}] [expr {$shunt_y - 0.3}]
+for {set j 0} {$j <= $shunt_nf} {incr j} {
+    strip_via [strip_x 0 $shunt_nf $j] [expr {$j % 2 == 0 ? $shunt_y + 1.1 : $shunt_y - 1.1}]
+}
+stack m2 m4 0 [expr {$shunt_y + 1.1}]
+set ring_reach [expr {$shunt_finger_width / 2.0 + 1.3}]
+tap_ring [expr {$lg_left - 1.1}] [expr {$shunt_y - $ring_reach}] [expr {$lg_right + 1.1}] [expr {$shunt_y + $ring_reach}]
+stack m1 m4 0 [expr {$shunt_y + $ring_reach - 0.25}]
+set inner [expr {$exit + 0.9}]
+set long [expr {$shunt_size + 1.86}]
+set shunt [dict create \
+    west [mim xshuntp [expr {-$inner - $long / 2.0}] $shunt_y east] \
+    east [mim xshuntn [expr {$inner + $long / 2.0}] $shunt_y west]]
+foreach side {-1 1} {
+    via via2 [expr {$side * $exit}] [expr {$shunt_y - 1.1}] 0.28 1.2
+    rect m3 [expr {$side * $exit}] [expr {$shunt_y - 1.7}] [expr {$side * ($inner + 0.1)}] [expr {$shunt_y - 0.5}]
+}
 foreach side {-1 1} {
     set geometry [dict get $shunt [expr {$side < 0 ? "west" : "east"}]]
     lassign [dict get $geometry top] tx1 ty1 tx2 ty2
@@ -505,7 +538,7 @@ foreach side {-1 1} {
     set x [expr {$side * $spine_x}]
     rect m5 [expr {$x - $spine_width / 2.0}] [expr {$cascode_y + 0.3}] [expr {$x + $spine_width / 2.0}] $core_top
 }
-rect m4 -$rail_half [expr {$cascode_ring_top - 0.5}] $rail_half [expr {$shunt_y + 3.3}]
+rect m4 -$rail_half [expr {$cascode_ring_top - 0.5}] $rail_half [expr {$shunt_y + $ring_reach}]
 stack m1 m4 0 [expr {$cascode_ring_top - 0.25}]
 
 # side columns: feedback, decoupling and the switch bias, outside the tank rows
@@ -609,7 +642,7 @@ set dc_y0 [expr {[lindex [dict get $csw plate] 3] + 7.6}]
 set dc_bank(-1) [bank {xbiaslgp xholdp xgatelg xrswt xrswb xgatecompt xgatecompb} -44.0 $dc_y0 -1 25]
 set dc_bank(1) [bank {xbiaslgn xholdn xpull0 xpull1 xpulllg} 44.0 $dc_y0 1 25]
 set trunk_top [expr {$core_top - 0.6}]
-set crossing {band0 band1 lowgain vsw}
+set crossing {band0 band1 lowgain vsw gatecomp}
 foreach {side trunks edges} [list -1 $trunk_left $edge_left 1 $trunk_right $edge_right] {
     set result $dc_bank($side)
     set inner_end [dict get $result [expr {$side < 0 ? "x2" : "x1"}]]
@@ -642,13 +675,13 @@ foreach {side trunks edges} [list -1 $trunk_left $edge_left 1 $trunk_right $edge
     pin $out_net m4 [expr {$side < 0 ? $edge : $edge - 0.6}] [expr {$shunt_y - 0.5}] [expr {$side < 0 ? $edge + 0.6 : $edge}] [expr {$shunt_y + 0.5}]
 }
 
-# low-gain switch gate to its resistor, on metal3 past the shunt node
-set lg_left [dict get $shunt left]
+# low-gain switch gate to its resistor, on metal2 above the sources' band and
+# down on metal3 past the shunt node
 set gatelg_y [dict get $dc_bank(-1) tracks gatelg]
-via via1 $lg_left [expr {$shunt_y - 1.1}]
-wire m2 0.4 $lg_left [expr {$shunt_y - 1.1}] -44.6 [expr {$shunt_y - 1.1}]
-via via2 -44.6 [expr {$shunt_y - 1.1}]
-wire m3 0.4 -44.6 [expr {$shunt_y - 1.1}] -44.6 $gatelg_y
+via via1 $lg_left [expr {$shunt_y + 1.1}]
+wire m2 0.4 $lg_left [expr {$shunt_y + 1.1}] -44.6 [expr {$shunt_y + 1.1}]
+via via2 -44.6 [expr {$shunt_y + 1.1}]
+wire m3 0.4 -44.6 [expr {$shunt_y + 1.1}] -44.6 $gatelg_y
 via via2 -44.6 $gatelg_y
 
 # decoupling bottom plates to the vss edges, and the switch bias decoupling top plate

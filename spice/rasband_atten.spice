@@ -9,15 +9,23 @@ xholdp outp vss vss sky130_fd_pr__res_high_po w=0.35 l=98
 xholdn outn vss vss sky130_fd_pr__res_high_po w=0.35 l=98
 
 * low-gain shunt, 1.7 pF per side
-* one 40 um switch between the two shunt mims puts 16 ohm in each side and
-* gives a 10.4 dB step (tank bench, tt)
+* each shunt mim has its own switch to vss, so the divider also takes down the
+* common mode that mismatch leaves at the tanks, which a switch between the
+* two mims passed at its high-gain level
+* 48 um with its source at vss gives the step of a 40 um switch between the
+* mims with its channel at vsw (tank bench), in fingers of 8 um so that both
+* switches fit in one row between the mims
 xshuntp outp shuntp sky130_fd_pr__cap_mim_m3_1 w=28.99 l=28.99
 xshuntn outn shuntn sky130_fd_pr__cap_mim_m3_1 w=28.99 l=28.99
-xswitchlg shuntp gatelg shuntn vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xswitchlgp shuntp gatelg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xswitchlgn shuntn gatelg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
-* switch bias at vsw, 50 kohm
-xbiaslgp shuntp vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xbiaslgn shuntn vsw vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+* shunt nodes held at the compensation gate, 50 kohm
+* an off switch keeps its drain 0.72 vdd above its source, and in low gain the
+* current of the on switches pulls the compensation gate down to about 0.4 V,
+* which only turns the compensation switch further off
+xbiaslgp shuntp gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xbiaslgn shuntn gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * tank compensation, on in high gain
