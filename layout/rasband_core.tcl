@@ -53,12 +53,12 @@ set resistor_table {
     xholdn      outn      vss       0.35  98
     xbiaslgp    shuntp    gatecomp  0.35  49.3
     xbiaslgn    shuntn    gatecomp  0.35  49.3
-    xgatelg     gatelg    lowgain   0.35  49.3
+    xgatelg     gatelg    lowgain   0.35  24.6
+    xgatelgb    gatelg    vss       0.35  172.5
     xgatecompt  gatecomp  vdd       0.35  81
     xgatecompb  gatecomp  vss       0.35  209
     xbiascompp  compp     lowgain   0.35  49.3
     xbiascompn  compn     lowgain   0.35  49.3
-    xpulllg     lowgain   vss       0.35  200
 }
 
 # nfet_01v8 fingers of 4 um at l = 0.15 um, the schematic's w being their sum
@@ -639,8 +639,8 @@ wire m2 0.4 [expr {$mcas_x + 1.35}] [expr {$mcas_y - 1.0}] [tap edge 1 vss [expr
 
 # switch bias, pull-downs, holds and the compensation gate divider, over the side columns
 set dc_y0 [expr {[lindex [dict get $csw plate] 3] + 7.6}]
-set dc_bank(-1) [bank {xbiaslgp xholdp xgatelg xrswt xrswb xgatecompt xgatecompb} -44.0 $dc_y0 -1 25]
-set dc_bank(1) [bank {xbiaslgn xholdn xpull0 xpull1 xpulllg} 44.0 $dc_y0 1 25]
+set dc_bank(-1) [bank {xbiaslgp xholdp xrswt xrswb xgatecompt xgatecompb} -44.0 $dc_y0 -1 25]
+set dc_bank(1) [bank {xbiaslgn xholdn xpull0 xpull1 xgatelg xgatelgb} 44.0 $dc_y0 1 25]
 set trunk_top [expr {$core_top - 0.6}]
 set crossing {band0 band1 lowgain vsw gatecomp}
 foreach {side trunks edges} [list -1 $trunk_left $edge_left 1 $trunk_right $edge_right] {
@@ -675,14 +675,14 @@ foreach {side trunks edges} [list -1 $trunk_left $edge_left 1 $trunk_right $edge
     pin $out_net m4 [expr {$side < 0 ? $edge : $edge - 0.6}] [expr {$shunt_y - 0.5}] [expr {$side < 0 ? $edge + 0.6 : $edge}] [expr {$shunt_y + 0.5}]
 }
 
-# low-gain switch gate to its resistor, on metal2 above the sources' band and
+# low-gain switch gate to its divider, on metal2 east of the sources' band and
 # down on metal3 past the shunt node
-set gatelg_y [dict get $dc_bank(-1) tracks gatelg]
-via via1 $lg_left [expr {$shunt_y + 1.1}]
-wire m2 0.4 $lg_left [expr {$shunt_y + 1.1}] -44.6 [expr {$shunt_y + 1.1}]
-via via2 -44.6 [expr {$shunt_y + 1.1}]
-wire m3 0.4 -44.6 [expr {$shunt_y + 1.1}] -44.6 $gatelg_y
-via via2 -44.6 $gatelg_y
+set gatelg_y [dict get $dc_bank(1) tracks gatelg]
+via via1 $lg_right [expr {$shunt_y + 1.1}]
+wire m2 0.4 $lg_right [expr {$shunt_y + 1.1}] 44.6 [expr {$shunt_y + 1.1}]
+via via2 44.6 [expr {$shunt_y + 1.1}]
+wire m3 0.4 44.6 [expr {$shunt_y + 1.1}] 44.6 $gatelg_y
+via via2 44.6 $gatelg_y
 
 # decoupling bottom plates to the vss edges, and the switch bias decoupling top plate
 foreach {side geometry} [list -1 $cbias -1 $csw 1 $ccas] {

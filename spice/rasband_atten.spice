@@ -23,10 +23,16 @@ xswitchlgn shuntn gatelg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=6 ad=6.9
 * shunt nodes held at the compensation gate, 50 kohm
 * an off switch keeps its drain 0.72 vdd above its source, and in low gain the
 * current of the on switches pulls the compensation gate down to about 0.4 V,
-* which only turns the compensation switch further off
+* which turns the compensation switch further off
 xbiaslgp shuntp gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiaslgn shuntn gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+
+* gate at 0.875 of the pin, from a divider that is also the pin's pull-down
+* with the full pin level an on switch held the whole supply from gate to
+* source, and the tank swing took it past 1.98 V from -28 dBm at fast_hot
+* (stress bench)
+xgatelg lowgain gatelg vss sky130_fd_pr__res_high_po w=0.35 l=24.6
+xgatelgb gatelg vss vss sky130_fd_pr__res_high_po w=0.35 l=172.5
 
 * tank compensation, on in high gain
 * the channel follows lowgain, so a high lowgain turns the switch off without
@@ -41,8 +47,5 @@ xgatecompt vdd gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=81
 xgatecompb gatecomp vss vss sky130_fd_pr__res_high_po w=0.35 l=209
 xbiascompp compp lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiascompn compn lowgain vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-
-* pin pull-down, about 190 kohm
-xpulllg lowgain vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 .ends rasband_atten
