@@ -466,3 +466,9 @@ both extracted blocks.
      - documents
      - The 0.2 dB claim names the three pairings measured.
      - None; no row binds that pairing.
+   * - W2
+     - One switch between the shunt MIMs divided the differential signal
+       alone, so low-gain imbalance reached 0.85 dB.
+     - blocks imbalance_lowgain
+     - Each shunt MIM has its own switch to vss.
+     - mismatch: 0.35 dB, slow_cold.

@@ -417,4 +417,46 @@ sim signoff/rasband.toml model`). Model IIP3 less the transistors', in dB:
 A fourth-power clip starts at the fifth order, so it still took the steps'
 curvature that a cubic should carry, and a tanh clip has a cubic term of its
 own, set by the clip's level, which is the tie the clip was meant to remove. The last form is the model now, and
-model_iip3 stays unmet in the pending list with its best figure.
+model_iip3 stays unmet in the pending list with its best figure. Since each
+shunt MIM has its own switch (Gain imbalance in low gain), the same model
+reads 0.93, 2.21, 0.47, 0.96 and -1.18 dB at tt, slow_cold, slow_hot,
+fast_cold and fast_hot (``signoff run signoff/rasband.toml``).
+
+Gain imbalance in low gain
+--------------------------
+
+The mismatch bench first measured the imbalance in high gain only. Run in low
+gain as well over the same 30 seeds (``signoff sim signoff/rasband.toml
+mismatch``), it gave 0.85 dB at fast_hot and 0.80 dB at tt on seed 14, against
+0.5 dB, where high gain gave at most 0.25 dB. The one low-gain switch sat
+between the two shunt MIMs, so it loaded the outputs differentially only. The
+common mode that mismatch leaves at the tanks then reached the outputs at its
+high-gain level while the differential signal fell by the step. On the
+schematic at tt (seed 13) the common mode at the outputs stood 43.6 dB below
+the differential signal in high gain and only 33.2 dB below it in low gain.
+
+Each shunt MIM now has its own 48 um switch to vss, which gives the step of
+the old switch (10.40 against 10.43 dB at tt in the tank bench). Its drain is
+held at the compensation gate, 0.72 vdd, through the 50 kohm that held it at
+vsw, so an off switch keeps its drain above its source. Held at vsw, the two
+on switches would draw 20 uA from it in low gain and pull it from 0.49 to
+0.19 V. The common mode in low gain now stands 40.7 dB below the differential
+signal. On the extracted blocks the low-gain imbalance is at most 0.29 dB at
+tt and 0.35 dB at slow_cold over the 30 seeds, and 0.38 dB at slow_cold over
+100 further seeds (``--samples 100 --seed 7``). What remains above high gain
+comes from the compensation, the band units and the tank load, which act on
+the differential signal alone. On the schematic, with the gate at the pin's
+full level, the worst low-gain imbalance moved only from 0.315 to 0.320 dB as
+each switch went from 32 to 64 um, so the switches' own mismatch adds little.
+
+With its gate at the pin's full level, an on shunt switch held the whole
+supply from gate to source, and the stress bench on the schematic found the
+tank swing taking it past 1.98 V from -28.5 dBm at fast_hot, where the largest
+input had been -15.4 dBm. The gate now takes 0.875 of the pin from a divider
+that is also the pin's pull-down, and the largest input at fast_hot is
+-17.1 dBm, set by the compensation switch in low gain, whose gate the shunt
+bias pulls down while its channel sits at vdd. fast_cold keeps its -17.4 dBm,
+the least of the corners. At 1.62 V the gain now steps back by up to 2.07 dB
+on the way between the modes (levels bench, slow_hot), against 1.13 dB before.
+The step back is recorded in the datasheet and held by no row, and the pins'
+levels stay in the pending list.

@@ -46,22 +46,23 @@ high.
 
 | Figure | Value | Bench |
 | --- | --- | --- |
-| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.0 / 16.5 / 17.3 | ac |
-| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -17.9 / -19.9 / -22.7 | ac |
+| High-gain voltage gain, 1.8 / 1.9 / 2.1 GHz (dB) | 16.0 / 16.6 / 17.4 | ac |
+| Differential S11, 1.8 / 1.9 / 2.1 GHz (dB) | -17.7 / -19.6 / -22.2 | ac |
 | Noise figure, 1.8 / 1.9 / 2.1 GHz (dB) | 2.42 / 2.42 / 2.44 | noise |
 | Noise figure spread over -40, 27 and 85 C (dB) | 0.02 | noise_temperature |
-| -3 dB span, 1.8 GHz band (GHz) | 1.63 to 2.13 | ac |
+| -3 dB span, 1.8 GHz band (GHz) | 1.63 to 2.14 | ac |
 | -3 dB span, 1.9 GHz band (GHz) | 1.70 to 2.22 | ac |
-| -3 dB span, 2.1 GHz band (GHz) | 1.84 to 2.40 | ac |
-| Gain step at 2.1 GHz (dB) | 9.62 | ac |
+| -3 dB span, 2.1 GHz band (GHz) | 1.84 to 2.41 | ac |
+| Gain step at 2.1 GHz (dB) | 9.67 | ac |
 | Lowest Rollett K, 0.1 to 10 GHz, all eight pin states | 1.30 | stability |
 | Input 1 dB compression at 2.1 GHz (dBm) | -5.9 | p1db |
 | Supply power (mW) | 12.3 | power |
 | Pair current after a 1 ms supply ramp (mA) | 6.31 | startup |
 | iref_a after a ramp at 85 C over the same at -40 C | 3.06 | servo |
-| Worst gain imbalance of 30 mismatch samples (dB) | 0.24 | mismatch |
+| Worst gain imbalance of 30 mismatch samples, high gain (dB) | 0.22 | mismatch |
+| Worst gain imbalance of 30 mismatch samples, low gain (dB) | 0.29 | mismatch |
 | Spread of iref_a over 30 samples, sigma over mean | 2.1 % | iref |
-| Spread of the pair current over 30 samples, sigma over mean | 4.9 % | power |
+| Spread of the pair current over 30 samples, sigma over mean | 4.2 % | power |
 
 The drawn blocks pass DRC in the kit's KLayout deck and in Magic's rules and
 match their schematics in LVS. Their areas come from `signoff run` of
@@ -69,7 +70,7 @@ signoff/rasband_core.toml and signoff/rasband_bias.toml.
 
 | Block | Size (um) | Area (um²) | Row of its own |
 | --- | --- | --- | --- |
-| rasband_core | 165.0 by 149.2 | 24,623 | core_gain, least 12.91 dB at slow_cold |
+| rasband_core | 165.0 by 149.2 | 24,623 | core_gain, least 12.99 dB at slow_cold |
 | rasband_bias | 142.3 by 175.3 | 24,939 | bias_startup, least 72.0 uA at slow_cold |
 
 ![rasband_core layout](doc/rasband_core_layout.png)
@@ -85,36 +86,37 @@ every centre and corner, at most 3.0 dB of noise figure at every corner, and
 at most 33 mW of supply power at fast_hot. With the bias drawn, and its
 servo resistors listed segment by segment as drawn, the pair carries 6.31 mA
 at tt after the ramp against 6.57 mA before, and the slow_cold corner now
-keeps 12.87 dB and -9.70 dB, short of those two aims. The specification's
+keeps 12.94 dB and -9.83 dB, short of those two aims. The specification's
 limits of 10 dB and -7 dB hold with about 3 dB of margin, and the fast_hot
-power row (32.3 mW against 33 mW) leaves no room to raise the current.
+power row (32.4 mW against 33 mW) leaves no room to raise the current.
 
 | Row | Limit | Worst | Corner |
 | --- | --- | --- | --- |
-| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 12.87 / 13.05 / 13.42 dB | slow_cold |
-| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.50 / -10.15 / -9.70 dB | slow_cold |
-| Span of the 1.8 GHz band | contains 1.8 GHz | 1.738 GHz low edge, 1.977 GHz high edge | fast_cold, slow_cold |
-| Span of the 1.9 GHz band | contains 1.9 GHz | 1.801 GHz low edge, 2.064 GHz high edge | fast_cold, slow_cold |
-| Span of the 2.1 GHz band | contains 2.1 GHz | 1.936 GHz low edge, 2.247 GHz high edge | fast_cold, slow_cold |
-| Gain step at 2.1 GHz | 8 to 12 dB | 9.33 to 9.76 dB | slow_hot, slow_cold |
+| Gain, 1.8 / 1.9 / 2.1 GHz | at least 10 dB | 12.94 / 13.14 / 13.53 dB | slow_cold |
+| S11, 1.8 / 1.9 / 2.1 GHz | at most -7 dB | -10.57 / -10.25 / -9.83 dB | slow_cold |
+| Span of the 1.8 GHz band | contains 1.8 GHz | 1.739 GHz low edge, 1.980 GHz high edge | fast_cold, slow_cold |
+| Span of the 1.9 GHz band | contains 1.9 GHz | 1.803 GHz low edge, 2.066 GHz high edge | fast_cold, slow_cold |
+| Span of the 2.1 GHz band | contains 2.1 GHz | 1.938 GHz low edge, 2.251 GHz high edge | fast_cold, slow_cold |
+| Gain step at 2.1 GHz | 8 to 12 dB | 9.39 to 9.92 dB | fast_hot, slow_cold |
 | Noise figure, 1.8 / 1.9 / 2.1 GHz | at most 4.5 dB | 2.79 / 2.80 / 2.83 dB | slow_hot, slow_hot, slow_cold |
 | Noise figure spread over temperature (nf_flat) | at most 0.2 dB | 0.025 / 0.019 / 0.128 dB | tt, slow_hot, fast_hot |
-| Gain imbalance, 30 samples | at most 0.5 dB | 0.24 dB at tt, 0.25 dB over the corners | slow_hot |
+| Gain imbalance, high gain, 30 samples | at most 0.5 dB | 0.22 dB at tt, 0.24 dB over the corners | fast_hot |
+| Gain imbalance, low gain, 30 samples | at most 0.5 dB | 0.29 dB at tt, 0.35 dB over the corners | slow_cold |
 | Input 1 dB compression | at least -20 dBm | -5.9 dBm | tt only |
 | Supply power | at most 16 mW | 12.3 mW | tt only |
-| Supply power at fast_hot | at most 33 mW | 32.3 mW | fast_hot |
+| Supply power at fast_hot | at most 33 mW | 32.4 mW | fast_hot |
 | Rollett K | at least 1 | 1.25 | fast_hot |
 | Pair current after start-up | at least 2 mA | 2.59 mA | slow_cold |
 | Servo ramp ratio (servo_ramp) | at least 2.2 | 2.84 | slow_cold, slow_hot |
 | Servo settling after a supply step (servo_settle) | at most 10 us | 0 us (iref_a stays within 1 %) | every corner |
-| Open control pins against band 00 | at most 0.1 dB | 0.0002 dB | tt |
-| core_gain, core alone | at least 10 dB | 12.91 dB | slow_cold |
+| Open control pins against band 00 | at most 0.1 dB | 0.0001 dB | tt |
+| core_gain, core alone | at least 10 dB | 12.99 dB | slow_cold |
 | bias_startup, bias alone | at least 20 uA | 72.0 uA | slow_cold |
-| Model against transistors, peak high-gain gain | at most 1 dB | 0.207 dB | slow_cold |
-| Model against transistors, noise figure spread over temperature (model_nf_flat) | at most 0.1 dB | 0.091 dB | slow_cold, slow_hot |
-| Model against transistors, \|S11\| at the band centres, -40 to 85 C (model_s11) | at most 0.05 | 0.031 | tt |
-| Model IIP3 against a two-tone of the transistors (model_iip3) | at most 1 dB | 2.06 dB, unmet and pending (tt 1.03 dB) | slow_cold |
-| IIP3 from the model (stretch) | at least -10 dBm | 2.58 dBm | slow_hot |
+| Model against transistors, peak high-gain gain | at most 1 dB | 0.212 dB | slow_cold |
+| Model against transistors, noise figure spread over temperature (model_nf_flat) | at most 0.1 dB | 0.089 dB | slow_cold, slow_hot |
+| Model against transistors, \|S11\| at the band centres, -40 to 85 C (model_s11) | at most 0.05 | 0.034 | tt |
+| Model IIP3 against a two-tone of the transistors (model_iip3) | at most 1 dB | 2.21 dB, unmet and pending (tt 0.93 dB) | slow_cold |
+| IIP3 from the model (stretch) | at least -10 dBm | 2.59 dBm | slow_hot |
 
 The population rows hold over the same 30 mismatch seeds at the corners
 where each margin is least, on both extracted blocks, from the same run.
@@ -122,26 +124,34 @@ Every seed must hold unless the row bounds a statistic.
 
 | Row | Limit | Worst seed, or statistic | Corner |
 | --- | --- | --- | --- |
-| Gain, each band and the lowest (main) | at least 10 dB | 12.10 dB (seed 25) | slow_cold |
-| S11, each band | at most -7 dB | -8.81 dB (seed 19, 2.1 GHz) | slow_cold |
-| Supply power | at most 16 mW | 13.44 mW (seed 23) | tt |
-| nf_flat | at most 0.2 dB | 0.088 / 0.109 / 0.171 dB (seeds 18, 23, 23) | tt, slow_hot, fast_hot |
+| Gain, each band and the lowest (main) | at least 10 dB | 12.06 dB (seed 13) | slow_cold |
+| S11, each band | at most -7 dB | -8.85 dB (seed 13, 2.1 GHz) | slow_cold |
+| Supply power | at most 16 mW | 13.41 mW (seed 8) | tt |
+| nf_flat | at most 0.2 dB | 0.089 / 0.104 / 0.170 dB (seeds 13, 13, 23) | tt, slow_hot, fast_hot |
 | iref_a, sigma over mean | at most 0.03 | 0.0207 / 0.0256 / 0.0200 | tt, slow_cold, fast_hot |
 | iref_a at 85 C over -40 C, sigma over mean | at most 0.01 | 0.0075 / 0.0065 | tt, fast_hot |
-| Pair current, sigma over mean | at most 0.065 | 0.0491 | tt |
+| Pair current, sigma over mean | at most 0.065 | 0.0422 | tt |
 
 The drawn extraction lists every finger as a device, so each seed draws
 other numbers for each device than the schematic did. Over the same seeds
 the pair current's spread first read 7.1 % with one replica unit, whose own
-part is about 5.3 %, so the replica is now two units, which brought it to
-4.9 % (doc/failures.rst). nf_flat, which missed on one seed at fast_hot
-before the bias was drawn, now holds on every seed.
+part is about 5.3 %, so the replica is now two units, and it reads 4.2 %
+(doc/failures.rst). nf_flat, which missed on one seed at fast_hot before the
+bias was drawn, now holds on every seed.
+
+The imbalance rows of Margins run over the same seeds at every corner, in
+each mode. In low gain each shunt MIM of the divider has its own switch to
+vss, so the divider takes down the common mode that mismatch leaves at the
+tanks as well as the differential signal. Over 100 further seeds (`signoff
+sim signoff/rasband.toml mismatch --corner slow_cold --samples 100 --seed 7`)
+the low-gain imbalance is at most 0.38 dB, against 0.27 dB in high gain.
 
 At -20 dBm, the least input compression point allowed, the largest
-drain-source, gate-source or gate-drain voltage of any device is 1.71 V at
-tt, 1.88 V at fast_cold and 1.74 V at fast_hot (cascodes), against 1.98 V,
-and every device stays within 1.98 V up to -14.6 dBm at tt, -17.6 dBm at
-fast_cold and -15.4 dBm at fast_hot. These come from the stress bench on the
+drain-source, gate-source or gate-drain voltage of any device is 1.70 V at
+tt and 1.88 V at fast_cold (cascodes) and 1.86 V at fast_hot (the
+compensation switch in low gain), against 1.98 V, and every device stays
+within 1.98 V up to -14.4 dBm at tt, -17.4 dBm at fast_cold and -17.1 dBm at
+fast_hot. These come from the stress bench on the
 schematic, which drives each mode at its own gain peak (`signoff sim
 signoff/rasband.toml stress --schematic --corner tt,fast_cold,fast_hot`).
 
@@ -158,7 +168,7 @@ and phase of five compression steps, beside an eighth-power clip of the tank
 current. The model's own rows compare its noise figure spread, its \|S11\|
 and its IIP3 with the transistors at every corner, the last against a
 two-tone of the transistors at -30 dBm a tone that the fit never uses. That
-row stays unmet at tt and slow_cold and stands in signoff/pending, because
+row stays unmet at slow_cold and fast_hot and stands in signoff/pending, because
 the transistors' single-tone gain keeps moving for about 100 ns while the
 bias follows the rectified signal, which no model without memory fitted to
 single tones can follow (Design failures, "The model's intercept against the

@@ -31,7 +31,7 @@ No trim is applied. Every figure is that of the design as drawn, with the same m
 | vdd, vss | supply | 1.62 to 1.98 V |
 | band0 | tank code, low bit | levels below; draws up to 11.1 uA when high; open reads low |
 | band1 | tank code, high bit | levels below; draws up to 11.1 uA when high; open reads low |
-| lowgain | low-gain mode when high | levels below; draws up to 11.1 uA when high; open reads low |
+| lowgain | low-gain mode when high | levels below; draws up to 11.2 uA when high; open reads low |
 
 ### Control levels
 
@@ -39,21 +39,21 @@ The control pins drive the switch gates through resistors, with no logic and no 
 
 | Pin | Supply | Corners | Low below | High above |
 | --- | --- | --- | --- | --- |
-| band0 | 1.62 V | slow_cold, slow_hot | 0.95 V (0.59 vdd) | 1.32 V (0.81 vdd) |
-| band0 | 1.8 V | tt | 1.06 V (0.58 vdd) | 1.30 V (0.72 vdd) |
+| band0 | 1.62 V | slow_cold, slow_hot | 0.95 V (0.58 vdd) | 1.32 V (0.81 vdd) |
+| band0 | 1.8 V | tt | 1.05 V (0.58 vdd) | 1.30 V (0.73 vdd) |
 | band0 | 1.98 V | fast_cold, fast_hot | 0.99 V (0.50 vdd) | 1.35 V (0.68 vdd) |
 | band1 | 1.62 V | slow_cold, slow_hot | 1.10 V (0.68 vdd) | 1.31 V (0.81 vdd) |
 | band1 | 1.8 V | tt | 1.16 V (0.64 vdd) | 1.29 V (0.72 vdd) |
 | band1 | 1.98 V | fast_cold, fast_hot | 1.14 V (0.57 vdd) | 1.34 V (0.68 vdd) |
 | lowgain | 1.62 V | slow_cold, slow_hot | not settled | not settled |
-| lowgain | 1.8 V | tt | 0.17 V (0.09 vdd) | 1.63 V (0.91 vdd) |
-| lowgain | 1.98 V | fast_cold, fast_hot | 0.34 V (0.17 vdd) | 1.71 V (0.87 vdd) |
+| lowgain | 1.8 V | tt | 0.17 V (0.09 vdd) | 1.48 V (0.82 vdd) |
+| lowgain | 1.98 V | fast_cold, fast_hot | 0.32 V (0.16 vdd) | 1.59 V (0.81 vdd) |
 
 At 1.62 V the lowgain pin has no settled low level. At slow_hot its gain at 2.1 GHz leaves the 0.1 dB band around its value with the pin at vss and comes back into it, so no single level divides the modes. Drive the pin to vss there.
 
-At 1.62 V the lowgain pin has no settled high level. At slow_cold and slow_hot its gain at 2.1 GHz is within 0.1 dB of its value with the pin at the supply only above 1.573 and 1.584 V (0.971 and 0.978 vdd), and with the pin driven to 95 % of the supply it is still more than 0.1 dB away, so the mode depends on how close to the supply the pin is driven. Drive the pin to the supply there.
+At 1.62 V the lowgain pin has no settled high level. At slow_hot its gain at 2.1 GHz is within 0.1 dB of its value with the pin at the supply only above 1.535 V (0.948 vdd), and with the pin driven to 95 % of the supply it is still more than 0.1 dB away, so the mode depends on how close to the supply the pin is driven. Drive the pin to the supply there.
 
-A lowgain pin held between its levels gives a gain between the two modes, 15.47 dB at half the supply at tt, so a control pin must be driven to a full level. On the way between the modes the gain steps back against the direction of the change by up to 1.13 dB at 1.62 V, 0.91 dB at 1.8 V and 0.60 dB at 1.98 V.
+A lowgain pin held between its levels gives a gain between the two modes, 12.04 dB at half the supply at tt, so a control pin must be driven to a full level. On the way between the modes the gain steps back against the direction of the change by up to 2.07 dB at 1.62 V and 0.04 dB at 1.8 V.
 
 A level is settled where the figure stays within 0.1 dB of the mode's gain at 2.1 GHz for lowgain, and within 0.5 % of the band's peak frequency for band0 and band1, the modes being those with the pin at vss and at the supply.
 
@@ -84,56 +84,57 @@ The netlist column gives what was simulated. "Extracted" means that both drawn b
 
 | Row | What | Limit | tt | Worst | Corner | Margin | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| main_typ | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 15.97 | 15.97 | tt | 5.970 | extracted |
-| main | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 15.97 | 12.87 | slow_cold | 2.866 | extracted |
-| gain_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, differential output over differential voltage at the match input | at least 10 dB | 15.97 | 12.87 | slow_cold | 2.866 | extracted |
-| gain_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at least 10 dB | 16.50 | 13.05 | slow_cold | 3.047 | extracted |
-| gain_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at least 10 dB | 17.29 | 13.42 | slow_cold | 3.424 | extracted |
-| s11_1g8 | differential S11 at the match input, 200 ohm reference, high gain, 1.8 GHz band, at 1.8 GHz | at most -7 dB | -17.90 | -10.50 | slow_cold | 3.497 | extracted |
-| s11_1g9 | differential S11, high gain, 1.9 GHz band, at 1.9 GHz | at most -7 dB | -19.89 | -10.15 | slow_cold | 3.150 | extracted |
-| s11_2g1 | differential S11, high gain, 2.1 GHz band, at 2.1 GHz | at most -7 dB | -22.75 | -9.697 | slow_cold | 2.697 | extracted |
-| span_1g8_lo | lower edge of the 1.8 GHz band's -3 dB gain span, high gain | at most 1.8 GHz | 1.632 | 1.738 | fast_cold | 0.062 | extracted |
-| span_1g8_hi | upper edge of the 1.8 GHz band's -3 dB gain span, high gain | at least 1.8 GHz | 2.134 | 1.977 | slow_cold | 0.177 | extracted |
-| span_1g9_lo | lower edge of the 1.9 GHz band's -3 dB gain span, high gain | at most 1.9 GHz | 1.698 | 1.801 | fast_cold | 0.099 | extracted |
-| span_1g9_hi | upper edge of the 1.9 GHz band's -3 dB gain span, high gain | at least 1.9 GHz | 2.220 | 2.063 | slow_cold | 0.163 | extracted |
-| span_2g1_lo | lower edge of the 2.1 GHz band's -3 dB gain span, high gain | at most 2.1 GHz | 1.839 | 1.936 | fast_cold | 0.164 | extracted |
-| span_2g1_hi | upper edge of the 2.1 GHz band's -3 dB gain span, high gain | at least 2.1 GHz | 2.405 | 2.247 | slow_cold | 0.147 | extracted |
-| step_2g1 | high-gain minus low-gain voltage gain at 2.1 GHz, 2.1 GHz band | 8 to 12 dB | 9.619 | 9.328 | slow_hot | 1.328 | extracted |
+| main_typ | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.02 | 16.02 | tt | 6.023 | extracted |
+| main | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode | at least 10 dB | 16.02 | 12.94 | slow_cold | 2.944 | extracted |
+| gain_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, differential output over differential voltage at the match input | at least 10 dB | 16.02 | 12.94 | slow_cold | 2.944 | extracted |
+| gain_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at least 10 dB | 16.56 | 13.14 | slow_cold | 3.136 | extracted |
+| gain_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at least 10 dB | 17.36 | 13.53 | slow_cold | 3.530 | extracted |
+| s11_1g8 | differential S11 at the match input, 200 ohm reference, high gain, 1.8 GHz band, at 1.8 GHz | at most -7 dB | -17.67 | -10.57 | slow_cold | 3.567 | extracted |
+| s11_1g9 | differential S11, high gain, 1.9 GHz band, at 1.9 GHz | at most -7 dB | -19.57 | -10.25 | slow_cold | 3.245 | extracted |
+| s11_2g1 | differential S11, high gain, 2.1 GHz band, at 2.1 GHz | at most -7 dB | -22.20 | -9.831 | slow_cold | 2.831 | extracted |
+| span_1g8_lo | lower edge of the 1.8 GHz band's -3 dB gain span, high gain | at most 1.8 GHz | 1.634 | 1.739 | fast_cold | 0.061 | extracted |
+| span_1g8_hi | upper edge of the 1.8 GHz band's -3 dB gain span, high gain | at least 1.8 GHz | 2.136 | 1.980 | slow_cold | 0.180 | extracted |
+| span_1g9_lo | lower edge of the 1.9 GHz band's -3 dB gain span, high gain | at most 1.9 GHz | 1.700 | 1.803 | fast_cold | 0.097 | extracted |
+| span_1g9_hi | upper edge of the 1.9 GHz band's -3 dB gain span, high gain | at least 1.9 GHz | 2.224 | 2.066 | slow_cold | 0.166 | extracted |
+| span_2g1_lo | lower edge of the 2.1 GHz band's -3 dB gain span, high gain | at most 2.1 GHz | 1.842 | 1.938 | fast_cold | 0.162 | extracted |
+| span_2g1_hi | upper edge of the 2.1 GHz band's -3 dB gain span, high gain | at least 2.1 GHz | 2.409 | 2.251 | slow_cold | 0.151 | extracted |
+| step_2g1 | high-gain minus low-gain voltage gain at 2.1 GHz, 2.1 GHz band | 8 to 12 dB | 9.668 | 9.390 | fast_hot | 1.390 | extracted |
 | nf_1g8 | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise | at most 4.5 dB | 2.417 | 2.793 | slow_hot | 1.707 | extracted |
 | nf_1g9 | high gain, 1.9 GHz band, at 1.9 GHz | at most 4.5 dB | 2.419 | 2.796 | slow_hot | 1.704 | extracted |
 | nf_2g1 | high gain, 2.1 GHz band, at 2.1 GHz | at most 4.5 dB | 2.441 | 2.827 | slow_cold | 1.673 | extracted |
 | nf_typ_1g8 (stretch) | high gain, 1.8 GHz band, at 1.8 GHz, referred to the 200 ohm source at 290 K, from .noise, at tt | at most 3 dB | 2.417 | 2.417 | tt | 0.583 | extracted |
 | nf_typ_1g9 (stretch) | high gain, 1.9 GHz band, at 1.9 GHz, at tt | at most 3 dB | 2.419 | 2.419 | tt | 0.581 | extracted |
 | nf_typ_2g1 (stretch) | high gain, 2.1 GHz band, at 2.1 GHz, at tt | at most 3 dB | 2.441 | 2.441 | tt | 0.559 | extracted |
-| imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.242 | 0.242 | tt | 0.258 | extracted |
-| p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -5.927 | -5.927 | tt | 14.07 | extracted |
-| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 6.751 | 2.583 | slow_hot | 12.58 | model |
-| power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 12.30 | 12.30 | tt | 3.696 | extracted |
+| imbalance | largest difference between the two single-ended gains, high gain, over the three band centres, every sample | at most 0.5 dB | 0.221 | 0.221 | tt | 0.279 | extracted |
+| imbalance_lowgain | largest difference between the two single-ended gains, low gain, over the three band centres each in its own band code, every sample at every corner | at most 0.5 dB | 0.289 | 0.351 | slow_cold | 0.149 | extracted |
+| p1db | input 1 dB compression point, available power from the 200 ohm source, high gain, 2.1 GHz band, at 2.1 GHz | at least -20 dBm | -5.876 | -5.876 | tt | 14.12 | extracted |
+| iip3 (stretch) | input third-order intercept from a two-tone run of the fitted model, 10 MHz spacing, 2.1 GHz band | at least -10 dBm | 6.732 | 2.586 | slow_hot | 12.59 | model |
+| power | supply power of the whole IP at idle, taken from a transient | at most 16 mW | 12.32 | 12.32 | tt | 3.677 | extracted |
 | stability | lowest Rollett K of the differential two-port from 0.1 to 10 GHz over every state of band0, band1 and lowgain | at least 1 | 1.296 | 1.246 | fast_hot | 0.246 | extracted |
 | startup | current of the input pair at the end of a 1 ms supply ramp from 0 V | at least 2 mA | 6.313 | 2.593 | slow_cold | 0.593 | extracted |
 | nf_flat | largest over the three band centres of the high-gain noise figure's spread over -40, 27 and 85 C, at the corner's process, supply, resistors and capacitors | at most 0.2 dB | 0.025 | 0.128 | fast_hot | 0.072 | extracted |
-| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.071 | 0.207 | slow_cold | 0.793 | model |
-| model_nf_flat | difference between the model's and the transistors' largest spread of the high-gain noise figure over -40, 27 and 85 C, at the band centres, fitted at the same corner | at most 0.1 dB | 0.065 | 0.091 | slow_cold | 0.009 | model |
-| model_s11 | largest difference between model and transistors in the magnitude of S11 at each band centre, high gain, at -40, 27 and 85 C | at most 0.05 | 0.031 | 0.031 | tt | 0.019 | model |
-| model_iip3 | difference between the model's IIP3 and a two-tone of the transistors at -30 dBm a tone, 2.10 and 2.11 GHz, over 100 ns, which the fit never uses | at most 1 dB | 1.028 | 2.060 | slow_cold | -1.060 (unmet) | model |
-| open_pins | change of gain plus change of S11 at 2.1 GHz when the three control pins are left open, against band 00 in high gain | at most 0.1 dB | 0.000 | 0.000 | tt | 0.100 | extracted |
-| imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.242 | 0.249 | slow_hot | 0.251 | extracted |
+| model_gain | largest difference between model and transistors in peak high-gain gain over the three bands, fitted at the same corner | at most 1 dB | 0.079 | 0.212 | slow_cold | 0.788 | model |
+| model_nf_flat | difference between the model's and the transistors' largest spread of the high-gain noise figure over -40, 27 and 85 C, at the band centres, fitted at the same corner | at most 0.1 dB | 0.065 | 0.089 | slow_cold | 0.011 | model |
+| model_s11 | largest difference between model and transistors in the magnitude of S11 at each band centre, high gain, at -40, 27 and 85 C | at most 0.05 | 0.034 | 0.034 | tt | 0.016 | model |
+| model_iip3 | difference between the model's IIP3 and a two-tone of the transistors at -30 dBm a tone, 2.10 and 2.11 GHz, over 100 ns, which the fit never uses | at most 1 dB | 0.928 | 2.206 | slow_cold | -1.206 (unmet) | model |
+| open_pins | change of gain plus change of S11 at 2.1 GHz when the three control pins are left open, against band 00 in high gain | at most 0.1 dB | 0.000 | 0.000 | slow_hot | 0.100 | extracted |
+| imbalance_corners | largest difference between the two single-ended gains, high gain, over the three band centres, every sample at every corner | at most 0.5 dB | 0.221 | 0.239 | fast_hot | 0.261 | extracted |
 | servo_ramp | iref_a at the end of a 1 ms supply ramp from 0 V at 85 C over the same at -40 C, both in one run | at least 2.2 | 3.055 | 2.844 | slow_cold | 0.644 | extracted |
 | servo_settle | longest time for iref_a to come back within 1 % after the supply steps 1.62 to 1.98 to 1.62 V with 1 us edges | at most 10 us | 0.000 | 0.000 | tt | 10.00 | extracted |
-| power_fast_hot | supply power of the whole IP at idle, taken from a transient, at fast_hot | at most 33 mW | not run | 32.34 | fast_hot | 0.663 | extracted |
-| main_population | lowest high-gain voltage gain of the three bands, every one of 30 mismatch samples | at least 10 dB | not run | 12.10 | slow_cold | 2.097 | extracted |
-| gain_1g8_population | high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.10 | slow_cold | 2.097 | extracted |
-| gain_1g9_population | high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.28 | slow_cold | 2.277 | extracted |
-| gain_2g1_population | high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.65 | slow_cold | 2.651 | extracted |
-| s11_1g8_population | differential S11, high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.583 | slow_cold | 2.583 | extracted |
-| s11_1g9_population | differential S11, high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.256 | slow_cold | 2.256 | extracted |
-| s11_2g1_population | differential S11, high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -8.809 | slow_cold | 1.809 | extracted |
-| power_population | supply power of the whole IP at idle, every one of 30 mismatch samples | at most 16 mW | 13.44 | 13.44 | tt | 2.555 | extracted |
-| nf_flat_population | largest spread of the high-gain noise figure over -40, 27 and 85 C, every one of 30 mismatch samples | at most 0.2 dB | 0.088 | 0.171 | fast_hot | 0.029 | extracted |
+| power_fast_hot | supply power of the whole IP at idle, taken from a transient, at fast_hot | at most 33 mW | not run | 32.36 | fast_hot | 0.637 | extracted |
+| main_population | lowest high-gain voltage gain of the three bands, every one of 30 mismatch samples | at least 10 dB | not run | 12.06 | slow_cold | 2.060 | extracted |
+| gain_1g8_population | high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.06 | slow_cold | 2.060 | extracted |
+| gain_1g9_population | high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.25 | slow_cold | 2.248 | extracted |
+| gain_2g1_population | high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at least 10 dB | not run | 12.64 | slow_cold | 2.639 | extracted |
+| s11_1g8_population | differential S11, high gain, 1.8 GHz band, at 1.8 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.565 | slow_cold | 2.565 | extracted |
+| s11_1g9_population | differential S11, high gain, 1.9 GHz band, at 1.9 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -9.262 | slow_cold | 2.262 | extracted |
+| s11_2g1_population | differential S11, high gain, 2.1 GHz band, at 2.1 GHz, every one of 30 mismatch samples | at most -7 dB | not run | -8.853 | slow_cold | 1.853 | extracted |
+| power_population | supply power of the whole IP at idle, every one of 30 mismatch samples | at most 16 mW | 13.41 | 13.41 | tt | 2.586 | extracted |
+| nf_flat_population | largest spread of the high-gain noise figure over -40, 27 and 85 C, every one of 30 mismatch samples | at most 0.2 dB | 0.089 | 0.170 | fast_hot | 0.030 | extracted |
 | iref_level | sigma over mean of iref_a at the corner's temperature, one bias copy at a fixed supply, 30 mismatch samples | at most 0.03 | not run | 0.026 | slow_cold, sigma/mean of 30 samples | 0.004 | extracted |
 | iref_ratio | sigma over mean of iref_a at 85 C over iref_a at -40 C, one bias copy at a fixed supply, 30 mismatch samples | at most 0.01 | not run | 0.008 | tt, sigma/mean of 30 samples | 0.002 | extracted |
-| pair_current | sigma over mean of the input pair's current from the coils' branch currents, 2.1 GHz band in high gain, 30 mismatch samples | at most 0.065 | not run | 0.049 | tt, sigma/mean of 30 samples | 0.016 | extracted |
-| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.00 | 12.91 | slow_cold | 2.912 | extracted |
+| pair_current | sigma over mean of the input pair's current from the coils' branch currents, 2.1 GHz band in high gain, 30 mismatch samples | at most 0.065 | not run | 0.042 | tt, sigma/mean of 30 samples | 0.023 | extracted |
+| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB |  |  |  |  | pending: no value in the last runs |
 | bias_startup | current of the iref_a output into its replica stand-in at the end of a 1 ms supply ramp from 0 V, with the drawn bias extracted | at least 20 uA | 173.06 | 71.98 | slow_cold | 51.98 | extracted |
 
 The last `signoff run signoff/rasband.toml` ended with the verdict OPEN.
@@ -145,7 +146,7 @@ The last `signoff run signoff/rasband.toml` ended with the verdict OPEN.
 | 1.8 GHz band, high gain | 12.30 | 32.34 |
 | 1.9 GHz band, high gain | 12.30 | 32.34 |
 | 2.1 GHz band, high gain | 12.30 | 32.34 |
-| 2.1 GHz band, low gain | 12.30 | 32.34 |
+| 2.1 GHz band, low gain | 12.32 | 32.36 |
 
 Power is taken from a transient at tt (1.8 V, 27 C) and fast_hot (1.98 V, 85 C) (power bench, extracted blocks, `signoff run signoff/rasband.toml`).
 
@@ -167,30 +168,35 @@ The rows below must hold on every seed, and their worst seed is the one of least
 
 | Row | Corner | Mean | Sigma | Worst seed | Limit | Seeds | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| imbalance | tt | 0.082 dB | 0.046 dB | 0.242 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | tt | 0.082 dB | 0.046 dB | 0.242 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | slow_cold | 0.090 dB | 0.043 dB | 0.243 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | slow_hot | 0.085 dB | 0.045 dB | 0.249 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | fast_cold | 0.085 dB | 0.050 dB | 0.237 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
-| imbalance_corners | fast_hot | 0.084 dB | 0.056 dB | 0.247 dB, seed 14 | at most 0.5 dB | all 30 hold | extracted |
-| main_population | slow_cold | 12.86 dB | 0.497 dB | 12.10 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| main_population | fast_cold | 14.62 dB | 0.344 dB | 14.07 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| gain_1g8_population | slow_cold | 12.86 dB | 0.497 dB | 12.10 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| gain_1g8_population | fast_cold | 14.62 dB | 0.344 dB | 14.07 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| gain_1g9_population | slow_cold | 13.04 dB | 0.499 dB | 12.28 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| gain_1g9_population | fast_cold | 15.39 dB | 0.344 dB | 14.84 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| gain_2g1_population | slow_cold | 13.41 dB | 0.502 dB | 12.65 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| gain_2g1_population | fast_cold | 16.52 dB | 0.344 dB | 15.98 dB, seed 25 | at least 10 dB | all 30 hold | extracted |
-| s11_1g8_population | slow_cold | -10.49 dB | 0.614 dB | -9.583 dB, seed 19 | at most -7 dB | all 30 hold | extracted |
-| s11_1g8_population | fast_cold | -10.83 dB | 0.060 dB | -10.71 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
-| s11_1g9_population | slow_cold | -10.14 dB | 0.599 dB | -9.256 dB, seed 19 | at most -7 dB | all 30 hold | extracted |
-| s11_1g9_population | fast_cold | -11.48 dB | 0.118 dB | -11.25 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
-| s11_2g1_population | slow_cold | -9.688 dB | 0.594 dB | -8.809 dB, seed 19 | at most -7 dB | all 30 hold | extracted |
-| s11_2g1_population | fast_cold | -12.33 dB | 0.227 dB | -11.91 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
-| power_population | tt | 12.34 mW | 0.565 mW | 13.44 mW, seed 23 | at most 16 mW | all 30 hold | extracted |
-| nf_flat_population | tt | 0.043 dB | 0.021 dB | 0.088 dB, seed 18 | at most 0.2 dB | all 30 hold | extracted |
-| nf_flat_population | slow_hot | 0.054 dB | 0.026 dB | 0.109 dB, seed 23 | at most 0.2 dB | all 30 hold | extracted |
-| nf_flat_population | fast_hot | 0.125 dB | 0.025 dB | 0.171 dB, seed 23 | at most 0.2 dB | all 30 hold | extracted |
+| imbalance | tt | 0.089 dB | 0.053 dB | 0.221 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_lowgain | tt | 0.121 dB | 0.070 dB | 0.289 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_lowgain | slow_cold | 0.164 dB | 0.093 dB | 0.351 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_lowgain | slow_hot | 0.133 dB | 0.067 dB | 0.290 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_lowgain | fast_cold | 0.108 dB | 0.063 dB | 0.261 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_lowgain | fast_hot | 0.106 dB | 0.062 dB | 0.256 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | tt | 0.089 dB | 0.053 dB | 0.221 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | slow_cold | 0.087 dB | 0.051 dB | 0.215 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | slow_hot | 0.091 dB | 0.050 dB | 0.220 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | fast_cold | 0.087 dB | 0.055 dB | 0.217 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| imbalance_corners | fast_hot | 0.096 dB | 0.057 dB | 0.239 dB, seed 24 | at most 0.5 dB | all 30 hold | extracted |
+| main_population | slow_cold | 13.07 dB | 0.416 dB | 12.06 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| main_population | fast_cold | 14.73 dB | 0.290 dB | 14.06 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| gain_1g8_population | slow_cold | 13.07 dB | 0.416 dB | 12.06 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| gain_1g8_population | fast_cold | 14.73 dB | 0.290 dB | 14.06 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| gain_1g9_population | slow_cold | 13.26 dB | 0.418 dB | 12.25 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| gain_1g9_population | fast_cold | 15.50 dB | 0.289 dB | 14.83 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| gain_2g1_population | slow_cold | 13.66 dB | 0.420 dB | 12.64 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| gain_2g1_population | fast_cold | 16.64 dB | 0.288 dB | 15.96 dB, seed 13 | at least 10 dB | all 30 hold | extracted |
+| s11_1g8_population | slow_cold | -10.77 dB | 0.565 dB | -9.565 dB, seed 13 | at most -7 dB | all 30 hold | extracted |
+| s11_1g8_population | fast_cold | -10.75 dB | 0.050 dB | -10.65 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
+| s11_1g9_population | slow_cold | -10.45 dB | 0.553 dB | -9.262 dB, seed 13 | at most -7 dB | all 30 hold | extracted |
+| s11_1g9_population | fast_cold | -11.37 dB | 0.098 dB | -11.17 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
+| s11_2g1_population | slow_cold | -10.03 dB | 0.550 dB | -8.853 dB, seed 13 | at most -7 dB | all 30 hold | extracted |
+| s11_2g1_population | fast_cold | -12.15 dB | 0.194 dB | -11.78 dB, seed 23 | at most -7 dB | all 30 hold | extracted |
+| power_population | tt | 12.52 mW | 0.495 mW | 13.41 mW, seed 8 | at most 16 mW | all 30 hold | extracted |
+| nf_flat_population | tt | 0.034 dB | 0.016 dB | 0.089 dB, seed 13 | at most 0.2 dB | all 30 hold | extracted |
+| nf_flat_population | slow_hot | 0.047 dB | 0.025 dB | 0.104 dB, seed 13 | at most 0.2 dB | all 30 hold | extracted |
+| nf_flat_population | fast_hot | 0.132 dB | 0.021 dB | 0.170 dB, seed 23 | at most 0.2 dB | all 30 hold | extracted |
 
 The rows below bound a statistic of the seeds rather than each seed. Their mean, sigma and worst seed are those of the figure itself, and the worst seed is the one furthest from the mean.
 
@@ -201,7 +207,7 @@ The rows below bound a statistic of the seeds rather than each seed. Their mean,
 | iref_level | iref.iref_a_ua | fast_hot | 406.94 uA | 8.121 uA | 426.75 uA, seed 8 | sigma/mean 0.02 | at most 0.03 | holds | extracted |
 | iref_ratio | iref.iref_a_ratio | tt | 3.058 | 0.023 | 3.108, seed 16 | sigma/mean 0.00751 | at most 0.01 | holds | extracted |
 | iref_ratio | iref.iref_a_ratio | fast_hot | 3.214 | 0.021 | 3.268, seed 16 | sigma/mean 0.00648 | at most 0.01 | holds | extracted |
-| pair_current | power.pair_ma | tt | 6.331 mA | 0.311 mA | 6.938 mA, seed 23 | sigma/mean 0.0491 | at most 0.065 | holds | extracted |
+| pair_current | power.pair_ma | tt | 6.418 mA | 0.271 mA | 5.806 mA, seed 13 | sigma/mean 0.0422 | at most 0.065 | holds | extracted |
 
 ### Supply power at fast_hot
 
@@ -209,7 +215,7 @@ The power_fast_hot row holds the nominal die at fast_hot to at most 33 mW. The s
 
 | Corner | Nominal die | Mean | Sigma | Worst seed | Limit on the nominal die |
 | --- | --- | --- | --- | --- | --- |
-| fast_hot | 32.34 mW | 32.44 mW | 1.068 mW | 34.65 mW, seed 8 | at most 33 mW |
+| fast_hot | 32.36 mW | 32.72 mW | 0.970 mW | 34.83 mW, seed 8 | at most 33 mW |
 
 ## Temperature
 
@@ -217,15 +223,15 @@ The bias servo raises the pair's current with temperature so that the noise figu
 
 | Corner | Temperature (C) | Noise figure 1.8 / 1.9 / 2.1 GHz (dB) | Gain 1.8 / 1.9 / 2.1 GHz (dB) | Supply power (mW) |
 | --- | --- | --- | --- | --- |
-| tt | -40 | 2.407 / 2.410 / 2.434 | 14.19 / 14.72 / 15.42 | 6.863 |
-| tt | 27 | 2.417 / 2.419 / 2.441 | 15.97 / 16.50 / 17.29 | 12.30 |
-| tt | 85 | 2.394 / 2.395 / 2.417 | 17.20 / 17.74 / 18.58 | 19.80 |
-| slow_hot | -40 | 2.787 / 2.793 / 2.827 | 12.87 / 13.05 / 13.42 | 4.680 |
-| slow_hot | 27 | 2.774 / 2.778 / 2.808 | 14.62 / 14.91 / 15.48 | 8.318 |
-| slow_hot | 85 | 2.793 / 2.796 / 2.825 | 15.54 / 15.90 / 16.59 | 12.68 |
-| fast_hot | -40 | 1.989 / 1.987 / 2.000 | 14.61 / 15.39 / 16.52 | 10.66 |
-| fast_hot | 27 | 2.088 / 2.087 / 2.100 | 16.29 / 17.00 / 18.08 | 19.56 |
-| fast_hot | 85 | 2.116 / 2.115 / 2.128 | 17.37 / 18.04 / 19.07 | 32.34 |
+| tt | -40 | 2.407 / 2.410 / 2.434 | 14.24 / 14.77 / 15.48 | 6.883 |
+| tt | 27 | 2.417 / 2.419 / 2.441 | 16.02 / 16.56 / 17.36 | 12.32 |
+| tt | 85 | 2.394 / 2.395 / 2.417 | 17.26 / 17.80 / 18.66 | 19.82 |
+| slow_hot | -40 | 2.787 / 2.792 / 2.827 | 12.94 / 13.14 / 13.53 | 4.695 |
+| slow_hot | 27 | 2.774 / 2.778 / 2.808 | 14.70 / 14.99 / 15.58 | 8.333 |
+| slow_hot | 85 | 2.793 / 2.796 / 2.825 | 15.62 / 15.99 / 16.69 | 12.69 |
+| fast_hot | -40 | 1.989 / 1.987 / 2.000 | 14.65 / 15.42 / 16.56 | 10.69 |
+| fast_hot | 27 | 2.088 / 2.087 / 2.100 | 16.33 / 17.05 / 18.14 | 19.58 |
+| fast_hot | 85 | 2.116 / 2.115 / 2.128 | 17.43 / 18.09 / 19.13 | 32.36 |
 
 ![Noise figure, gain and supply power against temperature](plots/temperature.png)
 
@@ -239,7 +245,7 @@ Every device keeps its drain-source, gate-source and gate-drain voltage within 1
 | --- | --- | --- | --- | --- |
 | tt | -14.4 dBm | high_2g1 | cascode_n | 1.703 |
 | fast_cold | -17.4 dBm | low_2g1 | cascode_n | 1.879 |
-| fast_hot | -15.4 dBm | low_2g1 | cascode_n | 1.738 |
+| fast_hot | -17.1 dBm | low_2g1 | switch_compensation | 1.857 |
 
 ## Compression
 
@@ -250,8 +256,8 @@ The input 1 dB compression point at 2.1 GHz, in the 2.1 GHz band at high gain, i
 | tt | tt, 1.8 V, nominal resistors and capacitors, 27 C | -5.9 |
 | slow_cold | ss, 1.62 V, high resistors and capacitors, -40 C | -4.9 |
 | slow_hot | ss, 1.62 V, high resistors and capacitors, 85 C | -8.4 |
-| fast_cold | ff, 1.98 V, low resistors and capacitors, -40 C | -3.2 |
-| fast_hot | ff, 1.98 V, low resistors and capacitors, 85 C | -5.1 |
+| fast_cold | ff, 1.98 V, low resistors and capacitors, -40 C | -3.0 |
+| fast_hot | ff, 1.98 V, low resistors and capacitors, 85 C | -5.0 |
 
 Each point comes from short transients at -30, -10, -6, -3 and 0 dBm on the extracted blocks (`signoff sim signoff/rasband.toml p1db --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --out build/datasheet/p1db`), the gain at -30 dBm being the small-signal reference. The point is interpolated between the two steps that bracket it, with the loss of gain taken as linear in input power in mW, which is exact for a cubic.
 
@@ -297,14 +303,14 @@ Every other figure of this datasheet holds with the mixer load of the benches (1
 
 | Pin state (band1 band0 lowgain) | File | Load in the file | Lowest K, file | Lowest K, mixer load | Centre (GHz) | S11 at the centre, file (dB) | S11 at the centre, mixer load added (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 2.1 GHz band, high gain (000) | rasband_2g1_high_tt.s2p | none | 1.198 | 1.296 | 2.1 | -10.22 | -10.75 |
-| 2.1 GHz band, low gain (001) | rasband_2g1_low_tt.s2p | none | 2.242 | 2.310 | 2.1 | -20.83 | -21.74 |
-| 1.9 GHz band, high gain (010) | rasband_1g9_high_tt.s2p | none | 1.210 | 1.332 | 1.9 | -11.05 | -11.63 |
-| 1.9 GHz band, low gain (011) | rasband_1g9_low_tt.s2p | none | 2.404 | 2.486 | 1.9 | -19.41 | -20.06 |
-| spare band (1.97 GHz), high gain (100) | rasband_spare_high_tt.s2p | none | 1.205 | 1.316 | 1.97 | -10.92 | -11.53 |
-| spare band (1.97 GHz), low gain (101) | rasband_spare_low_tt.s2p | none | 2.333 | 2.410 | 1.97 | -19.47 | -20.19 |
-| 1.8 GHz band, high gain (110) | rasband_1g8_high_tt.s2p | none | 1.216 | 1.353 | 1.8 | -11.53 | -12.15 |
-| 1.8 GHz band, low gain (111) | rasband_1g8_low_tt.s2p | none | 2.491 | 2.587 | 1.8 | -17.90 | -18.38 |
+| 2.1 GHz band, high gain (000) | rasband_2g1_high_tt.s2p | none | 1.198 | 1.296 | 2.1 | -10.19 | -10.72 |
+| 2.1 GHz band, low gain (001) | rasband_2g1_low_tt.s2p | none | 2.300 | 2.369 | 2.1 | -20.59 | -21.48 |
+| 1.9 GHz band, high gain (010) | rasband_1g9_high_tt.s2p | none | 1.210 | 1.332 | 1.9 | -11.02 | -11.60 |
+| 1.9 GHz band, low gain (011) | rasband_1g9_low_tt.s2p | none | 2.476 | 2.557 | 1.9 | -19.31 | -19.95 |
+| spare band (1.97 GHz), high gain (100) | rasband_spare_high_tt.s2p | none | 1.204 | 1.316 | 1.97 | -10.89 | -11.50 |
+| spare band (1.97 GHz), low gain (101) | rasband_spare_low_tt.s2p | none | 2.398 | 2.475 | 1.97 | -19.36 | -20.07 |
+| 1.8 GHz band, high gain (110) | rasband_1g8_high_tt.s2p | none | 1.216 | 1.353 | 1.8 | -11.50 | -12.12 |
+| 1.8 GHz band, low gain (111) | rasband_1g8_low_tt.s2p | none | 2.571 | 2.666 | 1.8 | -17.85 | -18.33 |
 
 ## Model
 
@@ -318,25 +324,25 @@ The model is fitted at every corner to the transistors by least squares on the a
 | --- | --- | --- | --- | --- | --- | --- |
 | cin | F | 5.11e-13 | 4.96e-13 | 4.96e-13 | 5.37e-13 | 5.37e-13 |
 | gm | S | 0.039 | 0.0324 | 0.0324 | 0.0487 | 0.0487 |
-| tc1_gm | 1/K | 0.00409 | 0.00383 | 0.00383 | 0.00347 | 0.00347 |
-| tc2_gm | 1/K^2 | 2.08e-06 | -3.1e-06 | -3.1e-06 | -4.36e-07 | -4.36e-07 |
-| g3 | A/V^3 | 0.147 | -0.0273 | 0.287 | 0.107 | 0.559 |
-| c3 | F/V^2 | 4.95e-15 | -2.73e-14 | 1.3e-15 | 4.56e-15 | 1.37e-14 |
-| imax | A | 0.00514 | 0.00395 | 0.00526 | 0.00605 | 0.00723 |
+| tc1_gm | 1/K | 0.00409 | 0.00382 | 0.00382 | 0.00347 | 0.00347 |
+| tc2_gm | 1/K^2 | 2.06e-06 | -3.15e-06 | -3.15e-06 | -4.39e-07 | -4.39e-07 |
+| g3 | A/V^3 | 0.141 | -0.0309 | 0.283 | 0.105 | 0.56 |
+| c3 | F/V^2 | 5.57e-15 | -2.66e-14 | 1.81e-15 | 4.81e-15 | 1.5e-14 |
+| imax | A | 0.00515 | 0.00395 | 0.00524 | 0.00611 | 0.00736 |
 | rf | ohm | 1.17e+03 | 1.32e+03 | 1.32e+03 | 1.01e+03 | 1.01e+03 |
-| tc_rf | 1/K | 0.000261 | 0.000277 | 0.000277 | 0.000226 | 0.000226 |
-| rcoil | ohm | 14.9 | 14.3 | 14.3 | 16.2 | 16.2 |
-| tc_rcoil | 1/K | 0.0023 | 0.00233 | 0.00233 | 0.00253 | 0.00253 |
-| c_2g1 | F | 9.93e-13 | 1.09e-12 | 1.09e-12 | 8.96e-13 | 8.96e-13 |
-| g_2g1 | S | 0.000129 | 8.13e-05 | 8.13e-05 | 0.000186 | 0.000186 |
-| c_1g9 | F | 1.16e-12 | 1.28e-12 | 1.28e-12 | 1.03e-12 | 1.03e-12 |
-| g_1g9 | S | 2.3e-05 | 0 | 0 | 6.08e-05 | 6.08e-05 |
+| tc_rf | 1/K | 0.000259 | 0.000276 | 0.000276 | 0.000224 | 0.000224 |
+| rcoil | ohm | 14.9 | 14.3 | 14.3 | 16.3 | 16.3 |
+| tc_rcoil | 1/K | 0.00229 | 0.00232 | 0.00232 | 0.00253 | 0.00253 |
+| c_2g1 | F | 9.9e-13 | 1.09e-12 | 1.09e-12 | 8.94e-13 | 8.94e-13 |
+| g_2g1 | S | 0.00013 | 8.33e-05 | 8.33e-05 | 0.000188 | 0.000188 |
+| c_1g9 | F | 1.15e-12 | 1.28e-12 | 1.28e-12 | 1.03e-12 | 1.03e-12 |
+| g_1g9 | S | 2.33e-05 | 0 | 0 | 6.24e-05 | 6.24e-05 |
 | c_1g8 | F | 1.25e-12 | 1.39e-12 | 1.39e-12 | 1.11e-12 | 1.11e-12 |
 | g_1g8 | S | 0 | 0 | 0 | 0 | 0 |
-| c_spare | F | 1.09e-12 | 1.2e-12 | 1.2e-12 | 9.73e-13 | 9.73e-13 |
-| g_spare | S | 6.69e-05 | 3.06e-05 | 3.06e-05 | 0.000114 | 0.000114 |
-| ratio_high |  | 0.667 | 0.69 | 0.69 | 0.641 | 0.641 |
-| ratio_low |  | 0.222 | 0.233 | 0.233 | 0.217 | 0.217 |
+| c_spare | F | 1.08e-12 | 1.2e-12 | 1.2e-12 | 9.71e-13 | 9.71e-13 |
+| g_spare | S | 6.67e-05 | 3.25e-05 | 3.25e-05 | 0.000115 | 0.000115 |
+| ratio_high |  | 0.672 | 0.696 | 0.696 | 0.647 | 0.647 |
+| ratio_low |  | 0.223 | 0.232 | 0.232 | 0.219 | 0.219 |
 | rnoise | ohm | 54.1 | 67.7 | 67.7 | 41.6 | 41.6 |
 | gnoise | S | 0.000575 | 0.000324 | 0.000324 | 0.000846 | 0.000846 |
 
@@ -344,15 +350,15 @@ Model against transistors (extracted), each fitted at its own corner:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
-| Largest peak-gain error over the three bands (dB) | 0.071 | 0.207 | 0.076 | 0.096 | 0.052 |
-| Low-gain peak error (dB) | 0.135 | 0.592 | 0.074 | 0.082 | 0.026 |
-| Largest \|S11\| error at the band centres, -40 to 85 C | 0.031 | 0.020 | 0.020 | 0.018 | 0.018 |
+| Largest peak-gain error over the three bands (dB) | 0.079 | 0.212 | 0.072 | 0.081 | 0.050 |
+| Low-gain peak error (dB) | 0.167 | 0.560 | 0.025 | 0.145 | 0.004 |
+| Largest \|S11\| error at the band centres, -40 to 85 C | 0.034 | 0.024 | 0.024 | 0.022 | 0.022 |
 | Noise figure spread over -40, 27 and 85 C, extracted (dB) | 0.025 | 0.019 | 0.019 | 0.128 | 0.128 |
-| Noise figure spread over -40, 27 and 85 C, model (dB) | 0.089 | 0.110 | 0.110 | 0.082 | 0.082 |
-| IIP3 from a two-tone at -30 dBm a tone, extracted (dBm) | 5.723 | 0.652 | 2.062 | 9.057 | 6.429 |
-| IIP3 from a two-tone at -30 dBm a tone, model (dBm) | 6.751 | 2.713 | 2.583 | 9.822 | 5.484 |
-| Gain lost at -4 dBm against -30 dBm, extracted (dB) | 2.291 | 1.860 | 3.878 | 0.632 | 1.560 |
-| Gain lost at -4 dBm against -30 dBm, model (dB) | 2.286 | 1.847 | 3.915 | 0.627 | 1.536 |
+| Noise figure spread over -40, 27 and 85 C, model (dB) | 0.089 | 0.108 | 0.108 | 0.082 | 0.082 |
+| IIP3 from a two-tone at -30 dBm a tone, extracted (dBm) | 5.804 | 0.512 | 2.118 | 8.845 | 6.471 |
+| IIP3 from a two-tone at -30 dBm a tone, model (dBm) | 6.732 | 2.718 | 2.586 | 9.800 | 5.291 |
+| Gain lost at -4 dBm against -30 dBm, extracted (dB) | 2.253 | 1.847 | 3.859 | 0.608 | 1.514 |
+| Gain lost at -4 dBm against -30 dBm, model (dB) | 2.254 | 1.868 | 3.926 | 0.604 | 1.502 |
 
 Over temperature, the noise figure and |S11| at each band centre in high gain are given as extracted / model, from the same runs. The runs at slow_cold and fast_cold sweep the same temperatures at the same process and supply as those at slow_hot and fast_hot, and give the same figures.
 
@@ -365,7 +371,7 @@ Noise figure (dB):
 | tt | 85 | 2.39 / 2.38 | 2.40 / 2.35 | 2.42 / 2.30 |
 | slow_hot | -40 | 2.79 / 2.86 | 2.79 / 2.82 | 2.83 / 2.76 |
 | slow_hot | 27 | 2.77 / 2.76 | 2.78 / 2.72 | 2.81 / 2.66 |
-| slow_hot | 85 | 2.79 / 2.75 | 2.80 / 2.71 | 2.83 / 2.65 |
+| slow_hot | 85 | 2.79 / 2.75 | 2.80 / 2.71 | 2.83 / 2.66 |
 | fast_hot | -40 | 1.99 / 2.04 | 1.99 / 2.02 | 2.00 / 1.97 |
 | fast_hot | 27 | 2.09 / 2.08 | 2.09 / 2.06 | 2.10 / 2.01 |
 | fast_hot | 85 | 2.12 / 2.13 | 2.11 / 2.10 | 2.13 / 2.06 |
@@ -374,15 +380,15 @@ Noise figure (dB):
 
 | Corner | Temperature (C) | 1.8 GHz | 1.9 GHz | 2.1 GHz |
 | --- | --- | --- | --- | --- |
-| tt | -40 | 0.176 / 0.178 | 0.145 / 0.142 | 0.113 / 0.114 |
-| tt | 27 | 0.127 / 0.111 | 0.101 / 0.080 | 0.073 / 0.055 |
-| tt | 85 | 0.108 / 0.078 | 0.094 / 0.063 | 0.090 / 0.069 |
-| slow_hot | -40 | 0.299 / 0.301 | 0.311 / 0.307 | 0.327 / 0.328 |
-| slow_hot | 27 | 0.223 / 0.231 | 0.226 / 0.231 | 0.225 / 0.240 |
-| slow_hot | 85 | 0.190 / 0.198 | 0.186 / 0.195 | 0.175 / 0.195 |
-| fast_hot | -40 | 0.287 / 0.296 | 0.266 / 0.283 | 0.242 / 0.256 |
-| fast_hot | 27 | 0.270 / 0.262 | 0.263 / 0.263 | 0.259 / 0.259 |
-| fast_hot | 85 | 0.264 / 0.246 | 0.265 / 0.255 | 0.274 / 0.267 |
+| tt | -40 | 0.179 / 0.178 | 0.148 / 0.151 | 0.115 / 0.116 |
+| tt | 27 | 0.131 / 0.111 | 0.105 / 0.092 | 0.078 / 0.059 |
+| tt | 85 | 0.112 / 0.078 | 0.098 / 0.077 | 0.094 / 0.073 |
+| slow_hot | -40 | 0.296 / 0.301 | 0.307 / 0.307 | 0.322 / 0.328 |
+| slow_hot | 27 | 0.221 / 0.231 | 0.223 / 0.231 | 0.221 / 0.240 |
+| slow_hot | 85 | 0.188 / 0.198 | 0.183 / 0.195 | 0.171 / 0.195 |
+| fast_hot | -40 | 0.289 / 0.295 | 0.269 / 0.282 | 0.245 / 0.258 |
+| fast_hot | 27 | 0.272 / 0.261 | 0.265 / 0.261 | 0.262 / 0.260 |
+| fast_hot | 85 | 0.266 / 0.244 | 0.267 / 0.253 | 0.276 / 0.267 |
 
 The two-tone of the transistors runs for 150 ns with a 100 ns window, and the fit never uses it. The compression steps are single tones, whose gain moves for about 100 ns as the bias follows the rectified signal, while two tones 10 MHz apart beat faster than the bias follows, so a model without memory fitted to the steps gives an intercept up to 2 dB away from the two-tone (Design failures, 'The model's intercept against the transistors' two-tone').
 
@@ -396,12 +402,12 @@ The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/two
 
 | Input per tone (dBm) | Output tone (dBm) | IM3 at 2.09 GHz (dBm) | IM3 at 2.12 GHz (dBm) | IIP3 (dBm) |
 | --- | --- | --- | --- | --- |
-| -40 | -35.73 | -127.14 | -126.82 | 5.62 |
-| -35 | -30.73 | -112.40 | -111.79 | 5.68 |
-| -30 | -25.73 | -97.60 | -96.90 | 5.75 |
-| -25 | -20.74 | -82.68 | -81.93 | 5.77 |
-| -20 | -15.76 | -67.70 | -66.85 | 5.75 |
+| -40 | -35.67 | -127.21 | -126.80 | 5.67 |
+| -35 | -30.67 | -112.50 | -111.88 | 5.75 |
+| -30 | -25.67 | -97.71 | -97.03 | 5.84 |
+| -25 | -20.68 | -82.82 | -82.08 | 5.88 |
+| -20 | -15.70 | -67.80 | -66.96 | 5.83 |
 
-IIP3 is 5.71 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 40.7 dB above the largest level in the bins of the 9th to 15th order products (-167.6 dBm), which bounds the numerical noise.
+IIP3 is 5.79 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 43.5 dB above the largest level in the bins of the 9th to 15th order products (-170.5 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 6.75 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 1.04 dB above the transistors.
+The fitted model gives an IIP3 of 6.73 dBm at tt (`signoff sim signoff/rasband.toml model --out build/model/run`), 0.94 dB above the transistors.

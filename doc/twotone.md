@@ -8,12 +8,12 @@ The run is `signoff sim signoff/rasband.toml twotone --corner tt --out build/two
 
 | Input per tone (dBm) | Output tone (dBm) | IM3 at 2.09 GHz (dBm) | IM3 at 2.12 GHz (dBm) | IIP3 (dBm) |
 | --- | --- | --- | --- | --- |
-| -40 | -35.73 | -127.14 | -126.82 | 5.62 |
-| -35 | -30.73 | -112.40 | -111.79 | 5.68 |
-| -30 | -25.73 | -97.60 | -96.90 | 5.75 |
-| -25 | -20.74 | -82.68 | -81.93 | 5.77 |
-| -20 | -15.76 | -67.70 | -66.85 | 5.75 |
+| -40 | -35.67 | -127.21 | -126.80 | 5.67 |
+| -35 | -30.67 | -112.50 | -111.88 | 5.75 |
+| -30 | -25.67 | -97.71 | -97.03 | 5.84 |
+| -25 | -20.68 | -82.82 | -82.08 | 5.88 |
+| -20 | -15.70 | -67.80 | -66.96 | 5.83 |
 
-IIP3 is 5.71 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 40.7 dB above the largest level in the bins of the 9th to 15th order products (-167.6 dBm), which bounds the numerical noise.
+IIP3 is 5.79 dBm, the mean over all 5 powers, which equals the intercept of least-squares lines of slope 1 through the output tone and slope 3 through IM3. IM3 rises 2.98 dB per dB. At -40 dBm it stands 43.5 dB above the largest level in the bins of the 9th to 15th order products (-170.5 dBm), which bounds the numerical noise.
 
-The fitted model gives an IIP3 of 6.75 dBm at tt (row iip3 at tt of build/model/run/spec/values.csv). That is 1.04 dB above the transistors.
+The fitted model gives an IIP3 of 6.73 dBm at tt (row iip3 at tt of build/model/run/spec/values.csv). That is 0.94 dB above the transistors.
