@@ -134,7 +134,7 @@ The netlist column gives what was simulated. "Extracted" means that both drawn b
 | iref_level | sigma over mean of iref_a at the corner's temperature, one bias copy at a fixed supply, 30 mismatch samples | at most 0.03 | not run | 0.026 | slow_cold, sigma/mean of 30 samples | 0.004 | extracted |
 | iref_ratio | sigma over mean of iref_a at 85 C over iref_a at -40 C, one bias copy at a fixed supply, 30 mismatch samples | at most 0.01 | not run | 0.008 | tt, sigma/mean of 30 samples | 0.002 | extracted |
 | pair_current | sigma over mean of the input pair's current from the coils' branch currents, 2.1 GHz band in high gain, 30 mismatch samples | at most 0.065 | not run | 0.042 | tt, sigma/mean of 30 samples | 0.023 | extracted |
-| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB |  |  |  |  | pending: no value in the last runs |
+| core_gain | lowest high-gain voltage gain of the three bands, each at its own centre in its own mode, with the drawn core extracted | at least 10 dB | 16.05 | 12.99 | slow_cold | 2.990 | extracted |
 | bias_startup | current of the iref_a output into its replica stand-in at the end of a 1 ms supply ramp from 0 V, with the drawn bias extracted | at least 20 uA | 173.06 | 71.98 | slow_cold | 51.98 | extracted |
 
 The last `signoff run signoff/rasband.toml` ended with the verdict OPEN.
