@@ -472,3 +472,9 @@ both extracted blocks.
      - blocks imbalance_lowgain
      - Each shunt MIM has its own switch to vss.
      - mismatch: 0.35 dB, slow_cold.
+   * - U1
+     - make typ exits 2 on a clean clone, because the table writer takes a
+       statistic's location for a corner.
+     - views
+     - A statistic's location names no corner, and .ci/run runs make typ.
+     - make typ in .ci/run; tests/test_table.py.

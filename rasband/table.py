@@ -77,6 +77,9 @@ def value_corners(spec_folder):
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) < 2 or not fields[1].split():
             raise TableError(f"{path}: line {number} names no corner")
+        # a statistic's location, such as "tt, sigma/mean of 30 samples", has no run folder
+        if "," in fields[1]:
+            continue
         # signoff names a run folder by its point, as in tt temp=85.0 to tt_temp_85.0
         where = fields[1].split(" sample ")[0]
         order.setdefault(re.sub(r"[^\w.+-]", "_", where), None)
@@ -101,8 +104,11 @@ def corners(*spec_folders):
             table.setdefault(corner, {}).update(figures(log.parent))
             benches.setdefault(corner, set()).add(log.parent.parent.name)
             cells = log.parent / "cells.spice"
-            if cells.exists() and any(netlist_sources(cells.read_text(errors="replace")).values()):
-                views[corner] = "core extracted"
+            if cells.exists():
+                sources = netlist_sources(cells.read_text(errors="replace"))
+                extracted = sorted(name for name, source in sources.items() if source)
+                if extracted:
+                    views[corner] = f"{', '.join(extracted)} extracted"
     return table, views, benches
 
 

@@ -45,7 +45,7 @@ def test_corner_view_follows_cells(tmp_path):
 
     assert table == {"tt": {"gain_2g1_db": 18.5}, "fast_cold": {"gain_2g1_db": 19.25}}
     assert list(table) == ["tt", "fast_cold"]
-    assert views == {"tt": "core extracted"}
+    assert views == {"tt": "rasband_core extracted"}
     assert benches == {"tt": {"ac"}, "fast_cold": {"ac"}}
 
 
@@ -53,12 +53,12 @@ def test_five_corners_with_power(tmp_path, capsys):
     assert main([str(spec) for spec in corner_runs(tmp_path)]) == 0
 
     out = capsys.readouterr().out
-    assert [line.split(" (")[0] for line in out.splitlines() if " (core extracted)" in line] == CORNERS
+    assert [line.split(" (")[0] for line in out.splitlines() if " (rasband_core extracted)" in line] == CORNERS
     assert "n/a" not in out
     assert "power mW" in out
 
     # fast_hot is the fifth table, where the 2.1 GHz band's gain is 40 + 2 and its power 14 + 2
-    fast_hot = out[out.index("fast_hot (core extracted)"):]
+    fast_hot = out[out.index("fast_hot (rasband_core extracted)"):]
     row = next(line for line in fast_hot.splitlines() if line.startswith("2.1 GHz band, high gain"))
     assert row.split()[-4:] == ["42.00", "-18.00", "8.00", "16.00"]
 
@@ -111,4 +111,28 @@ def test_a_run_at_a_temperature_keeps_its_folder_name(tmp_path, capsys):
               "* rasband_core, extracted by the project\n* rasband_core\n.subckt rasband_core a\n.ends\n")
 
     assert main([str(tmp_path)]) == 0
-    assert capsys.readouterr().out.splitlines()[1] == "tt_temp_85.0 (core extracted)"
+    assert capsys.readouterr().out.splitlines()[1] == "tt_temp_85.0 (rasband_core extracted)"
+
+
+def test_a_statistic_location_is_not_a_corner(tmp_path, capsys):
+    write_values(tmp_path, ["pair_current,tt sample 1,0.0061,,configured", "pair_current,tt sample 2,0.0066,,configured",
+                            "pair_current,\"tt, sigma/mean of 30 samples\",0.0422,,configured",
+                            "power,fast_hot,32.4,mW,configured"])
+    write_run(tmp_path / "power" / "tt", mode_figures("power", "mw", 12))
+    write_run(tmp_path / "power" / "fast_hot", mode_figures("power", "mw", 32))
+
+    assert main([str(tmp_path)]) == 0
+
+    out = capsys.readouterr().out
+    assert [line for line in out.splitlines() if " (" in line] == ["tt (rasband_core extracted)",
+                                                                 "fast_hot (rasband_core extracted)"]
+    assert "n/a" not in out
+
+
+def test_every_extracted_cell_is_named(tmp_path):
+    write_values(tmp_path, ["gain_2g1,tt,18.5,dB,configured"])
+    write_run(tmp_path / "ac" / "tt", {"gain_2g1_db": 18.5},
+              "* rasband_core, extracted by the project\n.subckt rasband_core a\n.ends\n"
+              "* rasband_bias, extracted by the project\n.subckt rasband_bias a\n.ends\n")
+
+    assert corners(tmp_path)[1] == {"tt": "rasband_bias, rasband_core extracted"}
