@@ -21,9 +21,10 @@ xswitchlgp shuntp gatelg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=6 ad=6.9
 xswitchlgn shuntn gatelg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * shunt nodes held at the compensation gate, 50 kohm
-* an off switch keeps its drain 0.72 vdd above its source, and in low gain the
+* an off switch keeps its drain 0.72 vdd above its source. In low gain the
 * current of the on switches pulls the compensation gate down to about 0.4 V,
-* which turns the compensation switch further off
+* which turns the compensation switch further off, and its gate to channel
+* voltage then sets the largest input at fast_hot (stress bench)
 xbiaslgp shuntp gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xbiaslgn shuntn gatecomp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 

@@ -172,8 +172,9 @@ row stays unmet at slow_cold and fast_hot and stands in signoff/pending, because
 the transistors' single-tone gain keeps moving for about 100 ns while the
 bias follows the rectified signal, which no model without memory fitted to
 single tones can follow (Design failures, "The model's intercept against the
-transistors' two-tone"). The model bench took 144 to 158 s a corner in
-.ci/run on a clean clone, which took 11 min 7 s on 8 cores in all. The
+transistors' two-tone"). The model bench took 117 to 128 s a corner in
+.ci/run on a clean clone of 4a68633, which took 10 min 49 s on 8 cores in
+all, of which make typ took 62 s. The
 datasheet, doc/datasheet.md, gives every row with its margin, the
 pins and their levels at each supply, the input compression point at every
 corner, the model's parameters at each corner, the noise figure, gain and
